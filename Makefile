@@ -1,6 +1,4 @@
-# AGMAT: `make` builds the engine and draws every cell with its views; `make test` runs the tests and the sign-off.
-
-CELLS := INV_X1 FILL
+CELLS := INV_X1 NAND2_X1 FILL
 PYTHON ?= python3
 VENV := .venv
 VENV_PY := $(VENV)/bin/python

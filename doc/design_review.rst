@@ -2,12 +2,14 @@
 Design review
 =============
 
-Three reviews have looked at the library's design. The first read the requirements and the design
+Four reviews have looked at the library's design. The first read the requirements and the design
 before any code existed. The second read the design and the specification and found the four cases
-under `Second review`. The third was a fresh review of how the engine joins each net, which
-departs from the design's flow (see `Engine review`). Each table row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not
-built yet names the test that will come with that part, and its status says so.
+under `Second review`. The third looked at the first engine, which solved placement and routing in
+one joint model (`Joint model review`). The fourth read the engine's present design, a placement
+master beside a router, with the measurements that led to it (`Engine redesign review`). Each table
+row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row whose part is not built yet names the test that will come with that part, and its
+status says so.
 
 First review
 ============
@@ -48,10 +50,10 @@ First review
      - M1.b never binds between wires on this grid, so relaxing it may change no layout and the
        spacing fault goes uncaught.
      - high
-     - The engine records the rule families in the unsat core one site below each cell's width; the
-       fault relaxes a Metal1 family that a library cell reports.
-     - Comes with NAND2_X1 and AOI21_X1: INV_X1's core names only pSD.a, pSD.d, Cnt.a and Cnt.c,
-       the rules of the first slot's margin.
+     - The rule and the cell are chosen by a witness (E3 below).
+     - Comes with the Metal1 spacing fault (pending ``library:fault:m1_spacing``). One site under
+       INV_X1 the master's core names the margin (pSD.a, pSD.d, Cnt.a and Cnt.c), and under NAND2_X1
+       the margin and Act.b.
    * - 5
      - One sizing can't meet 5 % at 1.2 V and 10 % near threshold, so a plain minimum-energy supply
        fails the low-supply rows.
@@ -77,8 +79,9 @@ First review
      - Pads move 0.06 µm outward (derived from Gat.b), an uncontacted spacer slot may sit between
        two gates, and the lower bound lets at most half the gates of a row share a junction without a
        slot.
-     - Exists: the doctests on the bound of a series pair. Comes later: a three-stack case in
-       ``tests/cases`` and the DFFR_X1 solve.
+     - Exists: the doctests on the bound of a series pair, and "a stack of three is bounded with a
+       spacer slot and drawn with its pads pushed outward" on ``tests/cases/engine/stack3.spice``.
+       Comes later: the DFFR_X1 solve.
    * - 9
      - A two-slot Metal1 span holds a legal Via1 landing on a Metal2 track only for some slot phases.
      - medium
@@ -152,16 +155,107 @@ specification (doc/spec.rst, section Rules for parts not built yet) and each cas
        locked.
      - Comes with the supply sweep (pending ``library:case:supply_before_cells``).
 
-Engine review
-=============
+Joint model review
+==================
 
-The design joins each net as a flow. A joint model with integer levels proved INV_X1 quickly but
-NAND2_X1's width took 11 s and its optimisation did not finish, so the engine joins nets another way.
-Each net is a tree of elements with one parent per vertex, every vertex that is not a terminal meets
-two links of its net, and a net in pieces gets one cut per layer of a breadth-first region between
-two pieces. The placement of an answer is held while its cuts are added, and a placement that can't
-be routed becomes a nogood of the placement literals in its unsat core. A fresh reviewer, who saw
-only the requirements and this change, reported the cases below.
+The first engine solved one joint model of placement and routing. Each net was a tree of elements
+with one parent per vertex, a net in pieces got one cut per layer of a breadth-first region between
+two pieces, and a placement that could not be routed became a nogood of the placement literals in its
+unsat core. A fresh reviewer, who saw only the requirements and that engine, reported the cases
+below. The rows keep their fixes in the present engine unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - J1
+     - A remaining budget of 0 means "no limit" to z3, and a budget over 32 bits wraps.
+     - high
+     - Every check goes through one function that returns unknown without a check when nothing is
+       left, and clamps each check to 32 bits.
+     - The doctest "an exhausted width ends the run" with rlimits of 1 and 20,000; the pytest with an
+       rlimit of 1; the fault ``solve_unknown``.
+   * - J2
+     - Nothing bounds the width from above.
+     - high
+     - ``max_sites`` in ``engine/engine.toml`` (default: the bound plus eight sites). A widest width
+       under the bound, or every width refuted up to it, exits non-zero, naming the cell.
+     - The doctest and the pytest with a widest width of 3 sites; the fault ``solve_unsatisfiable``.
+   * - J3
+     - A cut that left out an element because the held placement blocked it would be wrong for other
+       placements.
+     - high
+     - No change: separating cuts are grown over every element that may carry the net, from the
+       static graph, never from the answer.
+     - The doctest "a nogood learned under one held placement refutes no placement that another order
+       routes" routes six placements of NAND2_X1 in two orders through one router each.
+   * - J4
+     - A ring of wire with no terminal, or a pin landing on such a ring, passes a check that only
+       joins terminals.
+     - high
+     - Every piece of a net is compared, not only terminals; one landing per signal net is required;
+       the self-check fails a net drawn in more than one piece.
+     - The doctest "the self-check fails a net drawn in two pieces"; signoff lvs.
+   * - J5
+     - Nogoods learnt under an optimisation bound could remove placements at the next stage.
+     - medium
+     - The optimise step now holds the one placement kept and learns no nogood; each bound is an
+       assumption.
+     - No test of its own.
+   * - J6
+     - The two-link rule forbids the stub that a one-contact diffusion needs to meet M1.d.
+     - medium
+     - A diffusion contact's Metal1 is drawn long enough to meet M1.d alone.
+     - The doctest on a one-contact diffusion's Metal1 area.
+   * - J7
+     - A filler that touches both shapes of a gap may still leave a notch, so a width called
+       satisfiable fails the self-check.
+     - medium
+     - The self-check fails the run, so no layout with a notch is written. The model keeps the
+       pairwise filler test; no library cell is known to show the notch.
+     - The doctests on notches in the self-check. Open: no test shows the case.
+   * - J8
+     - M1.e and the cross-layer rules (Cnt.e, Cnt.f, Gat.d, Act.c) are not pairwise same-layer
+       spacings.
+     - medium
+     - Rails are exactly 0.30 µm, the widest Metal1 that M1.e leaves alone. The template checks
+       Cnt.e, Cnt.f, Gat.d and Act.c when it loads (Act.c across the diffusion between two gates in
+       neighbouring slots and between a gate and its contact). signoff drc runs the PDK's deck on
+       every cell.
+     - The doctests "a template that breaks the rule table is refused" and "Act.c holds across two
+       gates in neighbouring slots"; signoff drc.
+   * - J9
+     - The router's smallest legal Metal2 at a landing (0.20 x 0.72 µm) may meet the cell's own
+       Metal2 under M2.b.
+     - medium
+     - The cell's Metal2 keeps clear of that shape as well as of the via's pad.
+     - signoff lef and drc on NAND2_X1, which draws Metal2. No test of its own.
+   * - J10
+     - Learning that names particular slots carries poorly to shifted placements, so a cell with many
+       placements runs out of its budget.
+     - medium
+     - The engine was split into a placement master and a router (`Engine redesign review`).
+       AOI21_X1 still runs out at its bound; the crossing constraints in the master are the next
+       step.
+     - Pending ``library:cell:AOI21_X1``.
+
+Engine redesign review
+======================
+
+The present engine splits each width into a placement master and a router. The master chooses the
+order, flip and breaks of both rows, with counting constraints taken from the lower bound. The
+router keeps one z3 solver across the master's answers, holds each answer's gate slots and flips by
+assumption, and asks for a two-terminal flow path between the terminals of every net, guarded so that
+the path holds for any placement. An unroutable placement becomes a nogood over its gate slots and
+flips, shrunk by a deletion pass under its own rlimit. In the free space the master tries placements
+in one common gate order first and then the rest, which changes only the order of the search. A fresh
+reviewer read the requirements, this design and the engine formulation trial, and worked cases
+through them.
 
 .. list-table::
    :header-rows: 1
@@ -173,66 +267,50 @@ only the requirements and this change, reported the cases below.
      - Fix or reason for none
      - Covered by
    * - E1
-     - A remaining budget of 0 means "no limit" to z3, and a budget over 32 bits wraps.
+     - If a width that runs out of rlimit counted as "no layout", AOI21_X1 exhausted at 7 sites would
+       be drawn at 8 with CI green, and a guided DFFR_X1 could pass its bound with unguided
+       placements never refuted. The width would depend on the rlimit.
      - high
-     - The engine ends an attempt as unknown before a check whose remainder would be 0, and clamps
-       each check to 32 bits.
-     - The doctest and the pytest with an rlimit of 1; the fault ``solve_unknown``.
+     - Each width is found, refuted or exhausted. An exhausted width exits non-zero, naming the cell
+       and the width, and the search never moves past it. Each cell declares its placement space in
+       ``cells/sizing.toml`` (``free`` or ``aligned``), the proof covers that space exactly, and
+       ``proved_minimal`` is derived from how each narrower width was settled.
+     - The doctests "an exhausted width ends the run", "a summary whose narrower widths were refuted
+       says so" and "proved_minimal needs every width between the bound and the width refuted"; the
+       pytest with a tiny rlimit on NAND2_X1; the fault ``solve_unknown``. Comes later: the AOI21_X1
+       and DFFR_X1 solves in ``make bench``.
    * - E2
-     - Nothing bounds the width from above.
+     - A brute-force enumerator's depth-first routing search, without learning, can't refute
+       AOI21_X1 or OAI21_X1 at 7 sites within the test stage, where z3 itself needed over 786 M. A
+       search stopped by a node count is undecided and fails.
      - high
-     - ``max_sites`` in ``engine/engine.toml`` (default: the bound plus eight sites); a solve that is
-       unsatisfiable there exits non-zero, naming the cell.
-     - The doctest and the pytest with a widest width of 3 sites; the fault ``solve_unsatisfiable``.
+     - Exact pruning (cut capacities, crossing counts), each rule tested against the unpruned search
+       on cells small enough to finish, and a node limit whose exhaustion fails. It is measured on
+       AOI21_X1 before the test budget relies on it.
+     - Comes with the enumerator (pending ``library:engine:enumerator``).
    * - E3
-     - A cut that left out an element because the held placement blocked it would be wrong for other
-       placements.
+     - No library cell names a Metal1 rule one site below its width: INV_X1 and NAND2_X1 are refused
+       there by the master before any routing. A relaxed Metal1 rule then changes a layout only if
+       the router or the optimiser happens to use the new room.
      - high
-     - No change: the cuts are grown over every element that may carry the net, from the static
-       graph, never from the answer.
-     - No test of its own; read in ``separating_cuts``.
+     - The rule and the cell of the Metal1 spacing fault are chosen by a witness: with the rule
+       relaxed the cell's layout changes, and the engine's geometry check against the real rule finds
+       a Metal1 pair below it. The summary records binding rules from the master's refutation below
+       the width and from the optimiser's proofs.
+     - Exists: ``binding_rules`` and ``optimise.binding_rules`` in each cell's summary. Comes with the
+       fault (pending ``library:fault:m1_spacing``).
    * - E4
-     - A ring of wire with no terminal, or a pin landing on such a ring, passes a check that only
-       joins terminals.
-     - high
-     - Every piece of a net is compared, not only terminals; one landing per signal net is required;
-       the self-check now also fails a net drawn in more than one piece.
-     - The doctest "the self-check fails a net drawn in two pieces"; signoff lvs.
+     - Fault builds re-solve every cell, because the rule table and the sizing step are in every
+       cache key. After the Wp/Wn swap every NMOS over 0.98 µm folds, DFFR_X1 gets an unmeasured
+       solve, and an exhausted width there would stop the build before the skew row is reached.
+     - medium
+     - Each fault names the cells that it rebuilds (the witness cell, INV_X1, MUX2_X1), its build must
+       succeed, and the named check must fail. Fault builds have their own budget line.
+     - Comes with the three faults of the specification (pending ``library:fault:*``).
    * - E5
-     - Nogoods learnt under an optimisation bound could remove placements at the next stage.
+     - The PDK's CDL gives w as the total over ng fingers (inv_4: NMOS w=2.96u ng=4), and its LVS
+       counts w · m. Reading each finger as w would draw four times the width.
      - medium
-     - No change: each bound is an assumption and enters the nogood's guard. Wire length is least only
-       for the placement kept after Metal2 and vias, and the summary says so.
-     - No test of its own.
-   * - E6
-     - The two-link rule forbids the stub that a one-contact diffusion needs to meet M1.d.
-     - medium
-     - A diffusion contact's Metal1 is drawn long enough to meet M1.d alone.
-     - The doctest on a one-contact diffusion's Metal1 area.
-   * - E7
-     - A filler that touches both shapes of a gap may still leave a notch, so a width called
-       satisfiable fails the self-check.
-     - medium
-     - The self-check fails the run, so no layout with a notch is written. The model keeps the
-       pairwise filler test; a case that shows the notch in a library cell is not known yet.
-     - The doctests on notches in the self-check. Open: named in the closing note of this step.
-   * - E8
-     - M1.e and the cross-layer rules (Cnt.e, Cnt.f, Gat.d, Act.c) are not pairwise same-layer
-       spacings.
-     - medium
-     - Rails are exactly 0.30 µm, the widest Metal1 that M1.e leaves alone; the template checks the
-       cross-layer rules when it loads; signoff drc runs the kit's deck on every cell.
-     - The doctest "a template that breaks the rule table is refused"; signoff drc.
-   * - E9
-     - The router's smallest legal Metal2 at a landing (0.20 x 0.72 µm) may meet the cell's own
-       Metal2 under M2.b.
-     - medium
-     - The cell's Metal2 keeps clear of that shape as well as of the via's pad.
-     - No test of its own; INV_X1 and FILL draw no Metal2.
-   * - E10
-     - Learning that names particular slots carries poorly to shifted placements, so a cell with many
-       placements runs out of its budget.
-     - medium
-     - Open. AOI21_X1 runs out of its rlimit today. Eager column cuts (a net with terminals on both
-       sides of a column crosses it) are the planned fix, with AOI21_X1.
-     - Pending ``library:cell:AOI21_X1``.
+     - A device becomes m · ng fingers of w/ng each, w · m in all, in the shared sizing step.
+     - Comes with topologies read as CDL (pending ``library:engine:cdl_topology``): LVS on the
+       PDK's inv_1, inv_4 and nand2_1 topologies.

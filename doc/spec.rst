@@ -107,6 +107,38 @@ need one empty slot between them to keep Act.b (SG13G2 Layout Rules, section
 A cell is as many sites wide as its slots need. For n slots that is
 2 × 0.50 + (n − 1) × 0.36 µm, rounded up to whole sites of 0.48 µm.
 
+Width proof
+===========
+
+The lower bound counts, in each row, the gates, the fewest diffusion islands
+that cover the row's diffusion graph, the junctions that two gates may share
+without a slot, and one empty slot between islands. Widths under it need no
+search. From the bound upward, each width is found (a placement routes),
+refuted (every placement of the cell's placement space was refused) or
+exhausted (the rlimit ran out first). The first found width is the cell's
+width. An exhausted width stops the build with an error that names the cell
+and the width, and a wider width is never tried in its place, so the width
+does not depend on the rlimit.
+
+Each cell declares its placement space in ``cells/sizing.toml``. In the
+``free`` space each row takes any order, flip and break. In the ``aligned``
+space both rows hold their gates in one common order of gate nets, and each
+row is still free in flips and breaks. The proof covers exactly the declared
+space. In the free space the engine tries the aligned placements first, which
+changes only the order of the search.
+
+=========  =====  ======  =====  ======================================
+Cell       Space  Bound   Width  Narrower widths
+=========  =====  ======  =====  ======================================
+INV_X1     free   4       4      under the bound
+NAND2_X1   free   6       6      under the bound
+FILL       free   1       1      none
+=========  =====  ======  =====  ======================================
+
+The widths are those that ``make bench`` prints. Each cell's JSON summary
+records every width tried, how it was settled, and ``proved_minimal``, which
+is derived from those records.
+
 Pins
 ====
 
@@ -157,14 +189,14 @@ page yet.
 Cells
 =====
 
-INV_X1 and FILL are built now. The other cells follow, with NAND2_X1,
+INV_X1, NAND2_X1 and FILL are built now. The other cells follow, with
 AOI21_X1 and DFFR_X1 first. Every cell also has VDD and VSS.
 
 ========  ==============================================  ==================  =======
 Cell      Function                                        Pins                Status
 ========  ==============================================  ==================  =======
 INV_X1    ``Y = !A``                                      A, Y                built
-NAND2_X1  ``Y = !(A & B)``                                A, B, Y             planned
+NAND2_X1  ``Y = !(A & B)``                                A, B, Y             built
 AOI21_X1  ``Y = !((A1 & A2) | B1)``                       A1, A2, B1, Y       planned
 DFFR_X1   Q on CLK rising, cleared while RESET_B is low   D, CLK, RESET_B, Q  planned
 INV_X4    ``Y = !A``                                      A, Y                planned

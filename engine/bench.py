@@ -1,7 +1,8 @@
 """python3 engine/bench.py CELL ...
 
-Solves each cell afresh (no cache) and prints its lower bound, its proved width, and the rlimit and
-time of every solve. A benchmark to hold the engine to, not a timed test.
+Solves each cell afresh (no cache) on one core and prints its lower bound, its width and how the
+width was proved, the rlimit of each step, the placements tried and refuted, and the time. A
+benchmark to hold the engine to, not a timed test.
 """
 
 import json
@@ -9,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pcell"))
@@ -21,31 +23,48 @@ def solve(cell):
         path = Path(folder) / "request.json"
         path.write_text(json.dumps(req))
         pin = ["taskset", "-c", "0"] if shutil.which("taskset") else []
+        start = time.monotonic()
         done = subprocess.run([*pin, str(engine.binary()), "solve", str(path)], cwd=engine.ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise engine.EngineError(done.stderr.strip())
-    return json.loads(done.stdout)
+        seconds = time.monotonic() - start
+    summary = json.loads(done.stdout)["summary"] if done.returncode == 0 else None
+    return summary, done.stderr.strip(), seconds
+
+
+def proof_status(summary):
+    if not summary["proved_minimal"]:
+        return "not proved"
+    below = [w for w in summary["widths"] if w["sites"] < summary["sites"]]
+    if not below:
+        return "proved (no narrower width)"
+    settled = sorted({w["outcome"] for w in below})
+    return "proved (" + ", ".join(settled) + " below)"
 
 
 def main(cells):
     if not cells:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    print(f"{'cell':10} {'bound':>5} {'width':>5}  {'step':8} {'sites':>5} {'result':7} {'rlimit':>12} {'cuts':>6} {'nogoods':>7} {'seconds':>8}")
     failed = False
+    print(f"{'cell':10} {'space':7} {'bound':>5} {'width':>5}  {'place':>10} {'route':>11} {'proof':>10} {'optimise':>11} "
+          f"{'tried':>5} {'refuted':>7} {'seconds':>8}  proof")
     for cell in cells:
-        try:
-            summary = solve(cell)["summary"]
-        except engine.EngineError as error:
-            print(f"{cell:10} failed: {error}")
+        summary, error, seconds = solve(cell)
+        if summary is None:
+            print(f"{cell:10} failed after {seconds:.2f} s: {error}")
             failed = True
             continue
-        first = True
-        for attempt in summary["proof"]:
-            head = f"{cell:10} {summary['lower_bound']['sites']:>5} {summary['sites']:>5}" if first else " " * 22
-            print(f"{head}  {attempt['step']:8} {attempt['sites']:>5} {attempt['result']:7} {attempt['rlimit']:>12} "
-                  f"{attempt['cuts']:>6} {attempt['nogoods']:>7} {attempt['seconds']:>8.3f}")
-            first = False
+        spent = summary["spent"]
+        found = next(w for w in summary["widths"] if w["outcome"] == "found")
+        print(f"{cell:10} {summary['space']:7} {summary['lower_bound']['sites']:>5} {summary['sites']:>5}  {spent['place']:>10} "
+              f"{spent['route']:>11} {spent['proof']:>10} {spent['optimise']:>11} {found['placements']:>5} {found['refuted']:>7} "
+              f"{seconds:>8.2f}  {proof_status(summary)}")
+        for width in summary["widths"]:
+            if width["sites"] != summary["sites"] and "place_rlimit" in width:
+                print(f"{'':10} {'':7} {'':>5} {width['sites']:>5}  {width['place_rlimit']:>10} {width['route_rlimit']:>11} "
+                      f"{'':>10} {'':>11} {width['placements']:>5} {width['refuted']:>7} {width['seconds']:>8.2f}  {width['outcome']}")
+        objectives = ", ".join(f"{o['name']} {o['value']}{'' if o['least'] else ' (not proved least)'}"
+                               for o in summary["optimise"]["objectives"])
+        print(f"{'':10} optimise: {objectives}")
     return 1 if failed else 0
 
 

@@ -9,7 +9,6 @@ from pathlib import Path
 
 import pya
 
-sys.path.insert(0, str(Path(pya.__file__).parent) if hasattr(pya, "__file__") else ".")
 sys.path.insert(0, "pcell")
 import agmat_lib  # noqa: E402,F401  registers the library
 import request as engine  # noqa: E402
@@ -18,7 +17,7 @@ import request as engine  # noqa: E402
 def main(name, out, lef=None):
     if not pya.Technology.has_technology("sg13g2"):
         raise SystemExit("draw: KLayout has no sg13g2 technology; set KLAYOUT_PATH to the kit's libs.tech/klayout")
-    engine_settings, sizing = engine.settings()
+    _, sizing = engine.settings()
     values = engine.sizing_of(name, sizing)
     netlist = f"cells/{name}.spice"
 
@@ -39,7 +38,9 @@ def main(name, out, lef=None):
         raise SystemExit(f"draw: the PCell drew nothing for {name}")
 
     Path(out).parent.mkdir(parents=True, exist_ok=True)
+    # No timestamps in the GDS header, so that a rebuilt cell is byte-equal to the last.
     options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
     options.select_cell(static.cell_index())
     layout.write(out, options)
     if lef:

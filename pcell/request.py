@@ -29,6 +29,13 @@ def sizing_of(cell, sizing):
         raise EngineError(f"cells/sizing.toml has no [cell.{cell}]") from None
 
 
+def space_of(cell, sizing):
+    value = sizing_of(cell, sizing).get("space")
+    if value not in ("free", "aligned"):
+        raise EngineError(f"cells/sizing.toml: [cell.{cell}] needs space = \"free\" or \"aligned\"")
+    return value
+
+
 def request(cell, netlist=None, drive=None, ratio=None, stack=None, root=ROOT):
     """The request for one cell; drive, ratio and stack default to cells/sizing.toml. With no cell,
     a request for the template alone."""
@@ -47,7 +54,10 @@ def request(cell, netlist=None, drive=None, ratio=None, stack=None, root=ROOT):
         "template": engine["template"],
         "sizing": {**{key: float(value) for key, value in values.items()},
                    "base_width": float(sizing["base"]["width"]), "length": float(sizing["base"]["length"])},
+        "space": "free" if cell == "template" else space_of(cell, sizing),
         "rlimit": int(engine["rlimit"]),
+        "shrink_rlimit": int(engine["shrink_rlimit"]),
+        "optimise_rlimit": int(engine["optimise_rlimit"]),
         "seed": int(engine["seed"]),
         "max_sites": int(engine.get("max_sites", 0)),
     }
@@ -80,7 +90,8 @@ def cache_key(req, root=ROOT):
     """A hash of the sized netlist, the sizing, the agmat binary, the rule table and the template."""
     digest = hashlib.sha256()
     digest.update(run("schematic", req, root).encode())
-    digest.update(json.dumps({key: req[key] for key in ("sizing", "rlimit", "seed", "kit", "max_sites")}, sort_keys=True).encode())
+    keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites")
+    digest.update(json.dumps({key: req[key] for key in keys}, sort_keys=True).encode())
     for part in (binary(root), root / req["rules"], root / req["template"]):
         digest.update(Path(part).read_bytes())
     return digest.hexdigest()

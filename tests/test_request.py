@@ -30,8 +30,21 @@ def test_cache_key_follows_the_sizing_and_the_binary(project):
 
 
 def test_a_cell_without_sizing_is_refused(project):
-    with pytest.raises(engine.EngineError, match=r"\[cell.NAND2_X1\]"):
-        engine.request("NAND2_X1", root=project)
+    with pytest.raises(engine.EngineError, match=r"\[cell.UNSIZED_X1\]"):
+        engine.request("UNSIZED_X1", root=project)
+
+
+def test_a_cell_without_a_placement_space_is_refused(project):
+    sizing = project / "cells/sizing.toml"
+    sizing.write_text(sizing.read_text().replace('space = "free"', 'space = "diagonal"', 1))
+    with pytest.raises(engine.EngineError, match=r"\[cell.INV_X1\] needs space"):
+        engine.request("INV_X1", root=project)
+
+
+def test_cache_key_follows_the_placement_space(project):
+    req = engine.request("NAND2_X1", root=project)
+    key = engine.cache_key(req, project)
+    assert engine.cache_key({**req, "space": "aligned"}, project) != key
 
 
 def test_a_missing_binary_is_refused(project):
@@ -51,7 +64,7 @@ def test_an_unsatisfiable_solve_exits_non_zero_naming_the_cell(project):
     req["max_sites"] = 3
     done = run_agmat(project, req)
     assert done.returncode == 1
-    assert "agmat: INV_X1: width: no layout up to 3 sites" in done.stderr
+    assert "agmat: INV_X1: width: no layout up to 3 sites: the lower bound is 4 sites" in done.stderr
 
 
 def test_an_rlimit_of_one_exits_non_zero_naming_the_cell(project):
@@ -59,7 +72,17 @@ def test_an_rlimit_of_one_exits_non_zero_naming_the_cell(project):
     req["rlimit"] = 1
     done = run_agmat(project, req)
     assert done.returncode == 1
-    assert "agmat: INV_X1: width 4 sites: z3 returned unknown" in done.stderr
+    assert "agmat: INV_X1: width 4 sites: exhausted" in done.stderr
+
+
+def test_a_tiny_rlimit_on_nand2_exits_non_zero_naming_the_cell_and_the_width(project):
+    req = engine.request("NAND2_X1", root=project)
+    req["rlimit"] = 20000
+    done = run_agmat(project, req)
+    assert done.returncode == 1
+    assert "agmat: NAND2_X1: width 6 sites: exhausted after" in done.stderr
+    assert "neither found nor refuted" in done.stderr
+    assert done.stdout == ""
 
 
 def test_the_kit_nokit_is_refused(project):

@@ -98,7 +98,7 @@ Drawing draw(const SizedCell& cell, const Template& t, const Layout& layout) {
         }
     }
 
-    const auto& el = layout.grid.elements;
+    const auto& el = layout.graph.elements;
     for (size_t e = 0; e < el.size(); ++e) {
         int n = layout.element_net[e];
         if (n < 0 || el[e].kind == Kind::Rail || el[e].kind == Kind::GateStub) continue;
@@ -183,7 +183,8 @@ std::vector<std::string> self_check(const Drawing& d, const RuleTable& rules) {
             for (size_t j = i + 1; j < shapes.size(); ++j) {
                 const Rect &a = shapes[i]->rect, &b = shapes[j]->rect;
                 bool other_net = shapes[i]->net != shapes[j]->net || shapes[i]->net.empty();
-                if (other_net && (joined(a, b) || too_close(a, b, space))) {
+                bool cut = layer == Layer::Cont || layer == Layer::Via1;
+                if ((other_net || cut) && (joined(a, b) || too_close(a, b, space))) {
                     faults.push_back(names.second + " between " + (shapes[i]->net.empty() ? "?" : shapes[i]->net) + " at " + where(a) +
                                      " and " + (shapes[j]->net.empty() ? "?" : shapes[j]->net) + " at " + where(b));
                 } else if (!other_net && too_close(a, b, space)) {

@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-#include "model.hpp"
+#include "layout.hpp"
 #include "rules.hpp"
 
 namespace agmat {

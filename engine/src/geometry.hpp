@@ -24,7 +24,6 @@ struct Rect {
     Coord area_nm2() const { return width() * height(); }
     bool empty() const { return x2 <= x1 || y2 <= y1; }
     Rect moved(Coord dx, Coord dy) const { return {x1 + dx, y1 + dy, x2 + dx, y2 + dy}; }
-    Rect grown(Coord d) const { return {x1 - d, y1 - d, x2 + d, y2 + d}; }
     bool contains(const Rect& o) const { return o.x1 >= x1 && o.y1 >= y1 && o.x2 <= x2 && o.y2 <= y2; }
     bool operator==(const Rect& o) const { return x1 == o.x1 && y1 == o.y1 && x2 == o.x2 && y2 == o.y2; }
     bool operator<(const Rect& o) const {

@@ -33,7 +33,6 @@ RuleTable RuleTable::parse(const std::string& text, const std::string& origin) {
         throw std::runtime_error(origin + ": " + e.what());
     }
     try {
-        table.document_ = j.at("document").get<std::string>();
         table.kit_ = j.at("kit").get<std::string>();
         for (const auto& item : j.at("rules")) {
             Rule rule{item.at("name").get<std::string>(), item.at("value").get<double>(),

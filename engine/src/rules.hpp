@@ -31,12 +31,11 @@ public:
     std::pair<int, int> pin_gds(Layer layer) const;
     std::pair<int, int> text_gds(Layer layer) const;
 
-    const std::string& document() const { return document_; }
     const std::string& kit() const { return kit_; }
     Coord grid() const { return grid_; }
 
 private:
-    std::string document_, kit_;
+    std::string kit_;
     Coord grid_ = 5;
     std::map<std::string, Rule> rules_;
     std::map<Layer, std::pair<int, int>> gds_, pin_, text_;

@@ -1,6 +1,8 @@
 #include "solve.hpp"
 
+#include <chrono>
 #include <cmath>
+#include <memory>
 #include <set>
 
 namespace agmat {
@@ -9,26 +11,153 @@ namespace {
 
 Coord to_nm(double um) { return static_cast<Coord>(std::llround(um * 1000)); }
 
-nlohmann::json attempt_json(const Attempt& a) {
-    return {{"sites", a.sites}, {"slots", a.slots}, {"step", a.step}, {"result", a.result},
-            {"rlimit", a.rlimit}, {"cuts", a.cuts}, {"nogoods", a.nogoods}, {"seconds", std::round(a.seconds * 1000) / 1000},
-            {"core", a.core}};
+double since(std::chrono::steady_clock::time_point start) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
-// The families that are layout rules, with the rules behind the first slot's margin spelt out.
-std::vector<std::string> binding_rules(const std::vector<std::string>& core, const RuleTable& rules) {
+std::vector<std::string> family_names(const z3::expr_vector& core, const Families& families) {
     std::set<std::string> out;
-    for (const auto& name : core) {
-        if (name == "margin") {
-            for (const char* r : {"pSD.a", "pSD.d", "Cnt.a", "Cnt.c"}) out.insert(r);
-        } else if (rules.has(name)) {
-            out.insert(name);
-        }
+    for (unsigned i = 0; i < core.size(); ++i) {
+        std::string name = families.name_of(core[i]);
+        if (!name.empty()) out.insert(name);
     }
     return {out.begin(), out.end()};
 }
 
+// One width: a master that proposes placements and a router that routes each with it held.
+class WidthSearch {
+public:
+    WidthSearch(const Inputs& in, const Request& request, const Bound& bound, int sites, int slots, int usable, bool route)
+        : families_(ctx_), master_(ctx_) {
+        record.sites = sites;
+        record.slots = usable;
+        placement_ = std::make_unique<Placement>(ctx_, families_, in.cell, in.tmpl, slots, usable);
+        master_.set(solver_params(ctx_, request.seed));
+        for (const auto& r : placement_->rules()) master_.add(r);
+        if (request.counting)
+            for (const auto& r : placement_->counting(bound)) master_.add(r);
+        // In the free space, aligned placements are tried first, under an assumption that is dropped
+        // once they are used up: the guide orders the search and never narrows the proof.
+        std::string why;
+        std::vector<z3::expr> aligned = placement_->aligned(why);
+        if (request.space == Space::Aligned && aligned.empty())
+            throw StepError(in.cell.name, "placement", "the aligned space needs as many NMOS as PMOS gates on each net, and " + why);
+        if (request.space == Space::Aligned) {
+            for (const auto& r : aligned) master_.add(r);
+        } else if (!aligned.empty()) {
+            guide_ = std::make_unique<z3::expr>(ctx_.bool_const("guide aligned"));
+            for (const auto& r : aligned) master_.add(z3::implies(*guide_, r));
+        }
+        if (route)
+            router_ = std::make_unique<Router>(ctx_, families_, in.cell, in.rules, build_routing_graph(in.cell, in.tmpl, in.rules, sites),
+                                               *placement_, request.seed, request.shrink_rlimit);
+    }
+
+    // Placements until one routes, the master refutes the rest, or the rlimit runs out.
+    void run(std::uint64_t limit) {
+        auto start = std::chrono::steady_clock::now();
+        Budget budget{limit, 0};
+        for (;;) {
+            std::uint64_t before = budget.spent;
+            z3::expr_vector assumptions = families_.all();
+            if (guide_) assumptions.push_back(*guide_);
+            z3::check_result r = check(master_, assumptions, budget);
+            record.place_rlimit += budget.spent - before;
+            if (r == z3::unsat && guide_) {
+                guide_.reset();
+                continue;
+            }
+            if (r == z3::unknown) {
+                record.outcome = "exhausted";
+                break;
+            }
+            if (r == z3::unsat) {
+                record.outcome = "refuted";
+                record.core = family_names(master_.unsat_core(), families_);
+                break;
+            }
+            ++record.placements;
+            held = placement_->held(master_.get_model());
+            if (!router_) {
+                record.outcome = "placed";
+                break;
+            }
+            std::optional<z3::expr> nogood;
+            before = budget.spent;
+            Router::Outcome o = router_->route(held, budget, nogood);
+            record.route_rlimit += budget.spent - before;
+            if (o == Router::Outcome::Routed) {
+                record.outcome = "found";
+                break;
+            }
+            if (o == Router::Outcome::Exhausted) {
+                record.outcome = "exhausted";
+                break;
+            }
+            ++record.refuted;
+            master_.add(*nogood);
+        }
+        if (router_) {
+            record.paths = router_->stats().paths;
+            record.cuts = router_->stats().cuts;
+            record.shrink_checks = router_->stats().shrink_checks;
+        }
+        record.seconds = since(start);
+    }
+
+    Router& router() { return *router_; }
+
+    WidthRecord record;
+    Held held;
+
+private:
+    z3::context ctx_;
+    Families families_;
+    std::unique_ptr<Placement> placement_;
+    z3::solver master_;
+    std::unique_ptr<Router> router_;
+    std::unique_ptr<z3::expr> guide_;
+};
+
+nlohmann::json record_json(const WidthRecord& r) {
+    nlohmann::json j = {{"sites", r.sites}, {"outcome", r.outcome}};
+    if (r.outcome == "under the bound" && r.core.empty()) return j;
+    j.update({{"slots", r.slots}, {"place_rlimit", r.place_rlimit}, {"route_rlimit", r.route_rlimit}, {"placements", r.placements},
+              {"refuted", r.refuted}, {"paths", r.paths}, {"cuts", r.cuts}, {"shrink_checks", r.shrink_checks},
+              {"seconds", std::round(r.seconds * 1000) / 1000}, {"core", r.core}});
+    return j;
+}
+
 }  // namespace
+
+bool proved_minimal(const std::vector<WidthRecord>& records, int bound_sites, int found) {
+    auto outcome = [&](int sites) -> std::string {
+        for (const auto& r : records)
+            if (r.sites == sites) return r.outcome;
+        return "";
+    };
+    if (outcome(found) != "found") return false;
+    for (int w = 1; w < found; ++w) {
+        if (w < bound_sites) continue;
+        if (outcome(w) != "refuted") return false;
+    }
+    return true;
+}
+
+std::vector<std::string> binding_rules(const std::vector<std::string>& core, const RuleTable& rules, const Template& tmpl) {
+    std::set<std::string> out;
+    for (const auto& name : core) {
+        if (name == "margin") out.insert(tmpl.margin_rules.begin(), tmpl.margin_rules.end());
+        else if (rules.has(name)) out.insert(name);
+    }
+    return {out.begin(), out.end()};
+}
+
+WidthRecord place_only(const Inputs& in, const Request& request, const Bound& bound, int sites, int slots, int usable) {
+    WidthSearch search(in, request, bound, sites, slots, usable, false);
+    search.run(request.rlimit);
+    return search.record;
+}
 
 Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
     Request r;
@@ -44,14 +173,20 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
         r.sizing.stack = s.at("stack").get<double>();
         r.sizing.base_width = to_nm(s.at("base_width").get<double>());
         r.sizing.length = to_nm(s.at("length").get<double>());
-        r.rlimit = j.at("rlimit").get<unsigned>();
+        r.space = space_from_name(j.at("space").get<std::string>());
+        r.rlimit = j.at("rlimit").get<std::uint64_t>();
+        r.shrink_rlimit = j.at("shrink_rlimit").get<std::uint64_t>();
+        r.optimise_rlimit = j.at("optimise_rlimit").get<std::uint64_t>();
         r.seed = j.value("seed", 0u);
         r.max_sites = j.value("max_sites", 0);
         r.spacer = j.value("spacer", false);
     } catch (const nlohmann::json::exception& e) {
         throw std::runtime_error(origin + ": " + e.what());
+    } catch (const std::runtime_error& e) {
+        throw std::runtime_error(origin + ": " + e.what());
     }
-    if (r.rlimit == 0) throw std::runtime_error(origin + ": rlimit must be a positive count");
+    if (r.rlimit == 0 || r.shrink_rlimit == 0 || r.optimise_rlimit == 0)
+        throw std::runtime_error(origin + ": rlimit, shrink_rlimit and optimise_rlimit must be positive counts");
     return r;
 }
 
@@ -71,58 +206,69 @@ Inputs prepare(const Request& request) {
 nlohmann::json solve(const Request& request) {
     Inputs in = prepare(request);
     const SizedCell& cell = in.cell;
-    Bound bound = lower_bound(cell, in.tmpl);
-    SolveLimits limits{request.rlimit, request.seed};
+    const Template& t = in.tmpl;
+    Bound bound = lower_bound(cell, t);
     int widest = request.max_sites > 0 ? request.max_sites : bound.sites + 8;
+    int first = request.from_sites > 0 ? request.from_sites : bound.sites;
 
-    z3::set_param("smt.random_seed", static_cast<int>(limits.seed));
-    z3::set_param("sat.random_seed", static_cast<int>(limits.seed));
+    z3::set_param("smt.random_seed", static_cast<int>(request.seed));
+    z3::set_param("sat.random_seed", static_cast<int>(request.seed));
     z3::set_param("parallel.enable", false);
 
-    std::vector<Attempt> attempts;
-    std::map<int, Attempt> by_width;
-    int found = 0;
-    auto try_width = [&](int sites) {
-        z3::context ctx;
-        Grid grid = build_grid(cell, in.tmpl, in.rules, sites, true);
-        CellModel model(ctx, cell, in.tmpl, in.rules, std::move(grid));
-        Attempt a;
-        z3::check_result r = model.check(limits, a);
-        attempts.push_back(a);
-        by_width[sites] = a;
-        if (r == z3::unknown)
-            throw StepError(cell.name, "width " + std::to_string(sites) + " sites",
-                            "z3 returned unknown after " + std::to_string(a.rlimit) + " of rlimit " + std::to_string(limits.rlimit));
-        return r;
-    };
-    // A widest width under the bound is still tried, so that its answer is the solver's.
-    for (int sites = std::max(1, std::min(bound.sites, widest)); sites <= widest; ++sites)
-        if (try_width(sites) == z3::sat) {
-            found = sites;
-            break;
-        }
-    if (!found)
-        throw StepError(cell.name, "width", "no layout up to " + std::to_string(widest) + " sites: unsatisfiable at the widest width");
+    if (widest < first)
+        throw StepError(cell.name, "width", "no layout up to " + std::to_string(widest) + " sites: the lower bound is " +
+                                                std::to_string(bound.sites) + " sites");
 
-    // The proof: one site narrower must be unsatisfiable, and its core names what sets the width.
+    // Widths from the bound up, each found, refuted or exhausted; an exhausted width ends the run.
+    std::vector<WidthRecord> records;
+    std::unique_ptr<WidthSearch> kept;
+    for (int sites = first; sites <= widest && !kept; ++sites) {
+        auto search = std::make_unique<WidthSearch>(in, request, bound, sites, t.slots_for(sites), t.slots_for(sites), true);
+        search->run(request.rlimit);
+        records.push_back(search->record);
+        const WidthRecord& r = search->record;
+        if (r.outcome == "exhausted")
+            throw StepError(cell.name, "width " + std::to_string(sites) + " sites",
+                            "exhausted after " + std::to_string(r.place_rlimit + r.route_rlimit) + " of rlimit " + std::to_string(request.rlimit) +
+                                " (" + std::to_string(r.placements) + " placements tried, " + std::to_string(r.refuted) +
+                                " refuted): neither found nor refuted");
+        if (r.outcome == "found") kept = std::move(search);
+    }
+    if (!kept)
+        throw StepError(cell.name, "width", "no layout up to " + std::to_string(widest) + " sites: every width from " +
+                                                std::to_string(first) + " sites up was refuted");
+    int found = kept->record.sites;
+
+    // One site narrower: a refutation names what sets the width; under the bound, the master with
+    // every slot of the box asks for the margin.
     std::vector<std::string> core;
     if (found > 1) {
-        if (!by_width.count(found - 1) && try_width(found - 1) == z3::sat)
-            throw StepError(cell.name, "proof", "a layout exists below the lower bound of " + std::to_string(bound.sites) + " sites");
-        core = by_width[found - 1].core;
+        bool refuted = false;
+        for (const auto& r : records)
+            if (r.sites == found - 1 && r.outcome == "refuted") {
+                core = r.core;
+                refuted = true;
+            }
+        if (!refuted) {
+            WidthRecord below = place_only(in, request, bound, found - 1, t.slots_in_box(found - 1), t.slots_for(found - 1));
+            if (below.outcome == "placed")
+                throw StepError(cell.name, "proof", "the master places the cell in " + std::to_string(found - 1) +
+                                                        " sites, under the lower bound of " + std::to_string(bound.sites));
+            if (below.outcome != "refuted")
+                throw StepError(cell.name, "proof", "the master exhausted its rlimit one site under the bound");
+            below.outcome = "under the bound";
+            core = below.core;
+            records.insert(records.begin(), below);
+        }
     }
 
-    z3::context ctx;
-    Grid grid = build_grid(cell, in.tmpl, in.rules, found, false);
-    CellModel model(ctx, cell, in.tmpl, in.rules, std::move(grid));
-    Attempt opt;
-    z3::check_result r = model.optimise(limits, opt);
-    attempts.push_back(opt);
-    if (r != z3::sat)
-        throw StepError(cell.name, "optimise", "z3 returned " + opt.result + " after " + std::to_string(opt.rlimit) + " of rlimit " +
-                                                   std::to_string(limits.rlimit));
-    Layout layout = model.layout(model.model());
-    Drawing drawing = draw(cell, in.tmpl, layout);
+    auto start = std::chrono::steady_clock::now();
+    Budget optimise_budget{request.optimise_rlimit, 0};
+    Optimised optimised = kept->router().optimise(kept->held, optimise_budget);
+    double optimise_seconds = since(start);
+
+    Layout layout = kept->router().layout();
+    Drawing drawing = draw(cell, t, layout);
     auto faults = self_check(drawing, in.rules);
     if (!faults.empty()) {
         std::string text;
@@ -149,7 +295,7 @@ nlohmann::json solve(const Request& request) {
         labels.push_back({{"text", l.text}, {"layer", layer_name(l.layer)}, {"gds", {gds.first, gds.second}}, {"x", l.x}, {"y", l.y}});
     }
     out["labels"] = labels;
-    out["lef"] = cell_lef(drawing, in.tmpl, request.spacer || cell.transistors.empty());
+    out["lef"] = cell_lef(drawing, t, request.spacer || cell.transistors.empty());
     out["schematic"] = schematic_text(cell);
 
     nlohmann::json rows;
@@ -157,9 +303,7 @@ nlohmann::json solve(const Request& request) {
         nlohmann::json order = nlohmann::json::array();
         for (const auto& c : layout.rows[row]) {
             switch (c.type) {
-            case SlotContent::Gate:
-                order.push_back(cell.transistors[c.transistor].name + (c.flipped ? " flipped" : ""));
-                break;
+            case SlotContent::Gate: order.push_back(cell.transistors[c.transistor].name + (c.flipped ? " flipped" : "")); break;
             case SlotContent::Contacted: order.push_back("contact " + c.net); break;
             case SlotContent::Uncontacted: order.push_back("shared"); break;
             case SlotContent::Empty: order.push_back("empty"); break;
@@ -167,23 +311,35 @@ nlohmann::json solve(const Request& request) {
         }
         rows[row == 0 ? "nmos" : "pmos"] = order;
     }
-    nlohmann::json proof = nlohmann::json::array();
-    for (const auto& a : attempts) proof.push_back(attempt_json(a));
+    nlohmann::json widths = nlohmann::json::array();
+    std::uint64_t proof = 0;
+    for (const auto& r : records) {
+        widths.push_back(record_json(r));
+        if (r.sites < found) proof += r.place_rlimit + r.route_rlimit;
+    }
+    nlohmann::json objectives = nlohmann::json::array();
+    for (const auto& o : optimised.objectives) objectives.push_back({{"name", o.name}, {"value", o.value}, {"least", o.least}});
+    auto row_bound = [&](int row) {
+        const RowBound& b = bound.rows[row];
+        return nlohmann::json{{"transistors", b.transistors}, {"trails", b.trails}, {"shared_junctions", b.shared_junctions}, {"slots", b.slots}};
+    };
     out["summary"] = {
-        {"model", "joint"},
-        {"lower_bound", {{"slots", bound.slots}, {"sites", bound.sites},
-                         {"nmos", {{"transistors", bound.rows[0].transistors}, {"trails", bound.rows[0].trails}, {"slots", bound.rows[0].slots}}},
-                         {"pmos", {{"transistors", bound.rows[1].transistors}, {"trails", bound.rows[1].trails}, {"slots", bound.rows[1].slots}}}}},
+        {"engine", "placement master and router"},
+        {"space", space_name(request.space)},
+        {"lower_bound", {{"slots", bound.slots}, {"sites", bound.sites}, {"nmos", row_bound(0)}, {"pmos", row_bound(1)}}},
         {"sites", found},
         {"slots", layout.slots},
         {"width_um", drawing.width / 1000.0},
-        {"proved_minimal", true},
-        {"proof", proof},
+        {"widths", widths},
+        {"proved_minimal", proved_minimal(records, bound.sites, found)},
         {"core_below", core},
-        {"binding_rules", binding_rules(core, in.rules)},
+        {"binding_rules", binding_rules(core, in.rules, t)},
+        {"optimise", {{"objectives", objectives}, {"core", optimised.core}, {"binding_rules", binding_rules(optimised.core, in.rules, t)},
+                      {"rlimit", optimise_budget.spent}, {"seconds", std::round(optimise_seconds * 1000) / 1000}}},
+        {"spent", {{"place", kept->record.place_rlimit}, {"route", kept->record.route_rlimit}, {"proof", proof}, {"optimise", optimise_budget.spent}}},
+        {"limits", {{"width", request.rlimit}, {"shrink", request.shrink_rlimit}, {"optimise", request.optimise_rlimit}}},
         {"rows", rows},
-        {"rlimit", limits.rlimit},
-        {"seed", limits.seed},
+        {"seed", request.seed},
     };
     return out;
 }

@@ -3,10 +3,12 @@
 #include <nlohmann/json.hpp>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
+#include "bound.hpp"
 #include "emit.hpp"
-#include "euler.hpp"
-#include "model.hpp"
+#include "placement.hpp"
+#include "router.hpp"
 
 namespace agmat {
 
@@ -25,9 +27,16 @@ private:
 struct Request {
     std::string cell, netlist, kit, rules, tmpl;
     Sizing sizing;
-    unsigned rlimit = 0, seed = 0;
+    Space space = Space::Free;
+    std::uint64_t rlimit = 0, shrink_rlimit = 0, optimise_rlimit = 0;
+    unsigned seed = 0;
     int max_sites = 0;  // widest width tried; 0 lets the engine take the bound plus a margin
     bool spacer = false;
+
+    // For tests of the bound only: the master without its counting constraints, and a first width
+    // below the bound, each of which it must then refute alone.
+    bool counting = true;
+    int from_sites = 0;
 
     static Request from_json(const nlohmann::json& j, const std::string& origin);
 };
@@ -39,6 +48,26 @@ struct Inputs {
 };
 
 Inputs prepare(const Request& request);
+
+// How one width was settled.
+struct WidthRecord {
+    int sites = 0, slots = 0;
+    std::string outcome;  // found, refuted, exhausted or "under the bound"
+    std::uint64_t place_rlimit = 0, route_rlimit = 0;
+    int placements = 0, refuted = 0, paths = 0, cuts = 0, shrink_checks = 0;
+    double seconds = 0;
+    std::vector<std::string> core;  // families of a refutation
+};
+
+// Every width under `found` lies under the bound or was refuted, and `found` was found.
+bool proved_minimal(const std::vector<WidthRecord>& records, int bound_sites, int found);
+
+// Layout rules among a core's families, with the margin spelt out as the rules that set it.
+std::vector<std::string> binding_rules(const std::vector<std::string>& core, const RuleTable& rules, const Template& tmpl);
+
+// The master alone at `slots` slots, of which `usable` lie inside the margins: its record, with no
+// routing. Any answer is a fault of the bound or the margins.
+WidthRecord place_only(const Inputs& in, const Request& request, const Bound& bound, int sites, int slots, int usable);
 
 nlohmann::json solve(const Request& request);
 

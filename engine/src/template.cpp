@@ -75,7 +75,6 @@ Template Template::load(const std::string& path, const RuleTable& r, Coord gate_
     t.via_m2_short = t.via_half + r.nm("M2.c");
     t.pad_half = t.contact_half + r.nm("Cnt.d");
     t.diff_half = t.contact_half + r.nm("Cnt.c");
-    t.activ_space = r.nm("Act.b");
     need(t.m1_half >= t.contact_half + r.nm("M1.c"), "Metal1 wires are narrower than a contact with M1.c");
     need(2 * t.via_m1_short >= r.nm("M1.a") && 2 * t.via_m2_short >= r.nm("M2.a"), "via pads under the wire widths");
 
@@ -83,6 +82,7 @@ Template Template::load(const std::string& path, const RuleTable& r, Coord gate_
     need(t.slot_pitch >= r.nm("M1.a") + r.nm("M1.b"), "slot pitch under M1.a + M1.b");
     need(t.slot_pitch >= gate_length + r.nm("Gat.b"), "slot pitch under the gate length + Gat.b");
     need(2 * t.slot_pitch >= gate_length + 2 * r.nm("Cnt.f") + r.nm("Cnt.a"), "two slots under a contacted gate pitch (Cnt.f)");
+    need(t.slot_pitch - gate_length >= r.nm("Act.c"), "Act.c across the diffusion between two gates in neighbouring slots");
     need(t.track_pitch >= r.nm("M1.a") + r.nm("M1.b"), "track pitch under M1.a + M1.b");
     need(t.site_width >= r.nm("M2.a") + r.nm("M2.b"), "site width under M2.a + M2.b");
     need(t.rail_width >= r.nm("M1.a") && t.rail_width <= r.nm("M1.e.width"),
@@ -127,8 +127,15 @@ Template Template::load(const std::string& path, const RuleTable& r, Coord gate_
     // Side edges: the ring's Activ sides and pSD legs are shared with the neighbour.
     t.side_half = snap_up((r.nm("Act.a") + 1) / 2, g);
     t.leg_half = snap_up((r.nm("pSD.a") + 1) / 2, g);
-    Coord margin = t.leg_half + r.nm("pSD.d") + t.diff_half;
+
+    // First slot: half a pSD leg, pSD.d to the NMOS diffusion and half a contacted diffusion
+    auto margin_rule = [&](const char* name) {
+        t.margin_rules.push_back(name);
+        return r.nm(name);
+    };
+    Coord margin = snap_up((margin_rule("pSD.a") + 1) / 2, g) + margin_rule("pSD.d") + margin_rule("Cnt.a") / 2 + margin_rule("Cnt.c");
     t.first_slot = snap_up(margin, t.slot_snap);
+    need(t.slot_pitch + t.diff_half - gate_length / 2 >= r.nm("Act.c"), "Act.c between a gate and the contact beside it");
 
     // Gate contact pads in neighbouring slots are pushed apart until Gat.b holds between them.
     Coord pad_gap = t.slot_pitch - 2 * t.pad_half;
@@ -148,6 +155,12 @@ int Template::slots_for(int sites) const {
     Coord room = width(sites) - 2 * first_slot;
     if (room < 0) return 0;
     return static_cast<int>(room / slot_pitch) + 1;
+}
+
+int Template::slots_in_box(int sites) const {
+    int slots = 0;
+    while (slot_x(slots) + diff_half <= width(sites)) ++slots;
+    return std::max(slots, slots_for(sites));
 }
 
 int Template::sites_for(int slots) const {

@@ -46,7 +46,7 @@ struct Template {
     Coord via_m2_long = 0, via_m2_short = 0;
     Coord m2_node_half = 0;      // half height of a lone Metal2 piece that meets the area rule
     int break_slots = 0;         // empty slots between two diffusion islands
-    Coord activ_space = 0;
+    std::vector<std::string> margin_rules;  // the rules that set first_slot
 
     static Template load(const std::string& path, const RuleTable& rules, Coord gate_length);
 
@@ -54,6 +54,8 @@ struct Template {
     Coord slot_x(int slot) const { return first_slot + slot * slot_pitch; }
     Coord metal2_x(int column) const { return metal2_offset + column * site_width; }
     int slots_for(int sites) const;
+    // Slots whose diffusion would still lie inside the cell box, margins ignored.
+    int slots_in_box(int sites) const;
     Coord width(int sites) const { return sites * site_width; }
     // Smallest number of sites that holds this many slots.
     int sites_for(int slots) const;

@@ -22,4 +22,13 @@ inline agmat::Request inverter_request() {
     return agmat::Request::from_json(nlohmann::json::parse(read_text("tests/cases/engine/inv.json")), "inv.json");
 }
 
+// The inverter's request for another netlist, with a stack factor of 1.2 as the library's gates have.
+inline agmat::Request cell_request(const std::string& cell, const std::string& netlist = "") {
+    auto j = nlohmann::json::parse(read_text("tests/cases/engine/inv.json"));
+    j["cell"] = cell;
+    j["netlist"] = netlist.empty() ? "cells/" + cell + ".spice" : netlist;
+    j["sizing"]["stack"] = 1.2;
+    return agmat::Request::from_json(j, cell + ".json");
+}
+
 inline agmat::Template plain_template(const agmat::RuleTable& rules) { return agmat::Template::load(template_path, rules, 130); }

@@ -64,3 +64,18 @@ TEST_CASE("the self-check fails a net drawn in two pieces and passes it joined t
     through.shapes.push_back({Layer::Metal1, {970, 20, 1130, 600}, "A"});
     CHECK(self_check(through, rules).empty());
 }
+
+TEST_CASE("the self-check fails two contacts of one net that meet, and passes them at Cnt.b") {
+    RuleTable rules = RuleTable::load(rules_path);
+    auto contacts = [](Coord gap) {
+        Drawing d;
+        d.shapes.push_back({Layer::Cont, {0, 0, 160, 160}, "A"});
+        d.shapes.push_back({Layer::Cont, {160 + gap, 0, 320 + gap, 160}, "A"});
+        return d;
+    };
+    CHECK(self_check(contacts(180), rules).size() == 1);  // apart, the net is in two pieces
+    auto merged = self_check(contacts(-60), rules);
+    CHECK(std::find_if(merged.begin(), merged.end(), [](const std::string& f) { return f.rfind("Cnt.b between", 0) == 0; }) != merged.end());
+    auto near = self_check(contacts(175), rules);
+    CHECK(std::find_if(near.begin(), near.end(), [](const std::string& f) { return f.rfind("Cnt.b between", 0) == 0; }) != near.end());
+}

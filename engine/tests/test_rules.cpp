@@ -57,3 +57,21 @@ TEST_CASE("a template that breaks the rule table is refused with the rule") {
     RuleTable rules = RuleTable::parse(j.dump(), "wide_m1.json");
     CHECK_THROWS_WITH_AS(plain_template(rules), doctest::Contains("M1.b"), std::runtime_error);
 }
+
+TEST_CASE("Act.c holds across two gates in neighbouring slots, and a rule 5 nm wider is refused") {
+    auto with_act_c = [](double um) {
+        auto j = nlohmann::json::parse(read_text(rules_path));
+        for (auto& rule : j["rules"])
+            if (rule["name"] == "Act.c") rule["value"] = um;
+        return RuleTable::parse(j.dump(), "act_c.json");
+    };
+    CHECK_NOTHROW(plain_template(with_act_c(0.23)));
+    CHECK_THROWS_WITH_AS(plain_template(with_act_c(0.235)), doctest::Contains("Act.c"), std::runtime_error);
+}
+
+TEST_CASE("the template names the rules that set its first slot") {
+    RuleTable rules = RuleTable::load(rules_path);
+    Template t = plain_template(rules);
+    CHECK(t.margin_rules == std::vector<std::string>{"pSD.a", "pSD.d", "Cnt.a", "Cnt.c"});
+    CHECK(t.first_slot == snap_up((rules.nm("pSD.a") + 1) / 2 + rules.nm("pSD.d") + rules.nm("Cnt.a") / 2 + rules.nm("Cnt.c"), 50));
+}

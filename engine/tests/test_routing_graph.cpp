@@ -33,7 +33,7 @@ TEST_CASE("landings sit only on Metal2 columns and Metal1 tracks, inside the cel
     RuleTable rules = RuleTable::load(rules_path);
     Template t = plain_template(rules);
     SizedCell cell = prepare(inverter_request()).cell;
-    Grid g = build_grid(cell, t, rules, 4, false);
+    RoutingGraph g = build_routing_graph(cell, t, rules, 4);
     int landings = 0;
     for (const auto& e : g.elements) {
         if (e.kind != Kind::Access) continue;
@@ -50,7 +50,7 @@ TEST_CASE("landings sit only on Metal2 columns and Metal1 tracks, inside the cel
 TEST_CASE("every conflict names a rule of the table or a short") {
     RuleTable rules = RuleTable::load(rules_path);
     Template t = plain_template(rules);
-    Grid g = build_grid(prepare(inverter_request()).cell, t, rules, 4, false);
+    RoutingGraph g = build_routing_graph(prepare(inverter_request()).cell, t, rules, 4);
     REQUIRE_FALSE(g.conflicts.empty());
     for (const auto& c : g.conflicts) CHECK((c.rule == "short" || rules.has(c.rule)));
 }
@@ -65,7 +65,7 @@ TEST_CASE("a relaxed Metal1 spacing lets more pairs of elements carry two nets")
     SizedCell cell = prepare(inverter_request()).cell;
     auto count = [&](const RuleTable& r) {
         int n = 0;
-        for (const auto& c : build_grid(cell, t, r, 4, false).conflicts) n += c.rule == "M1.b";
+        for (const auto& c : build_routing_graph(cell, t, r, 4).conflicts) n += c.rule == "M1.b";
         return n;
     };
     CHECK(count(relaxed) < count(rules));
@@ -83,4 +83,22 @@ TEST_CASE("a one-contact diffusion's Metal1 meets M1.d alone, and a three-contac
     CHECK(narrow.area_nm2() >= rules.nm2("M1.d"));
     CHECK(narrow.height() == 565);
     CHECK(wide.height() == 3 * 160 + 2 * 180 + 2 * 50);  // three contacts and their end caps
+}
+
+TEST_CASE("two pads of one gate at different offsets may not both be drawn, even on one net") {
+    RuleTable rules = RuleTable::load(rules_path);
+    Template t = plain_template(rules);
+    RoutingGraph g = build_routing_graph(prepare(inverter_request()).cell, t, rules, 4);
+    std::vector<int> pads;
+    for (size_t e = 0; e < g.elements.size(); ++e)
+        if (g.elements[e].kind == Kind::GateContact && g.elements[e].row == Row::N && g.elements[e].slot == 1) pads.push_back(static_cast<int>(e));
+    REQUIRE(pads.size() == 3);
+    int pairs = 0;
+    for (const auto& c : g.conflicts)
+        if (std::count(pads.begin(), pads.end(), c.a) && std::count(pads.begin(), pads.end(), c.b)) {
+            ++pairs;
+            CHECK(c.rule == "Cnt.b");
+            CHECK_FALSE(c.same_net_ok);
+        }
+    CHECK(pairs == 3);
 }

@@ -1,4 +1,4 @@
-#include "grid.hpp"
+#include "routing_graph.hpp"
 
 #include <algorithm>
 #include <set>
@@ -6,35 +6,6 @@
 #include <stdexcept>
 
 namespace agmat {
-
-const char* kind_name(Kind kind) {
-    switch (kind) {
-    case Kind::Rail: return "rail";
-    case Kind::GateStub: return "gate";
-    case Kind::GateContact: return "gate contact";
-    case Kind::PolyBridge: return "poly bridge";
-    case Kind::DiffContact: return "diffusion contact";
-    case Kind::M1Node: return "Metal1 node";
-    case Kind::M1Across: return "Metal1 across";
-    case Kind::M1Along: return "Metal1 along";
-    case Kind::Access: return "pin access";
-    case Kind::Via: return "Via1";
-    case Kind::M2Node: return "Metal2 node";
-    case Kind::M2Along: return "Metal2 along";
-    }
-    return "?";
-}
-
-std::string Element::label() const {
-    std::string s = kind_name(kind);
-    if (kind == Kind::GateStub || kind == Kind::GateContact || kind == Kind::PolyBridge || kind == Kind::DiffContact)
-        s += row == Row::N ? " N" : " P";
-    if (slot >= 0) s += " slot " + std::to_string(slot) + (slot2 >= 0 ? "-" + std::to_string(slot2) : "");
-    if (column >= 0) s += " column " + std::to_string(column);
-    if (track >= 0) s += " track " + std::to_string(track) + (track2 >= 0 ? "-" + std::to_string(track2) : "");
-    if (!fixed_net.empty()) s += " " + fixed_net;
-    return s;
-}
 
 bool is_vertex(Kind kind) {
     switch (kind) {
@@ -70,7 +41,12 @@ Clash clash_between(const Element& a, const Element& b, const RuleTable& rules) 
             if (sa.layer != sb.layer) continue;
             std::string space = space_rule(sa.layer);
             if (space.empty()) continue;
-            if (joined(sa.rect, sb.rect)) {
+            // Cuts of one net may not merge either: the PDK reads two squares that meet as a ContBar.
+            bool cut = sa.layer == Layer::Cont || sa.layer == Layer::Via1;
+            if (cut && (joined(sa.rect, sb.rect) || too_close(sa.rect, sb.rect, rules.nm(space)))) {
+                c.any = c.cut = true;
+                c.rule = space;
+            } else if (joined(sa.rect, sb.rect)) {
                 c.any = c.overlap = true;
             } else if (too_close(sa.rect, sb.rect, rules.nm(space))) {
                 c.any = true;
@@ -78,7 +54,7 @@ Clash clash_between(const Element& a, const Element& b, const RuleTable& rules) 
                 c.gaps.push_back({sa.layer, bridge(sa.rect, sb.rect), sa.rect, sb.rect});
             }
         }
-    if (c.overlap) c.rule = "short";
+    if (c.overlap && !c.cut) c.rule = "short";
     return c;
 }
 
@@ -115,7 +91,7 @@ struct Builder {
     const SizedCell& cell;
     const Template& t;
     const RuleTable& rules;
-    Grid grid;
+    RoutingGraph grid;
 
     Coord keep(Layer layer) const {
         std::string rule = space_rule(layer);
@@ -140,14 +116,11 @@ struct Builder {
         grid.elements.push_back(std::move(e));
     }
 
-    void build(int sites, bool extend) {
+    void build(int sites) {
         grid.sites = sites;
         grid.width = t.width(sites);
         grid.slots = t.slots_for(sites);
-        int in_box = 0;
-        while (t.slot_x(in_box) + t.diff_half <= grid.width) ++in_box;
-        grid.slots_in_box = std::max(in_box, grid.slots);
-        int slots = extend ? grid.slots_in_box : grid.slots;
+        int slots = grid.slots;
         const Coord h = t.m1_half, H = t.height;
 
         for (Row row : {Row::N, Row::P}) {
@@ -368,7 +341,8 @@ struct Builder {
                         fillers = both;
                     }
                 }
-                if (c.any) grid.conflicts.push_back({std::min(a, b), std::max(a, b), c.rule, c.gaps.empty() || !fillers.empty(), fillers});
+                bool same_net_ok = !c.cut && (c.gaps.empty() || !fillers.empty());
+                if (c.any) grid.conflicts.push_back({std::min(a, b), std::max(a, b), c.rule, same_net_ok, fillers});
             }
         }
     }
@@ -376,9 +350,9 @@ struct Builder {
 
 }  // namespace
 
-Grid build_grid(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, int sites, bool extend_for_core) {
+RoutingGraph build_routing_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, int sites) {
     Builder b{cell, tmpl, rules, {}};
-    b.build(sites, extend_for_core);
+    b.build(sites);
     return std::move(b.grid);
 }
 

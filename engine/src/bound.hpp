@@ -18,6 +18,7 @@ struct Bound {
     RowBound rows[2];
     int slots = 0;
     int sites = 0;
+    int break_slots = 0;  // empty slots between two islands
 };
 
 // Nets that may sit uncontacted between two gates of a row: exactly two diffusion terminals in

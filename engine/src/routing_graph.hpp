@@ -32,8 +32,6 @@ enum class Kind {
     M2Along,
 };
 
-const char* kind_name(Kind kind);
-
 struct Element {
     Kind kind = Kind::M1Node;
     Row row = Row::N;
@@ -42,7 +40,6 @@ struct Element {
     std::vector<Shape> shapes;
     std::string fixed_net;  // rails only
     int cost = 0;           // wire length in units of 10 nm
-    std::string label() const;
 };
 
 // Two elements that may not both be drawn as they would be.
@@ -65,9 +62,8 @@ bool is_vertex(Kind kind);
 // Terminals are set by placement or are the rails; they need no second link.
 bool is_terminal(Kind kind);
 
-struct Grid {
+struct RoutingGraph {
     int sites = 0, slots = 0;  // slots usable under the margins
-    int slots_in_box = 0;      // slots that fit inside the cell box at all, for the proof's core
     Coord width = 0;
     std::vector<Element> elements;
     std::vector<Conflict> conflicts;
@@ -76,8 +72,8 @@ struct Grid {
     std::vector<Coord> diff_widths[2];       // width classes of diffusion contacts in each row
 };
 
-// Build every element of a cell `sites` wide, with conflicts and connections derived from the rule table.
-Grid build_grid(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, int sites, bool extend_for_core);
+// Every element of a cell `sites` wide, with conflicts and connections derived from the rule table.
+RoutingGraph build_routing_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, int sites);
 
 // How two elements meet on their shared layers: shapes that overlap may not carry different nets, and
 // shapes closer than the layer's spacing may carry neither different nets nor one net unless a third
@@ -88,6 +84,7 @@ struct Gap {
 };
 struct Clash {
     bool any = false, overlap = false;
+    bool cut = false;  // two Cont or Via1 shapes meet or lie under their spacing, whatever their nets
     std::string rule;  // "short" where shapes overlap, else the spacing rule
     std::vector<Gap> gaps;
 };

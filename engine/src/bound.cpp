@@ -1,4 +1,4 @@
-#include "euler.hpp"
+#include "bound.hpp"
 
 #include <algorithm>
 #include <lemon/connectivity.h>
@@ -27,6 +27,7 @@ std::vector<std::string> shareable_nets(const SizedCell& cell, Row row) {
 
 Bound lower_bound(const SizedCell& cell, const Template& tmpl) {
     Bound bound;
+    bound.break_slots = tmpl.break_slots;
     for (Row row : {Row::N, Row::P}) {
         lemon::ListGraph graph;
         std::map<std::string, lemon::ListGraph::Node> nodes;

@@ -1,0 +1,81 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+#include <z3++.h>
+
+#include "bound.hpp"
+#include "families.hpp"
+#include "layout.hpp"
+#include "netlist.hpp"
+
+namespace agmat {
+
+// Which placements a cell's proof covers: any order, flip and break in each row, or both rows in one
+// common order of gate nets.
+enum class Space { Free, Aligned };
+const char* space_name(Space space);
+Space space_from_name(const std::string& name);
+
+// What the router holds of a master answer: the gate slot and the flip of every device.
+struct Held {
+    std::vector<int> slot[2];
+    std::vector<bool> flipped[2];
+    std::vector<z3::expr> literals;
+};
+
+// The placement variables of both rows at one width and the rules that tie them together. `slots`
+// slots exist and those from `usable` on are forbidden under the margin family, so that a proof below
+// the bound can name the margin.
+class Placement {
+public:
+    Placement(z3::context& ctx, Families& families, const SizedCell& cell, const Template& tmpl, int slots, int usable);
+
+    const std::vector<z3::expr>& rules() const { return rules_; }
+    // Counting constraints from the lower bound: islands, diffusion slots, shared junctions, slot budget.
+    std::vector<z3::expr> counting(const Bound& bound);
+    // Both rows in one common order of gate nets; empty, with the reason in `why`, where the rows'
+    // gate nets differ in number.
+    std::vector<z3::expr> aligned(std::string& why);
+
+    Held held(const z3::model& m) const;
+    // The literals that hold these gate slots and flips.
+    Held hold(const std::vector<int> (&slot)[2], const std::vector<bool> (&flipped)[2]) const;
+    std::vector<SlotContent> row(const z3::model& m, int row) const;
+
+    int slots() const { return slots_; }
+    const std::vector<int>& members(int row) const { return members_[row]; }
+    z3::expr gate_at(int row, int member, int slot) const { return gate_at_[row][member][slot]; }
+    z3::expr any_gate(int row, int slot) const;
+    z3::expr contacted(int row, int slot) const { return contacted_[row][slot]; }
+    // That slot's diffusion carries net n, and its contact is of width class w.
+    const std::map<int, z3::expr>& diffusion_net(int row, int slot) const { return diffusion_net_[row][slot]; }
+    const std::map<Coord, z3::expr>& variant(int row, int slot) const { return variant_[row][slot]; }
+    const std::vector<Coord>& widths(int row) const { return widths_[row]; }
+    int net(const std::string& name) const { return net_index_.at(name); }
+    const std::vector<std::string>& nets() const { return nets_; }
+
+private:
+    z3::context& ctx_;
+    Families& families_;
+    const SizedCell& cell_;
+    int slots_ = 0;
+    std::vector<std::string> nets_;
+    std::map<std::string, int> net_index_;
+    std::vector<z3::expr> rules_;
+
+    std::vector<int> members_[2];                            // transistor indices of each row
+    std::vector<std::vector<z3::expr>> gate_at_[2];          // [member][slot]
+    std::vector<z3::expr> flip_[2];
+    std::vector<z3::expr> contacted_[2], uncontacted_[2];    // [slot]
+    std::vector<std::map<int, z3::expr>> diffusion_net_[2];  // [slot][net]
+    std::vector<std::map<Coord, z3::expr>> variant_[2];      // [slot][width]
+    std::vector<Coord> widths_[2];
+
+    void require(const std::string& family, const z3::expr& e) { rules_.push_back(families_.guard(family, e)); }
+    z3::expr on_side(int row, int member, int net, bool right) const;
+    void build(const Template& tmpl, int usable);
+};
+
+}  // namespace agmat

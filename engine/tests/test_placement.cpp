@@ -1,0 +1,110 @@
+#include <doctest/doctest.h>
+
+#include "support.hpp"
+
+using namespace agmat;
+
+namespace {
+
+int width_of(Request request, bool counting) {
+    request.counting = counting;
+    request.from_sites = 1;
+    request.optimise_rlimit = 1000;
+    nlohmann::json out = solve(request);
+    for (const auto& w : out["summary"]["widths"])
+        if (w["sites"].get<int>() < out["sites"].get<int>()) {
+            // Under the found width the master refutes alone, without a placement for the router.
+            CHECK(w["outcome"] == "refuted");
+            CHECK(w["placements"] == 0);
+        }
+    return out["sites"].get<int>();
+}
+
+WidthRecord place_at(const Request& request, int slots) {
+    Inputs in = prepare(request);
+    Bound bound = lower_bound(in.cell, in.tmpl);
+    return place_only(in, request, bound, 0, slots, slots);
+}
+
+}  // namespace
+
+TEST_CASE("the counting constraints change no width: INV_X1, NAND2_X1 and a stack of three") {
+    for (const auto& request : {inverter_request(), cell_request("NAND2_X1"), cell_request("STACK3", "tests/cases/engine/stack3.spice")}) {
+        CAPTURE(request.cell);
+        int with = width_of(request, true);
+        CHECK(with == width_of(request, false));
+        Inputs in = prepare(request);
+        CHECK(with == lower_bound(in.cell, in.tmpl).sites);
+    }
+}
+
+TEST_CASE("the master alone refuses one slot fewer than the bound and places the cell at the bound") {
+    for (const auto& request : {inverter_request(), cell_request("NAND2_X1"), cell_request("STACK3", "tests/cases/engine/stack3.spice")}) {
+        CAPTURE(request.cell);
+        Inputs in = prepare(request);
+        Bound bound = lower_bound(in.cell, in.tmpl);
+        WidthRecord under = place_at(request, bound.slots - 1);
+        CHECK(under.outcome == "refuted");
+        CHECK(under.placements == 0);
+        CHECK(place_at(request, bound.slots).outcome == "placed");
+
+        Request plain = request;
+        plain.counting = false;
+        CHECK(place_at(plain, bound.slots - 1).outcome == "refuted");
+    }
+}
+
+TEST_CASE("a stack of three is bounded with a spacer slot and drawn with its pads pushed outward") {
+    Request request = cell_request("STACK3", "tests/cases/engine/stack3.spice");
+    request.optimise_rlimit = 1000;
+    Inputs in = prepare(request);
+    Bound bound = lower_bound(in.cell, in.tmpl);
+    CHECK(bound.rows[0].shared_junctions == 1);
+    CHECK(bound.rows[0].slots == 6);  // contact, gate, spacer, gate, gate, contact
+    nlohmann::json out = solve(request);
+    CHECK(out["sites"] == bound.sites);
+    auto nmos = out["summary"]["rows"]["nmos"].get<std::vector<std::string>>();
+    int gates = 0, shared = 0, pairs = 0;
+    for (size_t s = 0; s < nmos.size(); ++s) {
+        bool gate = nmos[s].rfind("MN", 0) == 0;
+        gates += gate;
+        shared += nmos[s] == "shared";
+        pairs += gate && s + 1 < nmos.size() && nmos[s + 1].rfind("MN", 0) == 0;
+    }
+    CHECK(gates == 3);
+    CHECK(shared + pairs == 2);
+    CHECK(pairs <= 1);
+
+    // Two gate pads in neighbouring slots sit pushed apart, one Gat.b between them.
+    std::vector<std::pair<Coord, Coord>> pads;
+    Coord pad = 2 * in.tmpl.pad_half;
+    for (const auto& s : out["shapes"])
+        if (s["layer"] == "GatPoly") {
+            auto r = s["rect"].get<std::vector<Coord>>();
+            if (r[2] - r[0] == pad && r[3] - r[1] == pad && r[1] < in.tmpl.track_y(in.tmpl.ring_track)) pads.push_back({r[0], r[2]});
+        }
+    std::sort(pads.begin(), pads.end());
+    if (pairs == 1) {
+        bool pushed = false;
+        for (size_t i = 0; i + 1 < pads.size(); ++i) pushed |= pads[i + 1].first - pads[i].second == in.rules.nm("Gat.b");
+        CHECK(pushed);
+    }
+}
+
+TEST_CASE("the aligned space holds both rows to one gate order") {
+    Request request = cell_request("CROSSED", "tests/cases/engine/crossed.spice");
+    Inputs in = prepare(request);
+    Bound bound = lower_bound(in.cell, in.tmpl);
+    CHECK(place_at(request, bound.slots).outcome == "placed");
+    request.space = Space::Aligned;
+    WidthRecord aligned = place_at(request, bound.slots);
+    CHECK(aligned.outcome == "refuted");
+    CHECK(std::find(aligned.core.begin(), aligned.core.end(), "space") != aligned.core.end());
+    CHECK(place_at(request, bound.slots + 2).outcome == "placed");
+}
+
+TEST_CASE("a cell with more NMOS than PMOS gates on a net can't be aligned, and says so") {
+    Request request = cell_request("NMOS_HEAVY", "tests/cases/engine/nmos_heavy.spice");
+    request.space = Space::Aligned;
+    CHECK_THROWS_WITH_AS(solve(request), doctest::Contains("net B has 1 NMOS and 0 PMOS gates"), StepError);
+}

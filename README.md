@@ -2,7 +2,7 @@
 
 AGMAT is a library of tapped, guard-ringed standard cells for IHP SG13G2 (the open 130 nm SiGe process), sized for matched rise and fall delay, for clock and timing paths where skew is jitter. Every cell is placed and routed by an exact solver and drawn by a thin KLayout PCell. The solver proves that no narrower cell exists on the row's grid.
 
-A cell starts as a transistor topology in `cells/CELL.spice`, with widths in units of a base width, and its drive, Wp/Wn ratio and stack factor in `cells/sizing.toml`. The engine (`engine/`, C++17 with z3 and LEMON) sizes it, bounds its width from the diffusion graphs, places both transistor rows and routes every net in one z3 model, and proves the width by showing that one site less is unsatisfiable. The KLayout library `AGMAT` has one PCell, `AgmatCell`, which runs the engine and draws the shapes it returns. The LVS reference (`build/schematic/CELL.spice`) is written from the topology and the sizing, never from the layout.
+A cell starts as a transistor topology in `cells/CELL.spice`, with widths in units of a base width, and its drive, Wp/Wn ratio, stack factor and placement space in `cells/sizing.toml`. The engine (`engine/`, C++17 with z3 and LEMON) sizes it and bounds its width from the diffusion graphs. At each width from the bound upward, a z3 master proposes placements of both transistor rows and a second z3 solver routes each one. A width is found, refuted or exhausted, and an exhausted width stops the build. The KLayout library `AGMAT` has one PCell, `AgmatCell`, which runs the engine and draws the shapes it returns. The LVS reference (`build/schematic/CELL.spice`) is written from the topology and the sizing, never from the layout.
 
 The row template has its own 0.48 x 5.04 um site, `agmat12t`, so these cells do not abut the kit's sg13g2_stdcell. doc/spec.rst gives the site, rails, tracks and bands.
 
@@ -19,7 +19,7 @@ make test   # runs the engine and Python tests, then the sign-off
 
 The sign-off is `signoff`, a command that this project needs on the PATH and does not contain. `make test` ends with `signoff run signoff/agmat.toml` and prints `signoff/pending`, the list of items that are not built or not met yet. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the best verdict is `SIGNOFF OPEN`, and no release is cut.
 
-Other targets: `make schematics` writes the LVS references, `make cells` draws the GDS and LEF, `make views` copies the LEF just built over the committed `views/lef`, and `make bench` prints, for each cell, the lower bound, the proved width and the rlimit and time of every solve.
+Other targets: `make schematics` writes the LVS references, `make cells` draws the GDS and LEF, `make views` copies the LEF just built over the committed `views/lef`, and `make bench` prints, for each cell, the lower bound, the width and how it was proved, the rlimit of placement, routing, proof and optimisation, the placements tried and refuted, and the time on one core.
 
 ## The cells
 
@@ -27,10 +27,11 @@ Other targets: `make schematics` writes the LVS references, `make cells` draws t
 |---|---|---|
 | INV_X1 | Y = !A | drawn; 4 sites (1.92 x 5.04 um) against 3 sites at 3.78 um high for sg13g2_inv_1 |
 | FILL | rails, wells, pSD and ring sides | drawn; 1 site |
-| NAND2_X1, AOI21_X1, DFFR_X1 | | not drawn yet |
+| NAND2_X1 | Y = !(A & B) | drawn; 6 sites (2.88 x 5.04 um) against 4 sites at 3.78 um high for sg13g2_nand2_1 |
+| AOI21_X1, DFFR_X1 | | not drawn yet |
 | INV_X4, BUF_X2, NOR2_X1, OAI21_X1, MUX2_X1, TIE, TAP | | not drawn yet |
 
-The widths above are those that `make bench` prints; the engine proves each one by showing that one site less is unsatisfiable. Liberty, Verilog, the skew benches, the reduced supply and the routed block are not built yet; signoff/pending lists each.
+The widths above are those that `make bench` prints. doc/spec.rst gives how each width is proved. Liberty, Verilog, the skew benches, the reduced supply and the routed block are not built yet; signoff/pending lists each.
 
 ## Repository
 
