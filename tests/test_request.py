@@ -67,20 +67,13 @@ def test_an_unsatisfiable_solve_exits_non_zero_naming_the_cell(project):
     assert "agmat: INV_X1: width: no layout up to 3 sites: the lower bound is 4 sites" in done.stderr
 
 
-def test_an_rlimit_of_one_exits_non_zero_naming_the_cell(project):
-    req = engine.request("INV_X1", root=project)
-    req["rlimit"] = 1
+@pytest.mark.parametrize("cell, rlimit, width", [("INV_X1", 1, 4), ("NAND2_X1", 20000, 6)])
+def test_an_exhausted_width_exits_non_zero_naming_the_cell_and_the_width(project, cell, rlimit, width):
+    req = engine.request(cell, root=project)
+    req["rlimit"] = rlimit
     done = run_agmat(project, req)
     assert done.returncode == 1
-    assert "agmat: INV_X1: width 4 sites: exhausted" in done.stderr
-
-
-def test_a_tiny_rlimit_on_nand2_exits_non_zero_naming_the_cell_and_the_width(project):
-    req = engine.request("NAND2_X1", root=project)
-    req["rlimit"] = 20000
-    done = run_agmat(project, req)
-    assert done.returncode == 1
-    assert "agmat: NAND2_X1: width 6 sites: exhausted after" in done.stderr
+    assert f"agmat: {cell}: width {width} sites: exhausted after" in done.stderr
     assert "neither found nor refuted" in done.stderr
     assert done.stdout == ""
 

@@ -281,10 +281,9 @@ void Router::add_paths(const Held& held) {
 
 // Each net of an answer in more than one piece gets a path between two of its terminals, where it
 // has none yet, or else a separating cut between two of its pieces.
-bool Router::join_pieces(const z3::model& m) {
+bool Router::join_pieces(const std::vector<int>& net) {
     const auto& el = graph_.elements;
     int count = static_cast<int>(el.size());
-    std::vector<int> net = answer_nets(m);
     auto carries = [&](int l, int n) {
         const Link& link = graph_.links[l];
         return net[link.a] == n && net[link.b] == n && (link.element < 0 || net[link.element] == n);
@@ -373,11 +372,10 @@ bool Router::join_pieces(const z3::model& m) {
     return added || !cuts.empty();
 }
 
-std::vector<z3::expr> Router::area_cuts(const z3::model& m) {
+std::vector<z3::expr> Router::area_cuts(const std::vector<int>& net) {
     // Metal1 pieces of one net, from the drawn shapes of the elements that the answer uses
     const auto& el = graph_.elements;
     int count = static_cast<int>(el.size());
-    std::vector<int> net = answer_nets(m);
     auto metal = [&](int e) {
         std::vector<Rect> out;
         for (const auto& s : el[e].shapes)
@@ -437,8 +435,9 @@ z3::check_result Router::solve(const std::vector<z3::expr>& held, Budget& budget
         z3::check_result r = check(solver_, assumptions, budget);
         if (r != z3::sat) return r;
         z3::model m = solver_.get_model();
-        if (join_pieces(m)) continue;
-        auto cuts = area_cuts(m);
+        std::vector<int> nets = answer_nets(m);
+        if (join_pieces(nets)) continue;
+        auto cuts = area_cuts(nets);
         if (!cuts.empty()) {
             for (const auto& c : cuts) solver_.add(c);
             stats_.cuts += static_cast<int>(cuts.size());

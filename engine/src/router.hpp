@@ -76,8 +76,9 @@ private:
 
     void add_paths(const Held& held);
     void add_path(int n, int from, int to);
-    bool join_pieces(const z3::model& m);
-    std::vector<z3::expr> area_cuts(const z3::model& m);
+    // Both take the net of every element in an answer.
+    bool join_pieces(const std::vector<int>& net);
+    std::vector<z3::expr> area_cuts(const std::vector<int>& net);
     z3::check_result solve(const std::vector<z3::expr>& held, Budget& budget);
 };
 
