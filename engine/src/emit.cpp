@@ -183,7 +183,7 @@ std::vector<std::string> self_check(const Drawing& d, const RuleTable& rules) {
             for (size_t j = i + 1; j < shapes.size(); ++j) {
                 const Rect &a = shapes[i]->rect, &b = shapes[j]->rect;
                 bool other_net = shapes[i]->net != shapes[j]->net || shapes[i]->net.empty();
-                bool cut = layer == Layer::Cont || layer == Layer::Via1;
+                bool cut = is_cut(layer);
                 if ((other_net || cut) && (joined(a, b) || too_close(a, b, space))) {
                     faults.push_back(names.second + " between " + (shapes[i]->net.empty() ? "?" : shapes[i]->net) + " at " + where(a) +
                                      " and " + (shapes[j]->net.empty() ? "?" : shapes[j]->net) + " at " + where(b));

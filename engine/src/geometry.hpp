@@ -14,6 +14,8 @@ using Coord = std::int64_t;
 enum class Layer { Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD, NWell, prBoundary, Count };
 
 const char* layer_name(Layer layer);
+// Cut layers, whose shapes stay apart even on one net
+inline bool is_cut(Layer layer) { return layer == Layer::Cont || layer == Layer::Via1; }
 Layer layer_from_name(const std::string& name);
 
 struct Rect {

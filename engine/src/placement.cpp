@@ -255,7 +255,7 @@ std::vector<z3::expr> Placement::aligned(std::string& why) {
         for (auto& [p, list] : of_p) out.push_back(families_.guard("space", exactly_one(ctx_, list)));
     }
     for (size_t a = 0; a < matches.size(); ++a)
-        for (size_t b = 0; b < matches.size(); ++b) {
+        for (size_t b = a + 1; b < matches.size(); ++b) {
             if (a == b || matches[a].n == matches[b].n || matches[a].p == matches[b].p) continue;
             z3::expr n_before = position(0, matches[a].n) < position(0, matches[b].n);
             z3::expr p_before = position(1, matches[a].p) < position(1, matches[b].p);

@@ -35,8 +35,8 @@ public:
     const std::vector<z3::expr>& rules() const { return rules_; }
     // Counting constraints from the lower bound: islands, diffusion slots, shared junctions, slot budget.
     std::vector<z3::expr> counting(const Bound& bound);
-    // Both rows in one common order of gate nets; empty, with the reason in `why`, where the rows'
-    // gate nets differ in number.
+    // Both rows in one common order of gate nets. Where the rows' gate nets differ in number no order
+    // can hold, and `why` says so; a cell with one gate per row needs no constraint at all.
     std::vector<z3::expr> aligned(std::string& why);
 
     Held held(const z3::model& m) const;

@@ -42,7 +42,7 @@ Clash clash_between(const Element& a, const Element& b, const RuleTable& rules) 
             std::string space = space_rule(sa.layer);
             if (space.empty()) continue;
             // Cuts of one net may not merge either: the PDK reads two squares that meet as a ContBar.
-            bool cut = sa.layer == Layer::Cont || sa.layer == Layer::Via1;
+            bool cut = is_cut(sa.layer);
             if (cut && (joined(sa.rect, sb.rect) || too_close(sa.rect, sb.rect, rules.nm(space)))) {
                 c.any = c.cut = true;
                 c.rule = space;

@@ -26,6 +26,9 @@ std::vector<std::string> family_names(const z3::expr_vector& core, const Familie
 
 // One width: a master that proposes placements and a router that routes each with it held.
 class WidthSearch {
+    // First, so that every expression below, `held` too, is released before the context.
+    z3::context ctx_;
+
 public:
     WidthSearch(const Inputs& in, const Request& request, const Bound& bound, int sites, int slots, int usable, bool route)
         : families_(ctx_), master_(ctx_) {
@@ -40,7 +43,7 @@ public:
         // once they are used up: the guide orders the search and never narrows the proof.
         std::string why;
         std::vector<z3::expr> aligned = placement_->aligned(why);
-        if (request.space == Space::Aligned && aligned.empty())
+        if (request.space == Space::Aligned && !why.empty())
             throw StepError(in.cell.name, "placement", "the aligned space needs as many NMOS as PMOS gates on each net, and " + why);
         if (request.space == Space::Aligned) {
             for (const auto& r : aligned) master_.add(r);
@@ -111,7 +114,6 @@ public:
     Held held;
 
 private:
-    z3::context ctx_;
     Families families_;
     std::unique_ptr<Placement> placement_;
     z3::solver master_;

@@ -103,6 +103,15 @@ TEST_CASE("the aligned space holds both rows to one gate order") {
     CHECK(place_at(request, bound.slots + 2).outcome == "placed");
 }
 
+TEST_CASE("an inverter in the aligned space needs no constraint and keeps its width") {
+    Request request = inverter_request();
+    request.space = Space::Aligned;
+    request.optimise_rlimit = 1000;
+    nlohmann::json out = solve(request);
+    CHECK(out["sites"] == 4);
+    CHECK(out["summary"]["space"] == "aligned");
+}
+
 TEST_CASE("a cell with more NMOS than PMOS gates on a net can't be aligned, and says so") {
     Request request = cell_request("NMOS_HEAVY", "tests/cases/engine/nmos_heavy.spice");
     request.space = Space::Aligned;
