@@ -57,8 +57,10 @@ signoff: all
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	@start=$$(date +%s); signoff run signoff/agmat.toml && echo "time: signoff $$(( $$(date +%s) - start )) s"
 
+# The library's cells and those still to come, each solved afresh on one core
+BENCH_CELLS := $(CELLS) AOI21_X1
 bench: engine
-	$(PYTHON) engine/bench.py $(CELLS)
+	$(PYTHON) engine/bench.py $(BENCH_CELLS)
 
 clean:
 	rm -rf build

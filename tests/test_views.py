@@ -24,22 +24,6 @@ def test_every_lef_says_it_is_generated_and_has_its_site():
     assert "CLASS CORE SPACER ;" in (ROOT / "views/lef/FILL.lef").read_text()
 
 
-def test_every_signal_pin_holds_a_via1_landing_on_both_grids():
-    """Each signal pin has a rectangle of the Via1_XX Metal1 pad centred on a Metal2 column and a Metal1 track."""
-    for cell, pin in (("INV_X1", "A"), ("INV_X1", "Y"), ("NAND2_X1", "A"), ("NAND2_X1", "B"), ("NAND2_X1", "Y")):
-        text = (ROOT / f"views/lef/{cell}.lef").read_text()
-        body = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", text, re.S).group(1)
-        landings = []
-        for x1, y1, x2, y2 in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", body):
-            x1, y1, x2, y2 = map(float, (x1, y1, x2, y2))
-            if round(x2 - x1, 3) == 0.29 and round(y2 - y1, 3) == 0.21:
-                landings.append(((x1 + x2) / 2, (y1 + y2) / 2))
-        assert landings, (cell, pin)
-        for x, y in landings:
-            assert abs((x - 0.24) / 0.48 - round((x - 0.24) / 0.48)) < 1e-6, (cell, pin, x)
-            assert abs(y / 0.42 - round(y / 0.42)) < 1e-6, (cell, pin, y)
-
-
 def test_a_cell_drawn_twice_is_byte_equal(tmp_path):
     outputs = []
     for run in range(2):

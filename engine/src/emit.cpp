@@ -233,6 +233,43 @@ std::vector<std::string> self_check(const Drawing& d, const RuleTable& rules) {
     return faults;
 }
 
+std::vector<std::pair<Coord, Coord>> pin_landings(const Drawing& d, const Template& t, const RuleTable& rules, const Pin& pin) {
+    Coord m1_space = rules.nm("M1.b"), m2_space = rules.nm("M2.b"), keep = (m2_space + 1) / 2;
+    auto covered = [&](const Rect& strip) {
+        std::vector<Rect> parts;
+        for (const auto& r : pin.metal1) {
+            Rect c{std::max(r.x1, strip.x1), std::max(r.y1, strip.y1), std::min(r.x2, strip.x2), std::min(r.y2, strip.y2)};
+            if (!c.empty()) parts.push_back(c);
+        }
+        return union_area(parts) == strip.area_nm2();
+    };
+    auto clear = [&](const Rect& r, Layer layer, Coord space) {
+        for (const auto& s : d.shapes)
+            if (s.layer == layer && s.purpose == "drawing" && s.net != pin.name && (joined(s.rect, r) || too_close(s.rect, r, space))) return false;
+        return true;
+    };
+    std::vector<std::pair<Coord, Coord>> out;
+    for (int j = 0; t.metal2_x(j) < d.width; ++j)
+        for (int k = 1; k < t.tracks; ++k) {
+            Coord x = t.metal2_x(j), y = t.track_y(k);
+            Rect pad = centred(x, y, t.via_m1_long, t.via_m1_short);
+            Rect m2_pad = centred(x, y, t.via_m2_short, t.via_m2_long), m2_node = centred(x, y, t.m2_half, t.m2_node_half);
+            bool inside = true;
+            for (const Rect& r : {m2_pad, m2_node}) inside &= r.x1 >= keep && r.x2 <= d.width - keep && r.y1 >= keep && r.y2 <= d.height - keep;
+            if (inside && covered(centred(x, y, t.via_m1_long, t.m1_half)) && clear(pad, Layer::Metal1, m1_space) &&
+                clear(m2_pad, Layer::Metal2, m2_space) && clear(m2_node, Layer::Metal2, m2_space))
+                out.push_back({x, y});
+        }
+    return out;
+}
+
+std::vector<std::string> pin_faults(const Drawing& d, const Template& t, const RuleTable& rules) {
+    std::vector<std::string> faults;
+    for (const auto& pin : d.pins)
+        if (pin.use == "SIGNAL" && pin_landings(d, t, rules, pin).empty()) faults.push_back("pin " + pin.name + " has no legal Via1 landing");
+    return faults;
+}
+
 std::string cell_lef(const Drawing& d, const Template& t, bool spacer) {
     std::ostringstream out;
     auto rect = [&](const Rect& r) { return "RECT " + um(r.x1) + " " + um(r.y1) + " " + um(r.x2) + " " + um(r.y2) + " ;"; };

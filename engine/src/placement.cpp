@@ -213,13 +213,14 @@ std::vector<z3::expr> Placement::counting(const Bound& bound) {
     return out;
 }
 
+z3::expr Placement::position(int row, int m) const {
+    z3::expr sum = ctx_.int_val(0);
+    for (int s = 1; s < slots_; ++s) sum = sum + z3::ite(gate_at_[row][m][s], ctx_.int_val(s), ctx_.int_val(0));
+    return sum;
+}
+
 std::vector<z3::expr> Placement::aligned(std::string& why) {
     std::vector<z3::expr> out;
-    auto position = [&](int row, int m) {
-        z3::expr sum = ctx_.int_val(0);
-        for (int s = 1; s < slots_; ++s) sum = sum + z3::ite(gate_at_[row][m][s], ctx_.int_val(s), ctx_.int_val(0));
-        return sum;
-    };
     std::map<std::string, std::vector<int>> by_gate[2];
     for (int row = 0; row < 2; ++row)
         for (size_t m = 0; m < members_[row].size(); ++m) by_gate[row][cell_.transistors[members_[row][m]].gate].push_back(static_cast<int>(m));

@@ -75,6 +75,7 @@ private:
 
     void require(const std::string& family, const z3::expr& e) { rules_.push_back(families_.guard(family, e)); }
     z3::expr on_side(int row, int member, int net, bool right) const;
+    z3::expr position(int row, int member) const;  // the slot of a device's gate
     void build(const Template& tmpl, int usable);
 };
 

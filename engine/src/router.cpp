@@ -16,28 +16,28 @@ Router::Router(z3::context& ctx, Families& families, const SizedCell& cell, cons
     build();
 }
 
-std::vector<int> Router::allowed_nets(const Element& e) const {
+std::vector<int> allowed_nets(const Element& e, const SizedCell& cell, const Placement& placement) {
     std::set<int> out;
     int row = static_cast<int>(e.row);
     switch (e.kind) {
-    case Kind::Rail: out.insert(placement_.net(e.fixed_net)); break;
+    case Kind::Rail: out.insert(placement.net(e.fixed_net)); break;
     case Kind::GateStub:
     case Kind::GateContact:
     case Kind::PolyBridge:
-        for (int i : placement_.members(row)) out.insert(placement_.net(cell_.transistors[i].gate));
+        for (int i : placement.members(row)) out.insert(placement.net(cell.transistors[i].gate));
         break;
     case Kind::DiffContact:
-        for (int i : placement_.members(row)) {
-            out.insert(placement_.net(cell_.transistors[i].drain));
-            out.insert(placement_.net(cell_.transistors[i].source));
+        for (int i : placement.members(row)) {
+            out.insert(placement.net(cell.transistors[i].drain));
+            out.insert(placement.net(cell.transistors[i].source));
         }
         break;
     case Kind::Access:
-        for (const auto& p : cell_.ports)
-            if (p != "VDD" && p != "VSS") out.insert(placement_.net(p));
+        for (const auto& p : cell.ports)
+            if (p != "VDD" && p != "VSS") out.insert(placement.net(p));
         break;
     default:
-        for (size_t n = 0; n < placement_.nets().size(); ++n) out.insert(static_cast<int>(n));
+        for (size_t n = 0; n < placement.nets().size(); ++n) out.insert(static_cast<int>(n));
     }
     return {out.begin(), out.end()};
 }
@@ -49,7 +49,7 @@ void Router::build() {
     uses_.assign(count, {});
     for (int e = 0; e < count; ++e) {
         std::vector<z3::expr> all;
-        for (int n : allowed_nets(el[e])) {
+        for (int n : allowed_nets(el[e], cell_, placement_)) {
             z3::expr u = el[e].kind == Kind::Rail ? ctx_.bool_val(true) : ctx_.bool_const(("use " + std::to_string(e) + " " + nets[n]).c_str());
             uses_[e].emplace(n, u);
             all.push_back(u);
@@ -456,7 +456,7 @@ Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3
     if (r == z3::unknown) return Outcome::Exhausted;
 
     // Split the core into held literals and families, then drop each held literal that the rest
-    // refutes without, each trial under its own small rlimit.
+    // refutes without, each trial under its own small rlimit. A shrink rlimit of 0 keeps the core.
     auto split = [&](const z3::expr_vector& core, std::vector<z3::expr>& kept, std::vector<z3::expr>& given) {
         kept.clear();
         given.clear();
@@ -469,7 +469,7 @@ Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3
     std::vector<z3::expr> kept, given;
     split(solver_.unsat_core(), kept, given);
     for (const auto& candidate : std::vector<z3::expr>(kept)) {
-        if (budget.left() == 0) break;
+        if (shrink_rlimit_ == 0 || budget.left() == 0) break;
         auto it = std::find_if(kept.begin(), kept.end(), [&](const z3::expr& e) { return z3::eq(e, candidate); });
         if (it == kept.end()) continue;
         z3::expr_vector trial = families_.all();

@@ -31,6 +31,9 @@ struct Optimised {
     std::vector<std::string> core;  // families that the proofs of least values needed
 };
 
+// The nets that an element of the routing graph may carry in this cell, as indices of the placement's nets.
+std::vector<int> allowed_nets(const Element& e, const SizedCell& cell, const Placement& placement);
+
 // Routes one held placement at a time in a solver that keeps what it learns across placements:
 // flow paths, cuts and nogoods all hold for every placement.
 class Router {
@@ -41,7 +44,8 @@ public:
            const Placement& placement, unsigned seed, std::uint64_t shrink_rlimit);
 
     // An unroutable placement leaves a nogood over its gate slots and flips, added here and returned
-    // in `nogood` for the master.
+    // in `nogood` for the master. It is the unsat core's, shrunk by a deletion pass where the shrink
+    // rlimit is not 0.
     Outcome route(const Held& held, Budget& budget, std::optional<z3::expr>& nogood);
     // Metal2, then vias, then wire length, each made least in turn with the placement held.
     Optimised optimise(const Held& held, Budget& budget);
@@ -69,7 +73,6 @@ private:
     RouteStats stats_;
 
     void require(const std::string& family, const z3::expr& e) { solver_.add(families_.guard(family, e)); }
-    std::vector<int> allowed_nets(const Element& e) const;
     void build();
     std::optional<z3::expr> link_on(int link, int n, int from) const;
     std::vector<int> answer_nets(const z3::model& m) const;

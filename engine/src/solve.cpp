@@ -1,5 +1,7 @@
 #include "solve.hpp"
 
+#include "crossing.hpp"
+
 #include <chrono>
 #include <cmath>
 #include <memory>
@@ -51,9 +53,13 @@ public:
             guide_ = std::make_unique<z3::expr>(ctx_.bool_const("guide aligned"));
             for (const auto& r : aligned) master_.add(z3::implies(*guide_, r));
         }
-        if (route)
-            router_ = std::make_unique<Router>(ctx_, families_, in.cell, in.rules, build_routing_graph(in.cell, in.tmpl, in.rules, sites),
-                                               *placement_, request.seed, request.shrink_rlimit);
+        if (route) {
+            RoutingGraph graph = build_routing_graph(in.cell, in.tmpl, in.rules, sites);
+            if (request.crossing)
+                for (const auto& r : crossing_rules(ctx_, families_, *placement_, in.cell, graph, in.tmpl)) master_.add(r);
+            router_ = std::make_unique<Router>(ctx_, families_, in.cell, in.rules, std::move(graph), *placement_, request.seed,
+                                               request.shrink_rlimit);
+        }
     }
 
     // Placements until one routes, the master refutes the rest, or the rlimit runs out.
@@ -187,8 +193,8 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
     } catch (const std::runtime_error& e) {
         throw std::runtime_error(origin + ": " + e.what());
     }
-    if (r.rlimit == 0 || r.shrink_rlimit == 0 || r.optimise_rlimit == 0)
-        throw std::runtime_error(origin + ": rlimit, shrink_rlimit and optimise_rlimit must be positive counts");
+    if (r.rlimit == 0 || r.optimise_rlimit == 0)
+        throw std::runtime_error(origin + ": rlimit and optimise_rlimit must be positive counts");
     return r;
 }
 
@@ -272,6 +278,7 @@ nlohmann::json solve(const Request& request) {
     Layout layout = kept->router().layout();
     Drawing drawing = draw(cell, t, layout);
     auto faults = self_check(drawing, in.rules);
+    for (const auto& f : pin_faults(drawing, t, in.rules)) faults.push_back(f);
     if (!faults.empty()) {
         std::string text;
         for (size_t i = 0; i < faults.size() && i < 8; ++i) text += (i ? "; " : "") + faults[i];

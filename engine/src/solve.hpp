@@ -37,6 +37,8 @@ struct Request {
     // below the bound, each of which it must then refute alone.
     bool counting = true;
     int from_sites = 0;
+    // For tests of the crossing rules only: the master without them.
+    bool crossing = true;
 
     static Request from_json(const nlohmann::json& j, const std::string& origin);
 };

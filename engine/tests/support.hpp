@@ -32,3 +32,40 @@ inline agmat::Request cell_request(const std::string& cell, const std::string& n
 }
 
 inline agmat::Template plain_template(const agmat::RuleTable& rules) { return agmat::Template::load(template_path, rules, 130); }
+
+namespace agmat {
+
+// A placement by its gate slots and flips
+struct Candidate {
+    std::vector<int> slot[2];
+    std::vector<bool> flipped[2];
+};
+
+// The first placements that the master gives at this width, told apart by gate slots and flips.
+inline std::vector<Candidate> placements(const Inputs& in, const Bound& bound, int sites, size_t count) {
+    z3::context ctx;
+    Families families(ctx);
+    int slots = in.tmpl.slots_for(sites);
+    Placement placement(ctx, families, in.cell, in.tmpl, slots, slots);
+    z3::solver master(ctx);
+    master.set(solver_params(ctx, 0));
+    for (const auto& r : placement.rules()) master.add(r);
+    for (const auto& r : placement.counting(bound)) master.add(r);
+    std::vector<Candidate> out;
+    Budget budget{200000000, 0};
+    while (out.size() < count && check(master, families.all(), budget) == z3::sat) {
+        Held h = placement.held(master.get_model());
+        Candidate c;
+        for (int row = 0; row < 2; ++row) {
+            c.slot[row] = h.slot[row];
+            c.flipped[row] = h.flipped[row];
+        }
+        out.push_back(c);
+        std::vector<z3::expr> other;
+        for (const auto& l : h.literals) other.push_back(!l);
+        master.add(any_of(ctx, other));
+    }
+    return out;
+}
+
+}  // namespace agmat

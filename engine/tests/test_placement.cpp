@@ -54,7 +54,7 @@ TEST_CASE("the master alone refuses one slot fewer than the bound and places the
     }
 }
 
-TEST_CASE("a stack of three is bounded with a spacer slot and drawn with its pads pushed outward") {
+TEST_CASE("a stack of three is bounded with a spacer slot and a pair, and solved at the bound") {
     Request request = cell_request("STACK3", "tests/cases/engine/stack3.spice");
     request.optimise_rlimit = 1000;
     Inputs in = prepare(request);
@@ -74,21 +74,43 @@ TEST_CASE("a stack of three is bounded with a spacer slot and drawn with its pad
     CHECK(gates == 3);
     CHECK(shared + pairs == 2);
     CHECK(pairs <= 1);
+}
 
-    // Two gate pads in neighbouring slots sit pushed apart, one Gat.b between them.
-    std::vector<std::pair<Coord, Coord>> pads;
-    Coord pad = 2 * in.tmpl.pad_half;
-    for (const auto& s : out["shapes"])
-        if (s["layer"] == "GatPoly") {
-            auto r = s["rect"].get<std::vector<Coord>>();
-            if (r[2] - r[0] == pad && r[3] - r[1] == pad && r[1] < in.tmpl.track_y(in.tmpl.ring_track)) pads.push_back({r[0], r[2]});
-        }
-    std::sort(pads.begin(), pads.end());
-    if (pairs == 1) {
-        bool pushed = false;
-        for (size_t i = 0; i + 1 < pads.size(); ++i) pushed |= pads[i + 1].first - pads[i].second == in.rules.nm("Gat.b");
-        CHECK(pushed);
+// At the bound the PMOS row sets the width and leaves the NMOS row a slot to spare, so the solve
+// above need not pair two gates. Here the NMOS row is held to its six slots: contact, gate, spacer,
+// gate, gate, contact.
+TEST_CASE("a stack of three held to its fewest slots routes with the pair's pads pushed outward") {
+    Request request = cell_request("STACK3", "tests/cases/engine/stack3.spice");
+    Inputs in = prepare(request);
+    Bound bound = lower_bound(in.cell, in.tmpl);
+    int slots = in.tmpl.slots_for(bound.sites);
+    z3::context ctx;
+    Families families(ctx);
+    Placement placement(ctx, families, in.cell, in.tmpl, slots, slots);
+    Router router(ctx, families, in.cell, in.rules, build_routing_graph(in.cell, in.tmpl, in.rules, bound.sites), placement, 0, 0);
+    // MN1 to MN3 at 1, 3 and 4, all flipped; MP1 to MP3 at 1, 3 and 5
+    std::vector<int> slot[2] = {{1, 3, 4}, {1, 3, 5}};
+    std::vector<bool> flipped[2] = {{true, true, true}, {true, false, true}};
+    Budget budget{request.rlimit, 0};
+    std::optional<z3::expr> nogood;
+    REQUIRE(router.route(placement.hold(slot, flipped), budget, nogood) == Router::Outcome::Routed);
+    MESSAGE("routed in rlimit " << budget.spent);
+
+    Layout layout = router.layout();
+    CHECK(layout.rows[0][2].type == SlotContent::Uncontacted);
+    std::map<int, Coord> offset;  // NMOS gate slot -> its pad's offset
+    for (size_t e = 0; e < layout.graph.elements.size(); ++e) {
+        const Element& x = layout.graph.elements[e];
+        if (x.kind == Kind::GateContact && x.row == Row::N && layout.element_net[e] >= 0) offset[x.slot] = x.offset;
     }
+    REQUIRE(offset.count(3) == 1);
+    REQUIRE(offset.count(4) == 1);
+    CHECK(offset[3] == -in.tmpl.pad_shift);
+    CHECK(offset[4] == in.tmpl.pad_shift);
+
+    Drawing drawing = draw(in.cell, in.tmpl, layout);
+    auto faults = self_check(drawing, in.rules);
+    CHECK_MESSAGE(faults.empty(), (faults.empty() ? "" : faults.front()));
 }
 
 TEST_CASE("the aligned space holds both rows to one gate order") {

@@ -1,0 +1,202 @@
+#include "crossing.hpp"
+
+#include <cstdlib>
+#include <map>
+#include <set>
+
+#include "router.hpp"
+
+namespace agmat {
+
+namespace {
+
+Coord centre_x(const Element& e) {
+    Coord lo = e.shapes.front().rect.x1, hi = e.shapes.front().rect.x2;
+    for (const auto& s : e.shapes) {
+        lo = std::min(lo, s.rect.x1);
+        hi = std::max(hi, s.rect.x2);
+    }
+    return (lo + hi) / 2;
+}
+
+// Something the placement fixes on one net: a diffusion contact, a gate, or the pads of a gate that
+// has no other gate of its net in the row to take its poly, of which it must use one.
+struct Obstacle {
+    enum Type { Contact, Gate, Pad } type;
+    int row = 0, slot = 0;
+    Coord width = 0;
+    std::vector<int> elements;  // a link collides with a pad only where it collides with every offset
+};
+
+}  // namespace
+
+std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const Placement& placement, const SizedCell& cell,
+                                     const RoutingGraph& graph, const Template& tmpl) {
+    const auto& el = graph.elements;
+    int count = static_cast<int>(el.size());
+    int nets = static_cast<int>(placement.nets().size());
+    std::vector<z3::expr> out;
+    auto require = [&](const z3::expr& e) { out.push_back(families.guard("crossing", e)); };
+
+    std::vector<std::set<int>> collides(count);
+    for (const auto& c : graph.conflicts) {
+        collides[c.a].insert(c.b);
+        collides[c.b].insert(c.a);
+    }
+    std::vector<std::set<int>> allowed(count);
+    for (int e = 0; e < count; ++e) {
+        auto a = allowed_nets(el[e], cell, placement);
+        allowed[e].insert(a.begin(), a.end());
+    }
+
+    // A gate that is its net's only gate in the row must be contacted where it lies, unless the net
+    // has nothing else to reach: no other gate, no diffusion and no pin.
+    std::map<std::string, int> gates_of[2], terminals;
+    for (int row = 0; row < 2; ++row)
+        for (int i : placement.members(row)) ++gates_of[row][cell.transistors[i].gate];
+    for (const auto& tr : cell.transistors) {
+        ++terminals[tr.gate];
+        ++terminals[tr.drain];
+        ++terminals[tr.source];
+    }
+    auto needs_pad = [&](int row, const std::string& g) { return gates_of[row][g] == 1 && (terminals[g] > 1 || cell.is_port(g)); };
+
+    std::vector<Obstacle> obstacles;
+    std::map<std::pair<int, int>, int> pad_of;  // (row, slot) -> obstacle
+    for (int e = 0; e < count; ++e) {
+        const Element& x = el[e];
+        int row = static_cast<int>(x.row);
+        if (x.kind == Kind::DiffContact) obstacles.push_back({Obstacle::Contact, row, x.slot, x.offset, {e}});
+        if (x.kind == Kind::GateStub) obstacles.push_back({Obstacle::Gate, row, x.slot, 0, {e}});
+        if (x.kind == Kind::GateContact) {
+            auto it = pad_of.find({row, x.slot});
+            if (it == pad_of.end()) {
+                pad_of[{row, x.slot}] = static_cast<int>(obstacles.size());
+                obstacles.push_back({Obstacle::Pad, row, x.slot, 0, {e}});
+            } else {
+                obstacles[it->second].elements.push_back(e);
+            }
+        }
+    }
+    // The obstacle holds its slot on a net other than n.
+    auto elsewhere = [&](const Obstacle& o, int n) {
+        if (o.type == Obstacle::Contact) {
+            const auto& on = placement.diffusion_net(o.row, o.slot);
+            auto it = on.find(n);
+            z3::expr other = it == on.end() ? ctx.bool_val(true) : !it->second;
+            return placement.contacted(o.row, o.slot) && placement.variant(o.row, o.slot).at(o.width) && other;
+        }
+        std::vector<z3::expr> gates;
+        const auto& members = placement.members(o.row);
+        for (size_t m = 0; m < members.size(); ++m) {
+            const std::string& g = cell.transistors[members[m]].gate;
+            if (placement.net(g) == n) continue;
+            if (o.type == Obstacle::Pad && !needs_pad(o.row, g)) continue;
+            gates.push_back(placement.gate_at(o.row, static_cast<int>(m), o.slot));
+        }
+        return any_of(ctx, gates);
+    };
+    // A terminal of net n at this slot, in either row
+    auto terminal = [&](int n, int slot) {
+        std::vector<z3::expr> here;
+        for (int row = 0; row < 2; ++row) {
+            const auto& members = placement.members(row);
+            for (size_t m = 0; m < members.size(); ++m)
+                if (placement.net(cell.transistors[members[m]].gate) == n) here.push_back(placement.gate_at(row, static_cast<int>(m), slot));
+            auto it = placement.diffusion_net(row, slot).find(n);
+            if (it != placement.diffusion_net(row, slot).end()) here.push_back(placement.contacted(row, slot) && it->second);
+        }
+        return any_of(ctx, here);
+    };
+
+    std::set<int> supply;
+    for (const auto& x : el)
+        if (x.kind == Kind::Rail) supply.insert(placement.net(x.fixed_net));
+
+    // The links across each line, by track; a link whose ends lie on different tracks stands alone.
+    struct Crossing {
+        std::vector<int> elements;
+        std::vector<int> blocked_by;  // obstacles that close it
+    };
+    struct Group {
+        int line = 0;
+        std::vector<Crossing> crossings;
+        std::vector<std::pair<int, z3::expr>> takers;  // each net's choice of this group
+    };
+    std::vector<Group> groups;
+    int alone = -1;
+    for (int s = 0; s + 1 < graph.slots; ++s) {
+        Coord line = (tmpl.slot_x(s) + tmpl.slot_x(s + 1)) / 2;
+        auto left = [&](int v) { return centre_x(el[v]) < line; };
+        std::map<int, Group> tracks;
+        for (const auto& link : graph.links) {
+            if (el[link.a].kind == Kind::Rail || el[link.b].kind == Kind::Rail) continue;
+            if (left(link.a) == left(link.b)) continue;
+            Crossing c;
+            c.elements = {link.a, link.b};
+            if (link.element >= 0) c.elements.push_back(link.element);
+            for (size_t i = 0; i < obstacles.size(); ++i) {
+                bool all = true;
+                for (int o : obstacles[i].elements) {
+                    bool hit = false;
+                    for (int e : c.elements) hit |= e == o || collides[e].count(o) > 0;
+                    all &= hit;
+                }
+                if (all) c.blocked_by.push_back(static_cast<int>(i));
+            }
+            int track = el[link.a].track == el[link.b].track && el[link.a].track >= 0 ? el[link.a].track : alone--;
+            tracks[track].line = s;
+            tracks[track].crossings.push_back(std::move(c));
+        }
+
+        for (int n = 0; n < nets; ++n) {
+            if (supply.count(n)) continue;
+            std::vector<z3::expr> before, after;
+            for (int t = 0; t < graph.slots; ++t) (t <= s ? before : after).push_back(terminal(n, t));
+            std::vector<z3::expr> options;
+            for (auto& [track, group] : tracks) {
+                std::vector<z3::expr> open;
+                for (const auto& c : group.crossings) {
+                    bool carries = true;
+                    for (int e : c.elements) carries &= allowed[e].count(n) > 0;
+                    if (!carries) continue;
+                    std::vector<z3::expr> closed;
+                    for (int i : c.blocked_by) closed.push_back(elsewhere(obstacles[i], n));
+                    open.push_back(!any_of(ctx, closed));
+                }
+                if (open.empty()) continue;
+                z3::expr take = ctx.bool_const(("cross " + std::to_string(s) + " " + placement.nets()[n] + " " + std::to_string(track)).c_str());
+                require(z3::implies(take, any_of(ctx, open)));
+                options.push_back(take);
+                group.takers.emplace_back(n, take);
+            }
+            require(z3::implies(any_of(ctx, before) && any_of(ctx, after), any_of(ctx, options)));
+        }
+        for (auto& [track, group] : tracks) groups.push_back(std::move(group));
+    }
+
+    // Two groups collide where each link of one collides with each link of the other; then no two
+    // nets take them both. A group that collides with itself holds one net.
+    auto collide = [&](const Group& a, const Group& b) {
+        for (const auto& ca : a.crossings)
+            for (const auto& cb : b.crossings) {
+                bool hit = false;
+                for (int x : ca.elements)
+                    for (int y : cb.elements) hit |= x == y || collides[x].count(y) > 0;
+                if (!hit) return false;
+            }
+        return true;
+    };
+    for (size_t i = 0; i < groups.size(); ++i) {
+        if (groups[i].takers.empty()) continue;
+        for (size_t j = i; j < groups.size(); ++j) {
+            if (groups[j].takers.empty() || std::abs(groups[i].line - groups[j].line) > 1 || !collide(groups[i], groups[j])) continue;
+            for (const auto& [n, a] : groups[i].takers)
+                for (const auto& [m, b] : groups[j].takers)
+                    if (n != m && (i != j || n < m)) require(!(a && b));
+        }
+    }
+    return out;
+}
+
+}  // namespace agmat

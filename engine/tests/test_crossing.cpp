@@ -1,0 +1,67 @@
+#include <doctest/doctest.h>
+
+#include "crossing.hpp"
+#include "support.hpp"
+
+using namespace agmat;
+
+namespace {
+
+struct Excluded {
+    size_t placements = 0, excluded = 0, refuted = 0;
+    std::uint64_t rlimit = 0;
+};
+
+// Every placement of the cell at this width, those that the crossing rules exclude, and how many of
+// those a router without the rules refutes.
+Excluded check_excluded(const std::string& cell, int sites) {
+    Request request = cell_request(cell);
+    Inputs in = prepare(request);
+    Bound bound = lower_bound(in.cell, in.tmpl);
+    auto all = placements(in, bound, sites, 100000);
+
+    z3::context ctx;
+    Families families(ctx);
+    int slots = in.tmpl.slots_for(sites);
+    Placement placement(ctx, families, in.cell, in.tmpl, slots, slots);
+    RoutingGraph graph = build_routing_graph(in.cell, in.tmpl, in.rules, sites);
+    z3::solver rules(ctx);
+    rules.set(solver_params(ctx, 0));
+    for (const auto& r : placement.rules()) rules.add(r);
+    for (const auto& r : crossing_rules(ctx, families, placement, in.cell, graph, in.tmpl)) rules.add(r);
+    Router router(ctx, families, in.cell, in.rules, std::move(graph), placement, 0, 0);
+
+    Excluded out;
+    out.placements = all.size();
+    Budget budget{request.rlimit, 0};
+    for (const auto& c : all) {
+        Held held = placement.hold(c.slot, c.flipped);
+        z3::expr_vector assumptions = families.all();
+        for (const auto& l : held.literals) assumptions.push_back(l);
+        Budget once{request.rlimit, 0};
+        z3::check_result r = check(rules, assumptions, once);
+        REQUIRE(r != z3::unknown);
+        if (r == z3::sat) continue;
+        ++out.excluded;
+        std::optional<z3::expr> nogood;
+        Router::Outcome o = router.route(held, budget, nogood);
+        REQUIRE(o != Router::Outcome::Exhausted);
+        if (o == Router::Outcome::Unroutable) ++out.refuted;
+    }
+    out.rlimit = budget.spent;
+    return out;
+}
+
+}  // namespace
+
+// The router holds no crossing rules, so each refutation below rests on routing alone. At NAND2_X1's
+// bound the rules exclude none of its 80 placements, and at AOI21_X1's they exclude some.
+TEST_CASE("the crossing rules exclude only placements that the router refutes") {
+    for (auto [cell, sites] : {std::pair<std::string, int>{"AOI21_X1", 7}, {"NAND2_X1", 6}}) {
+        Excluded e = check_excluded(cell, sites);
+        MESSAGE(cell << " at " << sites << " sites: " << e.placements << " placements, " << e.excluded << " excluded, " << e.refuted
+                     << " of them refuted by the router in rlimit " << e.rlimit);
+        CHECK(e.refuted == e.excluded);
+        if (cell == "AOI21_X1") CHECK(e.excluded > 0);
+    }
+}
