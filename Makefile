@@ -6,6 +6,7 @@ Z3_DIR ?= $(CURDIR)/$(VENV)/lib/python3.11/site-packages/z3
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 AGMAT := build/engine/agmat
+ENUMERATOR := build/engine/agmat-enumerate
 export KLAYOUT_PATH
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -13,7 +14,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/agmat12t_site.lef
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 ENGINE_INPUTS := engine/engine.toml engine/rules/sg13g2.json engine/template/agmat12t.json cells/sizing.toml pcell/request.py
 
-.PHONY: all venv engine cells schematics views test test-engine test-python bench signoff clean
+.PHONY: all venv engine cells schematics views test test-engine test-enumerator test-python bench signoff clean
 all: engine schematics cells
 
 venv: $(VENV)/.installed
@@ -22,8 +23,8 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-engine: $(AGMAT)
-$(AGMAT): $(wildcard engine/src/*) engine/Makefile | venv
+engine: $(AGMAT) $(ENUMERATOR)
+$(AGMAT) $(ENUMERATOR) &: $(wildcard engine/src/*) $(wildcard engine/enumerator/*) engine/Makefile | venv
 	$(MAKE) -C engine Z3_DIR=$(Z3_DIR)
 
 schematics: $(SCHEMATICS)
@@ -44,10 +45,15 @@ views: cells
 	cp $(LEF) views/lef/
 
 # Each stage prints its time, which CI records.
-test: test-engine test-python signoff
+test: test-engine test-enumerator test-python signoff
 
 test-engine: engine
 	@start=$$(date +%s); $(MAKE) -C engine test Z3_DIR=$(Z3_DIR) && echo "time: engine tests $$(( $$(date +%s) - start )) s"
+
+# The brute-force enumerator confirms the width of each cell of six transistors or fewer.
+ENUMERATED := INV_X1 NAND2_X1 STACK3=tests/cases/engine/stack3.spice
+test-enumerator: engine
+	@start=$$(date +%s); $(VENV_PY) engine/enumerate.py $(ENUMERATED) && echo "time: enumerator $$(( $$(date +%s) - start )) s"
 
 test-python: all
 	@start=$$(date +%s); $(VENV_PY) -m pytest -q tests && echo "time: python tests $$(( $$(date +%s) - start )) s"

@@ -6,7 +6,9 @@ Four reviews have looked at the library's design. The first read the requirement
 before any code existed. The second read the design and the specification and found the four cases
 under `Second review`. The third looked at the first engine, which solved placement and routing in
 one joint model (`Joint model review`). The fourth read the engine's present design, a placement
-master beside a router, with the measurements that led to it (`Engine redesign review`). Each table
+master beside a router, with the measurements that led to it (`Engine redesign review`). The
+cases that came up while building AOI21_X1 and the enumerator follow (`Findings while building
+AOI21_X1`). Each table
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet names the test that will come with that part, and its
 status says so.
@@ -44,16 +46,16 @@ First review
      - high
      - The key hashes the sized netlist, the sizing, the ``agmat`` binary, the rule table and the
        template.
-     - Exists: ``tests/test_request.py`` (the key follows the rule table, the sizing and the binary).
-       Comes later: the Metal1 spacing fault in signoff faults.
+     - Exists: ``tests/test_request.py`` (the key follows the rule table, the sizing and the binary),
+       and the fault ``m1_spacing``, whose patched rule table makes INV_X1 solve afresh.
    * - 4
      - M1.b never binds between wires on this grid, so relaxing it may change no layout and the
        spacing fault goes uncaught.
      - high
      - The rule and the cell are chosen by a witness (E3 below).
-     - Comes with the Metal1 spacing fault (pending ``library:fault:m1_spacing``). One site under
-       INV_X1 the master's core names the margin (pSD.a, pSD.d, Cnt.a and Cnt.c), and under NAND2_X1
-       the margin and Act.b.
+     - Exists: the doctest "a relaxed M1.b changes INV_X1 and leaves Metal1 under the real M1.b"
+       (M1.b at 0.12 µm; M1.e relaxed changes nothing) and the fault ``m1_spacing``, which signoff
+       faults reports as caught by drc on INV_X1 (M1.b, four markers).
    * - 5
      - One sizing can't meet 5 % at 1.2 V and 10 % near threshold, so a plain minimum-energy supply
        fails the low-supply rows.
@@ -79,17 +81,21 @@ First review
      - Pads move 0.06 µm outward (derived from Gat.b), an uncontacted spacer slot may sit between
        two gates, and the lower bound lets at most half the gates of a row share a junction without a
        slot.
-     - Exists: the doctests on the bound of a series pair, and "a stack of three is bounded with a
-       spacer slot and drawn with its pads pushed outward" on ``tests/cases/engine/stack3.spice``.
-       Comes later: the DFFR_X1 solve.
+     - Exists: the doctests on the bound of a series pair, "a stack of three is bounded with a spacer
+       slot and a pair, and solved at the bound", and "a stack of three held to its fewest slots
+       routes with the pair's pads pushed outward" (pads at −0.06 and +0.06 µm, the spacer
+       uncontacted, the self-check clean), on ``tests/cases/engine/stack3.spice``; the enumerator
+       confirms that case at 7 sites. Comes later: the DFFR_X1 solve.
    * - 9
      - A two-slot Metal1 span holds a legal Via1 landing on a Metal2 track only for some slot phases.
      - medium
      - Every signal pin holds a drawn landing, the Metal1 of a Via1_XX centred on a Metal2 column and
-       a Metal1 track, and the model requires one per signal net.
-     - Exists: the doctest "a Via1 landing with M1.b to another wire is legal", and
-       ``tests/test_views.py`` (every signal pin of the committed LEF holds a landing on both grids).
-       Comes later: a test over every slot phase, and signoff routed.
+       a Metal1 track, and the model requires one per signal net. The drawing is checked for a legal
+       landing on each signal pin before the LEF is written.
+     - Exists: the doctests "a span of three slots holds a landing at every slot phase, and a span of
+       two at only some" (two of four phases), "a landing pad 5 nm off its Metal2 column is refused",
+       and the M1.b and M2.b cases at the rule and 5 nm nearer. The pytest that only repeated how
+       landings are drawn is gone. Comes later: signoff routed.
    * - 10
      - Gaps of one or two sites between cells break NW.b and pSD.b, and the first block had no buffer
        for its clock tree.
@@ -239,9 +245,9 @@ below. The rows keep their fixes in the present engine unless they say otherwise
      - Learning that names particular slots carries poorly to shifted placements, so a cell with many
        placements runs out of its budget.
      - medium
-     - The engine was split into a placement master and a router (`Engine redesign review`).
-       AOI21_X1 still runs out at its bound; the crossing constraints in the master are the next
-       step.
+     - The engine was split into a placement master and a router (`Engine redesign review`), and
+       the master has crossing rules (F2 below). AOI21_X1 is refuted at its bound of 7 sites and
+       runs out at 8.
      - Pending ``library:cell:AOI21_X1``.
 
 Engine redesign review
@@ -277,8 +283,8 @@ through them.
        ``proved_minimal`` is derived from how each narrower width was settled.
      - The doctests "an exhausted width ends the run", "a summary whose narrower widths were refuted
        says so" and "proved_minimal needs every width between the bound and the width refuted"; the
-       pytest with a tiny rlimit on NAND2_X1; the fault ``solve_unknown``. Comes later: the AOI21_X1
-       and DFFR_X1 solves in ``make bench``.
+       pytest with a tiny rlimit on NAND2_X1; the fault ``solve_unknown``; ``make bench``, where
+       AOI21_X1 stops at 8 sites with that error. Comes later: the DFFR_X1 solve.
    * - E2
      - A brute-force enumerator's depth-first routing search, without learning, can't refute
        AOI21_X1 or OAI21_X1 at 7 sites within the test stage, where z3 itself needed over 786 M. A
@@ -287,7 +293,11 @@ through them.
      - Exact pruning (cut capacities, crossing counts), each rule tested against the unpruned search
        on cells small enough to finish, and a node limit whose exhaustion fails. It is measured on
        AOI21_X1 before the test budget relies on it.
-     - Comes with the enumerator (pending ``library:engine:enumerator``).
+     - Exists: ``agmat-enumerate`` in ``make test`` confirms INV_X1 at 4 sites, NAND2_X1 at 6 and
+       the three-stack case at 7; ``tests/test_enumerator.py`` compares each pruning rule with the
+       search without it on INV_X1's four placements (two end in both), and fails a narrower
+       layout, a node limit and bad input. Open: on AOI21_X1 at 7 sites the search of the first
+       placement did not end within 50 M nodes (pending ``library:engine:enumerator``).
    * - E3
      - No library cell names a Metal1 rule one site below its width: INV_X1 and NAND2_X1 are refused
        there by the master before any routing. A relaxed Metal1 rule then changes a layout only if
@@ -297,8 +307,8 @@ through them.
        relaxed the cell's layout changes, and the engine's geometry check against the real rule finds
        a Metal1 pair below it. The summary records binding rules from the master's refutation below
        the width and from the optimiser's proofs.
-     - Exists: ``binding_rules`` and ``optimise.binding_rules`` in each cell's summary. Comes with the
-       fault (pending ``library:fault:m1_spacing``).
+     - Exists: ``binding_rules`` and ``optimise.binding_rules`` in each cell's summary; the witness
+       doctest and the fault ``m1_spacing`` (row 4).
    * - E4
      - Fault builds re-solve every cell, because the rule table and the sizing step are in every
        cache key. After the Wp/Wn swap every NMOS over 0.98 µm folds, DFFR_X1 gets an unmeasured
@@ -306,7 +316,8 @@ through them.
      - medium
      - Each fault names the cells that it rebuilds (the witness cell, INV_X1, MUX2_X1), its build must
        succeed, and the named check must fail. Fault builds have their own budget line.
-     - Comes with the three faults of the specification (pending ``library:fault:*``).
+     - Exists: ``m1_spacing`` rebuilds only INV_X1 (``make build/gds/INV_X1.gds``). Comes with the
+       other two faults (pending ``library:fault:*``).
    * - E5
      - The PDK's CDL gives w as the total over ng fingers (inv_4: NMOS w=2.96u ng=4), and its LVS
        counts w · m. Reading each finger as w would draw four times the width.
@@ -314,3 +325,62 @@ through them.
      - A device becomes m · ng fingers of w/ng each, w · m in all, in the shared sizing step.
      - Comes with topologies read as CDL (pending ``library:engine:cdl_topology``): LVS on the
        PDK's inv_1, inv_4 and nand2_1 topologies.
+
+Findings while building AOI21_X1
+================================
+
+These cases came up in the runs of this step, on AOI21_X1 at its bound and on the enumerator. The
+figures are from ``make bench`` and from solves of AOI21_X1 in a scratch copy of the project with
+the engine of this step, each on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The deletion pass that shrinks a nogood, at 1 M per check, took 7 to 8 M of the about 10 M
+       that each unroutable AOI21_X1 placement cost at 7 sites, and no shrunk nogood ever covered a
+       second placement: all 56 were tried with shrink rlimits of 20 k, 50 k, 100 k, 300 k and
+       1 M. The width was exhausted at 200 M.
+     - high
+     - ``shrink_rlimit = 0`` in ``engine/engine.toml`` keeps the unsat core's held literals without
+       the pass. The 7 sites are then refuted within the rlimit (53.5 M for 56 placements without
+       the crossing rules, 49.9 M for 46 with them).
+     - ``make bench``; the doctest on learning across placement orders still runs the pass at 1 M.
+   * - F2
+     - A crossing rule that excluded a routable placement would make a width look refuted.
+     - high
+     - The rules are read from the routing graph: a crossing is any link between the two sides of a
+       line, a track holds one net only where every two of its links collide, and only elements
+       fixed by the placement close a link. A routed answer meets them.
+     - The doctest "the crossing rules exclude only placements that the router refutes": all 10
+       placements that they exclude of AOI21_X1's 56 at 7 sites are refuted by a router without
+       them; of NAND2_X1's 80 at 6 sites they exclude none.
+   * - F3
+     - The crossing rules are weak where spacing, not topology, blocks the routing. At 8 sites
+       AOI21_X1's placements fail on M1.b: with that family left out of the assumptions an aligned
+       placement routes (the sixth tried), and the rules excluded one of the 56 aligned placements.
+     - high
+     - None yet. Each unroutable placement at 8 sites costs 1 to 5 M in the router, so 256 free
+       placements do not fit 200 M.
+     - Pending ``library:cell:AOI21_X1``.
+   * - F4
+     - The enumerator's distance pruning stopped lengthening a path once no path of the current
+       length reached a target, so a target reachable only at the next length but one was missed:
+       on INV_X1 a placement that the plain search routed was given up.
+     - high
+     - A branch cut by distance now counts as one that a longer path may take, so the lengths go on.
+     - ``tests/test_enumerator.py``, "each pruning rule keeps every outcome of the search without
+       it".
+   * - F5
+     - One of INV_X1's four placements at 4 sites ends neither with nor without pruning within
+       100 M nodes, so the pruning rules are compared on the other placements only.
+     - medium
+     - None: an exhaustive routing search of that placement does not end in a count the test stage
+       can spend.
+     - Pending ``library:engine:enumerator``.

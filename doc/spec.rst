@@ -127,6 +127,26 @@ row is still free in flips and breaks. The proof covers exactly the declared
 space. In the free space the engine tries the aligned placements first, which
 changes only the order of the search.
 
+Before the router sees a placement, the master applies crossing rules read from
+the routing graph. A net with terminals on both sides of the line between two
+neighbouring slots must cross that line on Metal1 (or poly), because Metal2 runs
+only along its columns. Each net takes a track of the line, and two nets
+never take one track, or tracks of neighbouring lines, whose links all collide.
+A track is closed to a net where a diffusion contact, a gate or the only pad of a
+gate, all fixed by the placement on another net, collides with every link there.
+A routed answer meets these rules, so they only exclude placements that the
+router would refute. At AOI21_X1's bound they exclude 10 of its 56 placements,
+and at NAND2_X1's none.
+
+A separate program, ``agmat-enumerate``, confirms the width of each cell of six
+transistors or fewer without any solver code. It builds every order, flip and
+break of both rows and searches each placement's routing depth first, judging
+a layout by the engine's own drawing and checks. It prunes by cut capacity (the
+rule above, on the state of the search) and by distance to the nearest target.
+Under the engine's width every search must end, and at the width one routed
+placement is enough. ``make test`` runs it on INV_X1, NAND2_X1 and the
+three-stack test input.
+
 =========  =====  ======  =====  ======================================
 Cell       Space  Bound   Width  Narrower widths
 =========  =====  ======  =====  ======================================
@@ -139,6 +159,13 @@ The widths are those that ``make bench`` prints. Each cell's JSON summary
 records every width tried, how it was settled, and ``proved_minimal``, which
 is derived from those records.
 
+AOI21_X1 is not in the library yet. In ``make bench`` (one core, engine of this
+release) its 7 sites are refuted in the free space, and 8 sites are exhausted:
+74 placements were tried within the rlimit of 200 M and 73 of them were refuted.
+The router's refutations at 7 sites name the families M1.b, M2.b, M2.d, Cnt.b,
+Gat.b, Act.b, pin access and connectivity. Their cores are not minimised, so
+they single out no one template resource.
+
 Pins
 ====
 
@@ -147,8 +174,14 @@ Metal1 of a Via1_XX (0.29 × 0.21 µm) centred on a Metal2 track and a Metal1
 track. The router's via can then land inside the pin. The engine also keeps
 the cell's own Metal2 clear of the landing's Metal2 pad and of the shortest
 Metal2 that meets M2.d there (0.20 × 0.72 µm), and the solver accepts no
-layout in which a signal pin lacks such a landing. VDD and VSS are
-the rails.
+layout in which a signal pin lacks such a landing. The drawing is checked
+again before the LEF is written: a signal pin needs a point on a Metal2 column
+and a Metal1 track where its Metal1 covers the via's pad along the track
+(0.145 µm each side of the centre) for a wire's width, the pad keeps M1.b from
+every other net's Metal1, and the via's Metal2 keeps M2.b from other nets'
+Metal2 and half of it inside the cell. A Metal1 span of three slots holds such a
+point at every slot phase against the Metal2 columns, and a span of two at only
+two phases of four. VDD and VSS are the rails.
 
 ===========  ========================================================
 Layer        Content

@@ -11,7 +11,7 @@ TESTS := $(wildcard tests/*.cpp)
 TEST_OBJECTS := $(TESTS:tests/%.cpp=$(BUILD)/tests/%.o)
 
 .PHONY: all check-z3 test clean
-all: check-z3 $(BUILD)/agmat
+all: check-z3 $(BUILD)/agmat $(BUILD)/agmat-enumerate
 
 check-z3:
 	@if [ -z "$(Z3_DIR)" ] || [ ! -f "$(Z3_DIR)/include/z3++.h" ] || [ ! -f "$(Z3_DIR)/lib/libz3.so" ]; then \
@@ -31,6 +31,15 @@ $(BUILD)/tests/%.o: tests/%.cpp $(wildcard src/*.hpp) | check-z3
 
 $(BUILD)/agmat: $(OBJECTS) $(BUILD)/main.o
 	$(CXX) $(CXXFLAGS) $^ $(LIBS) -o $@
+
+# The enumerator links no solver code: without libz3 it would not link if it did.
+ENUMERATOR_OBJECTS := $(patsubst %,$(BUILD)/%.o,bound emit geometry netlist routing_graph rules template)
+$(BUILD)/enumerator/enumerate.o: enumerator/enumerate.cpp $(wildcard src/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Isrc -c $< -o $@
+
+$(BUILD)/agmat-enumerate: $(BUILD)/enumerator/enumerate.o $(ENUMERATOR_OBJECTS)
+	$(CXX) $(CXXFLAGS) $^ -llemon -o $@
 
 $(BUILD)/engine_tests: $(OBJECTS) $(TEST_OBJECTS)
 	$(CXX) $(CXXFLAGS) $^ $(LIBS) -o $@

@@ -12,14 +12,14 @@ On a Debian 13 machine with KLayout, Magic, Netgen and ngspice on the PATH and t
 
 ```
 make        # builds the engine, draws every listed cell into build/gds and writes the views
-make test   # runs the engine and Python tests, then the sign-off
+make test   # runs the engine tests, the enumerator and the Python tests, then the sign-off
 ```
 
 `make` installs the pinned z3-solver wheel (requirements.txt) into `.venv` and builds the engine against the wheel's z3++.h and libz3. It needs the Debian packages g++, make, liblemon-dev, nlohmann-json3-dev and doctest-dev, which `.ci/run` installs. Every package that the design names is served (z3 from PyPI, LEMON, nlohmann-json and doctest from Debian), so nothing stands in for one.
 
 The sign-off is `signoff`, a command that this project needs on the PATH and does not contain. `make test` ends with `signoff run signoff/agmat.toml` and prints `signoff/pending`, the list of items that are not built or not met yet. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the best verdict is `SIGNOFF OPEN`, and no release is cut.
 
-Other targets: `make schematics` writes the LVS references, `make cells` draws the GDS and LEF, `make views` copies the LEF just built over the committed `views/lef`, and `make bench` prints, for each cell, the lower bound, the width and how it was proved, the rlimit of placement, routing, proof and optimisation, the placements tried and refuted, and the time on one core.
+Other targets: `make schematics` writes the LVS references, `make cells` draws the GDS and LEF, `make views` copies the LEF just built over the committed `views/lef`, `make test-enumerator` runs the brute-force enumerator (`build/engine/agmat-enumerate`, no solver code) up to each small cell's width, and `make bench` prints, for each cell, the lower bound, the width and how it was proved, the rlimit of placement, routing, proof and optimisation, the placements tried and refuted, and the time on one core.
 
 ## The cells
 
@@ -28,7 +28,8 @@ Other targets: `make schematics` writes the LVS references, `make cells` draws t
 | INV_X1 | Y = !A | drawn; 4 sites (1.92 x 5.04 um) against 3 sites at 3.78 um high for sg13g2_inv_1 |
 | FILL | rails, wells, pSD and ring sides | drawn; 1 site |
 | NAND2_X1 | Y = !(A & B) | drawn; 6 sites (2.88 x 5.04 um) against 4 sites at 3.78 um high for sg13g2_nand2_1 |
-| AOI21_X1, DFFR_X1 | | not drawn yet |
+| AOI21_X1 | Y = !((A1 & A2) \| B1) | not drawn yet; 7 sites refuted, 8 sites exhausted in `make bench` |
+| DFFR_X1 | | not drawn yet |
 | INV_X4, BUF_X2, NOR2_X1, OAI21_X1, MUX2_X1, TIE, TAP | | not drawn yet |
 
 The widths above are those that `make bench` prints. doc/spec.rst gives how each width is proved. Liberty, Verilog, the skew benches, the reduced supply and the routed block are not built yet; signoff/pending lists each.
@@ -37,7 +38,7 @@ The widths above are those that `make bench` prints. doc/spec.rst gives how each
 
 | folder | contents |
 |---|---|
-| engine/ | the C++ engine, its rule table (engine/rules/sg13g2.json), row template and doctest tests |
+| engine/ | the C++ engine, its rule table (engine/rules/sg13g2.json), row template and doctest tests, and the enumerator (engine/enumerator) |
 | pcell/ | the KLayout library AGMAT, the draw script and the engine requests with their cache |
 | cells/ | topologies and cells/sizing.toml |
 | benches/ | ngspice benches that the sign-off runs |
