@@ -166,9 +166,9 @@ std::vector<std::vector<SlotContent>> arrangements(const SizedCell& cell, Row ro
 
 class Search {
 public:
-    Search(const Cell& c, const RoutingGraph& g, const std::vector<SlotContent> (&rows)[2], bool cuts, bool distances, std::uint64_t& nodes,
-           std::uint64_t limit)
-        : c_(c), g_(g), rows_(rows), cuts_(cuts), distances_(distances), nodes_(nodes), limit_(limit) {
+    Search(const Cell& c, const RoutingGraph& g, const std::vector<TrackCrossing>& crossings, const std::vector<SlotContent> (&rows)[2],
+           bool cuts, bool distances, std::uint64_t& nodes, std::uint64_t limit)
+        : c_(c), g_(g), crossings_(crossings), rows_(rows), cuts_(cuts), distances_(distances), nodes_(nodes), limit_(limit) {
         nets_ = c.cell.nets();
         for (size_t i = 0; i < nets_.size(); ++i) index_[nets_[i]] = static_cast<int>(i);
         int count = static_cast<int>(g.elements.size());
@@ -222,6 +222,7 @@ public:
 private:
     const Cell& c_;
     const RoutingGraph& g_;
+    const std::vector<TrackCrossing>& crossings_;  // every line's, with the exclusive tracks
     const std::vector<SlotContent> (&rows_)[2];
     bool cuts_, distances_;
     std::uint64_t& nodes_;
@@ -388,11 +389,11 @@ private:
                     reached |= free_for(u, n);  // a longer path may still get there
                     continue;
                 }
-                if (targets.count(u) && remaining > 1 && !want_landing) continue;  // a terminal ends its path
+                if (targets.count(u) && remaining > 1) continue;  // a target ends its path
                 size_t mark = taken.size();
                 if ((link.element < 0 || take(link.element, n, taken)) && take(u, n, taken)) {
                     in.insert(u);
-                    if ((remaining == 1 || !targets.count(u)) && step(u, remaining - 1)) return true;
+                    if (step(u, remaining - 1)) return true;
                     in.erase(u);
                 }
                 give_back(taken, mark);
@@ -415,63 +416,29 @@ private:
             if (!begun && rank(n) > 0) waiting.push_back(n);
         }
         if (waiting.empty()) return true;
-        auto x_of = [&](int v) {
-            Coord lo = g_.elements[v].shapes.front().rect.x1, hi = g_.elements[v].shapes.front().rect.x2;
-            for (const auto& s : g_.elements[v].shapes) {
-                lo = std::min(lo, s.rect.x1);
-                hi = std::max(hi, s.rect.x2);
-            }
-            return (lo + hi) / 2;
-        };
-        auto collide = [&](int a, int b) {
-            if (a == b) return true;
-            for (const auto& [o, same_ok] : conflicts_[a])
-                if (o == b) return true;
-            return false;
-        };
         for (int s = 0; s + 1 < g_.slots; ++s) {
             Coord line = (c_.tmpl.slot_x(s) + c_.tmpl.slot_x(s + 1)) / 2;
-            // the links across the line by track; a link between two tracks stands alone
-            std::map<int, std::vector<const Link*>> groups;
-            int alone = -1;
-            for (const auto& link : g_.links) {
-                if (g_.elements[link.a].kind == Kind::Rail || g_.elements[link.b].kind == Kind::Rail) continue;
-                if ((x_of(link.a) < line) == (x_of(link.b) < line)) continue;
-                int ta = g_.elements[link.a].track, tb = g_.elements[link.b].track;
-                groups[ta == tb && ta >= 0 ? ta : alone--].push_back(&link);
-            }
-            // a track holds one net only where every two of its links collide
-            std::set<int> exclusive;
-            for (const auto& [track, links] : groups) {
-                bool all = true;
-                for (size_t i = 0; i < links.size() && all; ++i)
-                    for (size_t j = i; j < links.size() && all; ++j) {
-                        std::vector<int> a = {links[i]->a, links[i]->b}, b = {links[j]->a, links[j]->b};
-                        if (links[i]->element >= 0) a.push_back(links[i]->element);
-                        if (links[j]->element >= 0) b.push_back(links[j]->element);
-                        bool hit = false;
-                        for (int x : a)
-                            for (int y : b) hit |= collide(x, y);
-                        all &= hit;
-                    }
-                if (all) exclusive.insert(track);
-            }
             std::map<int, std::set<int>> tracks_of;
             std::vector<int> crossing;
             for (int n : waiting) {
                 bool left = false, right = false;
                 for (int t : terminals_[n]) {
                     if (g_.elements[t].kind == Kind::Rail) continue;
-                    (x_of(t) < line ? left : right) = true;
+                    (centre_x(g_.elements[t]) < line ? left : right) = true;
                 }
                 if (!(left && right)) continue;
                 bool unlimited = false;
-                for (const auto& [track, links] : groups)
-                    for (const Link* link : links)
-                        if (free_for(link->a, n) && free_for(link->b, n) && (link->element < 0 || free_for(link->element, n))) {
-                            if (exclusive.count(track)) tracks_of[n].insert(track);
-                            else unlimited = true;
-                        }
+                for (size_t k = 0; k < crossings_.size(); ++k) {
+                    const TrackCrossing& t = crossings_[k];
+                    if (t.line != s) continue;
+                    for (const auto& link : t.links) {
+                        bool open = true;
+                        for (int e : link) open &= free_for(e, n);
+                        if (!open) continue;
+                        if (t.exclusive) tracks_of[n].insert(static_cast<int>(k));
+                        else unlimited = true;
+                    }
+                }
                 if (unlimited) continue;
                 if (tracks_of[n].empty()) return false;
                 crossing.push_back(n);
@@ -557,6 +524,10 @@ int main(int argc, char** argv) {
             bool limit_reached = false;
             if (placements > 0) {
                 RoutingGraph g = build_routing_graph(c.cell, c.tmpl, c.rules, sites);
+                std::vector<TrackCrossing> crossings;
+                auto collide = collisions(g);
+                for (int s = 0; s + 1 < g.slots; ++s)
+                    for (auto& t : line_crossings(g, c.tmpl, s, collide)) crossings.push_back(std::move(t));
                 // Placements whose gate nets lie nearly straight across the rows first: this orders
                 // the search and leaves none out.
                 auto gate_slots = [&](const std::vector<SlotContent>& row) {
@@ -587,7 +558,7 @@ int main(int argc, char** argv) {
                         std::uint64_t spent = 0;
                         std::string outcome = "refuted";
                         try {
-                            Search search(c, g, rows, cuts, distances, spent, sites < width ? limit - (nodes - before) : tries);
+                            Search search(c, g, crossings, rows, cuts, distances, spent, sites < width ? limit - (nodes - before) : tries);
                             if (search.run()) {
                                 ++routed;
                                 outcome = "routed";

@@ -10,15 +10,6 @@ namespace agmat {
 
 namespace {
 
-Coord centre_x(const Element& e) {
-    Coord lo = e.shapes.front().rect.x1, hi = e.shapes.front().rect.x2;
-    for (const auto& s : e.shapes) {
-        lo = std::min(lo, s.rect.x1);
-        hi = std::max(hi, s.rect.x2);
-    }
-    return (lo + hi) / 2;
-}
-
 // Something the placement fixes on one net: a diffusion contact, a gate, or the pads of a gate that
 // has no other gate of its net in the row to take its poly, of which it must use one.
 struct Obstacle {
@@ -38,11 +29,7 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
     std::vector<z3::expr> out;
     auto require = [&](const z3::expr& e) { out.push_back(families.guard("crossing", e)); };
 
-    std::vector<std::set<int>> collides(count);
-    for (const auto& c : graph.conflicts) {
-        collides[c.a].insert(c.b);
-        collides[c.b].insert(c.a);
-    }
+    std::vector<std::set<int>> collides = collisions(graph);
     std::vector<std::set<int>> allowed(count);
     for (int e = 0; e < count; ++e) {
         auto a = allowed_nets(el[e], cell, placement);
@@ -113,40 +100,27 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
     for (const auto& x : el)
         if (x.kind == Kind::Rail) supply.insert(placement.net(x.fixed_net));
 
-    // The links across each line, by track; a link whose ends lie on different tracks stands alone.
-    struct Crossing {
-        std::vector<int> elements;
-        std::vector<int> blocked_by;  // obstacles that close it
-    };
+    // Each line's tracks, with the obstacles that close each link on them
     struct Group {
-        int line = 0;
-        std::vector<Crossing> crossings;
-        std::vector<std::pair<int, z3::expr>> takers;  // each net's choice of this group
+        TrackCrossing tracks;
+        std::vector<std::vector<int>> blocked_by;       // per link
+        std::vector<std::pair<int, z3::expr>> takers;  // each net's choice of this track
     };
     std::vector<Group> groups;
-    int alone = -1;
     for (int s = 0; s + 1 < graph.slots; ++s) {
-        Coord line = (tmpl.slot_x(s) + tmpl.slot_x(s + 1)) / 2;
-        auto left = [&](int v) { return centre_x(el[v]) < line; };
-        std::map<int, Group> tracks;
-        for (const auto& link : graph.links) {
-            if (el[link.a].kind == Kind::Rail || el[link.b].kind == Kind::Rail) continue;
-            if (left(link.a) == left(link.b)) continue;
-            Crossing c;
-            c.elements = {link.a, link.b};
-            if (link.element >= 0) c.elements.push_back(link.element);
-            for (size_t i = 0; i < obstacles.size(); ++i) {
-                bool all = true;
-                for (int o : obstacles[i].elements) {
-                    bool hit = false;
-                    for (int e : c.elements) hit |= e == o || collides[e].count(o) > 0;
-                    all &= hit;
+        size_t first = groups.size();
+        for (auto& t : line_crossings(graph, tmpl, s, collides)) {
+            Group g{std::move(t), {}, {}};
+            for (const auto& link : g.tracks.links) {
+                std::vector<int> blocked;
+                for (size_t i = 0; i < obstacles.size(); ++i) {
+                    bool all = true;
+                    for (int o : obstacles[i].elements) all &= links_collide(link, {o}, collides);
+                    if (all) blocked.push_back(static_cast<int>(i));
                 }
-                if (all) c.blocked_by.push_back(static_cast<int>(i));
+                g.blocked_by.push_back(blocked);
             }
-            int track = el[link.a].track == el[link.b].track && el[link.a].track >= 0 ? el[link.a].track : alone--;
-            tracks[track].line = s;
-            tracks[track].crossings.push_back(std::move(c));
+            groups.push_back(std::move(g));
         }
 
         for (int n = 0; n < nets; ++n) {
@@ -154,43 +128,40 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
             std::vector<z3::expr> before, after;
             for (int t = 0; t < graph.slots; ++t) (t <= s ? before : after).push_back(terminal(n, t));
             std::vector<z3::expr> options;
-            for (auto& [track, group] : tracks) {
+            for (size_t k = first; k < groups.size(); ++k) {
+                Group& g = groups[k];
                 std::vector<z3::expr> open;
-                for (const auto& c : group.crossings) {
+                for (size_t l = 0; l < g.tracks.links.size(); ++l) {
                     bool carries = true;
-                    for (int e : c.elements) carries &= allowed[e].count(n) > 0;
+                    for (int e : g.tracks.links[l]) carries &= allowed[e].count(n) > 0;
                     if (!carries) continue;
                     std::vector<z3::expr> closed;
-                    for (int i : c.blocked_by) closed.push_back(elsewhere(obstacles[i], n));
+                    for (int i : g.blocked_by[l]) closed.push_back(elsewhere(obstacles[i], n));
                     open.push_back(!any_of(ctx, closed));
                 }
                 if (open.empty()) continue;
-                z3::expr take = ctx.bool_const(("cross " + std::to_string(s) + " " + placement.nets()[n] + " " + std::to_string(track)).c_str());
+                z3::expr take = ctx.bool_const(("cross " + std::to_string(s) + " " + placement.nets()[n] + " " + std::to_string(k)).c_str());
                 require(z3::implies(take, any_of(ctx, open)));
                 options.push_back(take);
-                group.takers.emplace_back(n, take);
+                g.takers.emplace_back(n, take);
             }
             require(z3::implies(any_of(ctx, before) && any_of(ctx, after), any_of(ctx, options)));
         }
-        for (auto& [track, group] : tracks) groups.push_back(std::move(group));
     }
 
-    // Two groups collide where each link of one collides with each link of the other; then no two
-    // nets take them both. A group that collides with itself holds one net.
+    // Two tracks of one line or of neighbouring lines collide where each link of one collides with
+    // each link of the other; then no two nets take them both. An exclusive track holds one net.
     auto collide = [&](const Group& a, const Group& b) {
-        for (const auto& ca : a.crossings)
-            for (const auto& cb : b.crossings) {
-                bool hit = false;
-                for (int x : ca.elements)
-                    for (int y : cb.elements) hit |= x == y || collides[x].count(y) > 0;
-                if (!hit) return false;
-            }
+        for (const auto& la : a.tracks.links)
+            for (const auto& lb : b.tracks.links)
+                if (!links_collide(la, lb, collides)) return false;
         return true;
     };
     for (size_t i = 0; i < groups.size(); ++i) {
         if (groups[i].takers.empty()) continue;
         for (size_t j = i; j < groups.size(); ++j) {
-            if (groups[j].takers.empty() || std::abs(groups[i].line - groups[j].line) > 1 || !collide(groups[i], groups[j])) continue;
+            if (groups[j].takers.empty() || std::abs(groups[i].tracks.line - groups[j].tracks.line) > 1) continue;
+            if (i == j ? !groups[i].tracks.exclusive : !collide(groups[i], groups[j])) continue;
             for (const auto& [n, a] : groups[i].takers)
                 for (const auto& [m, b] : groups[j].takers)
                     if (n != m && (i != j || n < m)) require(!(a && b));

@@ -58,6 +58,59 @@ Clash clash_between(const Element& a, const Element& b, const RuleTable& rules) 
     return c;
 }
 
+Coord centre_x(const Element& e) {
+    Coord lo = e.shapes.front().rect.x1, hi = e.shapes.front().rect.x2;
+    for (const auto& s : e.shapes) {
+        lo = std::min(lo, s.rect.x1);
+        hi = std::max(hi, s.rect.x2);
+    }
+    return (lo + hi) / 2;
+}
+
+std::vector<std::set<int>> collisions(const RoutingGraph& graph) {
+    std::vector<std::set<int>> out(graph.elements.size());
+    for (const auto& c : graph.conflicts) {
+        out[c.a].insert(c.b);
+        out[c.b].insert(c.a);
+    }
+    return out;
+}
+
+bool links_collide(const std::vector<int>& a, const std::vector<int>& b, const std::vector<std::set<int>>& collide) {
+    for (int x : a)
+        for (int y : b)
+            if (x == y || collide[x].count(y)) return true;
+    return false;
+}
+
+std::vector<TrackCrossing> line_crossings(const RoutingGraph& graph, const Template& tmpl, int s, const std::vector<std::set<int>>& collide) {
+    const auto& el = graph.elements;
+    Coord line = (tmpl.slot_x(s) + tmpl.slot_x(s + 1)) / 2;
+    auto left = [&](int v) { return centre_x(el[v]) < line; };
+    std::map<int, TrackCrossing> tracks;
+    std::vector<TrackCrossing> out;
+    for (const auto& link : graph.links) {
+        if (el[link.a].kind == Kind::Rail || el[link.b].kind == Kind::Rail || left(link.a) == left(link.b)) continue;
+        std::vector<int> elements = {link.a, link.b};
+        if (link.element >= 0) elements.push_back(link.element);
+        int track = el[link.a].track;
+        if (track < 0 || track != el[link.b].track) {
+            out.push_back({s, -1, {elements}, true});  // a link's own elements carry one net
+            continue;
+        }
+        tracks[track].line = s;
+        tracks[track].track = track;
+        tracks[track].links.push_back(elements);
+    }
+    for (auto& [track, t] : tracks) {
+        t.exclusive = true;
+        for (size_t i = 0; i < t.links.size() && t.exclusive; ++i)
+            for (size_t j = i; j < t.links.size() && t.exclusive; ++j) t.exclusive = links_collide(t.links[i], t.links[j], collide);
+        out.push_back(std::move(t));
+    }
+    return out;
+}
+
 std::vector<Shape> diffusion_contact_shapes(const Template& t, Row row, Coord x, Coord w) {
     int n = t.contacts_for(w);
     if (n < 1) throw std::runtime_error("a diffusion of " + std::to_string(w) + " nm holds no contact");

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -89,6 +90,25 @@ struct Clash {
     std::vector<Gap> gaps;
 };
 Clash clash_between(const Element& a, const Element& b, const RuleTable& rules);
+
+// The x of an element's middle
+Coord centre_x(const Element& e);
+
+// For each element, the elements it may not be drawn beside on another net: its conflicts.
+std::vector<std::set<int>> collisions(const RoutingGraph& graph);
+
+// The links across the line between slots s and s + 1, rails aside, by track. Every link has its
+// two ends and its wire, if any, in `links`. A link whose ends lie on two tracks stands alone (track
+// -1). A track is exclusive where every two of its links share an element or collide, so that it
+// carries one net at most; a link alone always is.
+struct TrackCrossing {
+    int line = 0, track = -1;
+    std::vector<std::vector<int>> links;
+    bool exclusive = false;
+};
+std::vector<TrackCrossing> line_crossings(const RoutingGraph& graph, const Template& tmpl, int s, const std::vector<std::set<int>>& collide);
+// Every element of `a` against every element of `b`: some pair is one element or collides.
+bool links_collide(const std::vector<int>& a, const std::vector<int>& b, const std::vector<std::set<int>>& collide);
 
 // Shapes of a diffusion contact column over an Activ of width w in a row.
 std::vector<Shape> diffusion_contact_shapes(const Template& tmpl, Row row, Coord x, Coord w);
