@@ -70,3 +70,11 @@ def test_each_pruning_rule_keeps_every_outcome_of_the_search_without_it(tmp_path
     for p in pruned:
         if plain[p] != "given up":
             assert pruned[p] != "given up", (p, "the pruned search gave up where the plain one ended")
+
+
+def test_a_request_for_another_kit_fails(tmp_path):
+    req = engine.request("INV_X1")
+    req["kit"] = "nokit"
+    done = enumerate_cell(tmp_path, req, 4)
+    assert done.returncode == 2
+    assert "kit" in done.stderr

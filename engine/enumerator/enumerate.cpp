@@ -1,7 +1,4 @@
-// agmat-enumerate: a brute-force check of a cell's width, with no solver code. It shares the rule
-// table, the template, the sizing step and the routing graph with the engine, and judges a layout
-// by the engine's own drawing and checks. Every order, flip and break of both rows is tried at each
-// width up to the one given; for each placement a depth-first search looks for a routing.
+// agmat-enumerate: a brute-force check of a cell's width, with no solver code
 
 #include <algorithm>
 #include <fstream>
@@ -58,7 +55,7 @@ Cell read_request(const std::string& path) {
     return {std::move(rules), std::move(tmpl), std::move(cell)};
 }
 
-// ---- Placements: each row's arrangements, slot by slot ----
+// Placements: each row's arrangements, slot by slot
 
 struct Rows {
     const SizedCell& cell;
@@ -162,7 +159,7 @@ std::vector<std::vector<SlotContent>> arrangements(const SizedCell& cell, Row ro
     return r.out;
 }
 
-// ---- Routing: a depth-first search, net by net, path by path ----
+// Routing: a depth-first search, net by net, path by path
 
 class Search {
 public:
