@@ -1,4 +1,4 @@
-CELLS := INV_X1 NAND2_X1 FILL
+CELLS := INV_X1 NAND2_X1 AOI21_X1 FILL
 PYTHON ?= python3
 VENV := .venv
 VENV_PY := $(VENV)/bin/python
@@ -51,7 +51,7 @@ test-engine: engine
 	@start=$$(date +%s); $(MAKE) -C engine test Z3_DIR=$(Z3_DIR) && echo "time: engine tests $$(( $$(date +%s) - start )) s"
 
 # The brute-force enumerator confirms the width of each cell of six transistors or fewer.
-ENUMERATED := INV_X1 NAND2_X1 STACK3=tests/cases/engine/stack3.spice
+ENUMERATED := INV_X1 NAND2_X1 AOI21_X1 STACK3=tests/cases/engine/stack3.spice
 test-enumerator: engine
 	@start=$$(date +%s); $(VENV_PY) engine/enumerate.py $(ENUMERATED) && echo "time: enumerator $$(( $$(date +%s) - start )) s"
 
@@ -63,10 +63,8 @@ signoff: all
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	@start=$$(date +%s); signoff run signoff/agmat.toml && echo "time: signoff $$(( $$(date +%s) - start )) s"
 
-# The library's cells and those still to come, each solved afresh on one core
-BENCH_CELLS := $(CELLS) AOI21_X1
 bench: engine
-	$(PYTHON) engine/bench.py $(BENCH_CELLS)
+	$(PYTHON) engine/bench.py $(CELLS)
 
 clean:
 	rm -rf build

@@ -246,9 +246,9 @@ below. The rows keep their fixes in the present engine unless they say otherwise
        placements runs out of its budget.
      - medium
      - The engine was split into a placement master and a router (`Engine redesign review`), and
-       the master has crossing rules (F2 below). AOI21_X1 is refuted at its bound of 7 sites and
-       runs out at 8.
-     - Pending ``library:cell:AOI21_X1``.
+       the master has crossing rules (F2 below). AOI21_X1, with B1's PMOS at VDD, is found at its
+       bound of 7 sites on the third placement.
+     - ``make bench``.
 
 Engine redesign review
 ======================
@@ -283,8 +283,9 @@ through them.
        ``proved_minimal`` is derived from how each narrower width was settled.
      - The doctests "an exhausted width ends the run", "a summary whose narrower widths were refuted
        says so" and "proved_minimal needs every width between the bound and the width refuted"; the
-       pytest with a tiny rlimit on NAND2_X1; the fault ``solve_unknown``; ``make bench``, where
-       AOI21_X1 stops at 8 sites with that error. Comes later: the DFFR_X1 solve.
+       pytest with a tiny rlimit on NAND2_X1; the fault ``solve_unknown``; ``make bench`` at commit
+       5757bd3, where the AOI21 with B1's PMOS at Y stopped at 8 sites with that error. Comes later:
+       the DFFR_X1 solve.
    * - E2
      - A brute-force enumerator's depth-first routing search, without learning, can't refute
        AOI21_X1 or OAI21_X1 at 7 sites within the test stage, where z3 itself needed over 786 M. A
@@ -293,11 +294,12 @@ through them.
      - Exact pruning (cut capacities, crossing counts), each rule tested against the unpruned search
        on cells small enough to finish, and a node limit whose exhaustion fails. It is measured on
        AOI21_X1 before the test budget relies on it.
-     - Exists: ``agmat-enumerate`` in ``make test`` confirms INV_X1 at 4 sites, NAND2_X1 at 6 and
-       the three-stack case at 7; ``tests/test_enumerator.py`` compares each pruning rule with the
-       search without it on INV_X1's four placements (two end in both), and fails a narrower
-       layout, a node limit and bad input. Open: on AOI21_X1 at 7 sites the search of the first
-       placement did not end within 50 M nodes (pending ``library:engine:enumerator``).
+     - Exists: ``agmat-enumerate`` in ``make test`` confirms INV_X1 at 4 sites, NAND2_X1 at 6,
+       AOI21_X1 at 7 and the three-stack case at 7; ``tests/test_enumerator.py`` compares each
+       pruning rule with the search without it on INV_X1's four placements (two end in both), and
+       fails a narrower layout, a node limit and bad input. Open: on the AOI21 with B1's PMOS at Y
+       the search of the first placement at 7 sites did not end within 50 M nodes (pending
+       ``library:engine:enumerator``).
    * - E3
      - No library cell names a Metal1 rule one site below its width: INV_X1 and NAND2_X1 are refused
        there by the master before any routing. A relaxed Metal1 rule then changes a layout only if
@@ -329,9 +331,10 @@ through them.
 Findings while building AOI21_X1
 ================================
 
-These cases came up in the runs of this step, on AOI21_X1 at its bound and on the enumerator. The
-figures are from ``make bench`` and from solves of AOI21_X1 in a scratch copy of the project with
-the engine of this step, each on one core.
+These cases came up in the runs of this step, on AOI21 at its bound and on the enumerator. Until
+the last of them the AOI21 had B1's PMOS at Y (now ``tests/cases/engine/aoi21_textbook.spice``).
+The figures are from ``make bench`` and from solves of that topology in a scratch copy of the
+project with the engine of this step, each on one core.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +347,7 @@ the engine of this step, each on one core.
      - Covered by
    * - F1
      - The deletion pass that shrinks a nogood, at 1 M per check, took 7 to 8 M of the about 10 M
-       that each unroutable AOI21_X1 placement cost at 7 sites, and no shrunk nogood ever covered a
+       that each unroutable placement of that AOI21 cost at 7 sites, and no shrunk nogood ever covered a
        second placement: all 56 were tried with shrink rlimits of 20 k, 50 k, 100 k, 300 k and
        1 M. The width was exhausted at 200 M.
      - high
@@ -358,17 +361,20 @@ the engine of this step, each on one core.
      - The rules are read from the routing graph: a crossing is any link between the two sides of a
        line, a track holds one net only where every two of its links collide, and only elements
        fixed by the placement close a link. A routed answer meets them.
-     - The doctest "the crossing rules exclude only placements that the router refutes": all 10
-       placements that they exclude of AOI21_X1's 56 at 7 sites are refuted by a router without
-       them; of NAND2_X1's 80 at 6 sites they exclude none.
+     - The doctest "the crossing rules exclude only placements that the router refutes": at 7
+       sites they exclude 10 of the AOI21 test input's 56 placements and 4 of AOI21_X1's 56, and a
+       router without them refutes each; of NAND2_X1's 80 at 6 sites they exclude none.
    * - F3
-     - The crossing rules are weak where spacing, not topology, blocks the routing. At 8 sites
-       AOI21_X1's placements fail on M1.b: with that family left out of the assumptions an aligned
-       placement routes (the sixth tried), and the rules excluded one of the 56 aligned placements.
-     - high
-     - None yet. Each unroutable placement at 8 sites costs 1 to 5 M in the router, so 256 free
+     - The crossing rules are weak where spacing, not topology, blocks the routing. At 8 sites the
+       AOI21 with B1's PMOS at Y fails on M1.b: with that family left out of the assumptions an
+       aligned placement routes (the sixth tried), and the rules excluded one of its 56 aligned
+       placements. Each unroutable placement there costs 1 to 5 M in the router, so its 256 free
        placements do not fit 200 M.
-     - Pending ``library:cell:AOI21_X1``.
+     - high
+     - AOI21_X1 puts B1's PMOS at VDD. Both rows then hold A2, A1 and B1 at the same slots, and the
+       third placement routes at 7 sites (``make bench``). The router's cost on an unroutable
+       placement is unchanged and stays a risk for DFFR_X1.
+     - ``make bench``; the crossing doctest keeps the other topology as a test input.
    * - F4
      - The enumerator's distance pruning stopped lengthening a path once no path of the current
        length reached a target, so a target reachable only at the next length but one was missed:

@@ -135,7 +135,7 @@ never take one track, or tracks of neighbouring lines, whose links all collide.
 A track is closed to a net where a diffusion contact, a gate or the only pad of a
 gate, all fixed by the placement on another net, collides with every link there.
 A routed answer meets these rules, so they only exclude placements that the
-router would refute. At AOI21_X1's bound they exclude 10 of its 56 placements,
+router would refute. At AOI21_X1's bound they exclude 4 of its 56 placements,
 and at NAND2_X1's none.
 
 A separate program, ``agmat-enumerate``, confirms the width of each cell of six
@@ -144,14 +144,15 @@ break of both rows and searches each placement's routing depth first, judging
 a layout by the engine's own drawing and checks. It prunes by cut capacity (the
 rule above, on the state of the search) and by distance to the nearest target.
 Under the engine's width every search must end, and at the width one routed
-placement is enough. ``make test`` runs it on INV_X1, NAND2_X1 and the
-three-stack test input.
+placement is enough. ``make test`` runs it on INV_X1, NAND2_X1, AOI21_X1 and
+the three-stack test input.
 
 =========  =====  ======  =====  ======================================
 Cell       Space  Bound   Width  Narrower widths
 =========  =====  ======  =====  ======================================
 INV_X1     free   4       4      under the bound
 NAND2_X1   free   6       6      under the bound
+AOI21_X1   free   7       7      under the bound
 FILL       free   1       1      none
 =========  =====  ======  =====  ======================================
 
@@ -159,12 +160,14 @@ The widths are those that ``make bench`` prints. Each cell's JSON summary
 records every width tried, how it was settled, and ``proved_minimal``, which
 is derived from those records.
 
-AOI21_X1 is not in the library yet. In ``make bench`` (one core, engine of this
-release) its 7 sites are refuted in the free space, and 8 sites are exhausted:
-74 placements were tried within the rlimit of 200 M and 73 of them were refuted.
-The router's refutations at 7 sites name the families M1.b, M2.b, M2.d, Cnt.b,
-Gat.b, Act.b, pin access and connectivity. Their cores are not minimised, so
-they single out no one template resource.
+AOI21_X1 puts B1's PMOS at VDD and the parallel A pair at Y, so both rows hold
+their gates in the order A2, A1, B1 at the same slots. With the pair at VDD and
+B1's PMOS at Y (``tests/cases/engine/aoi21_textbook.spice``) the cell has no
+layout at 7 sites. Under the name AOI21_X1, ``make bench`` at commit 5757bd3
+refuted that topology's 7 sites and ran out of rlimit at 8 sites after 74
+placements, 73 of them refuted. The router's refutations there name M1.b, M2.b,
+M2.d, Cnt.b, Gat.b, Act.b, pin access and connectivity. Their cores are not
+minimised, so they single out no one template resource.
 
 Pins
 ====
@@ -222,15 +225,15 @@ page yet.
 Cells
 =====
 
-INV_X1, NAND2_X1 and FILL are built now. The other cells follow, with
-AOI21_X1 and DFFR_X1 first. Every cell also has VDD and VSS.
+INV_X1, NAND2_X1, AOI21_X1 and FILL are built now. The other cells follow, with
+DFFR_X1 first. Every cell also has VDD and VSS.
 
 ========  ==============================================  ==================  =======
 Cell      Function                                        Pins                Status
 ========  ==============================================  ==================  =======
 INV_X1    ``Y = !A``                                      A, Y                built
 NAND2_X1  ``Y = !(A & B)``                                A, B, Y             built
-AOI21_X1  ``Y = !((A1 & A2) | B1)``                       A1, A2, B1, Y       planned
+AOI21_X1  ``Y = !((A1 & A2) | B1)``                       A1, A2, B1, Y       built
 DFFR_X1   Q on CLK rising, cleared while RESET_B is low   D, CLK, RESET_B, Q  planned
 INV_X4    ``Y = !A``                                      A, Y                planned
 BUF_X2    ``X = A``                                       A, X                planned

@@ -21,6 +21,7 @@ def test_every_lef_says_it_is_generated_and_has_its_site():
     inverter = (ROOT / "views/lef/INV_X1.lef").read_text()
     assert "SIZE 1.92 BY 5.04 ;" in inverter
     assert "SIZE 2.88 BY 5.04 ;" in (ROOT / "views/lef/NAND2_X1.lef").read_text()
+    assert "SIZE 3.36 BY 5.04 ;" in (ROOT / "views/lef/AOI21_X1.lef").read_text()
     assert "CLASS CORE SPACER ;" in (ROOT / "views/lef/FILL.lef").read_text()
 
 

@@ -14,8 +14,7 @@ struct Excluded {
 
 // Every placement of the cell at this width, those that the crossing rules exclude, and how many of
 // those a router without the rules refutes.
-Excluded check_excluded(const std::string& cell, int sites) {
-    Request request = cell_request(cell);
+Excluded check_excluded(const Request& request, int sites) {
     Inputs in = prepare(request);
     Bound bound = lower_bound(in.cell, in.tmpl);
     auto all = placements(in, bound, sites, 100000);
@@ -54,14 +53,20 @@ Excluded check_excluded(const std::string& cell, int sites) {
 
 }  // namespace
 
-// The router holds no crossing rules, so each refutation below rests on routing alone. At NAND2_X1's
-// bound the rules exclude none of its 80 placements, and at AOI21_X1's they exclude some.
+// The router holds no crossing rules, so each refutation below rests on routing alone. The rules
+// exclude some placements of the AOI21 whose B1 PMOS sits at Y, and none of NAND2_X1's.
 TEST_CASE("the crossing rules exclude only placements that the router refutes") {
-    for (auto [cell, sites] : {std::pair<std::string, int>{"AOI21_X1", 7}, {"NAND2_X1", 6}}) {
-        Excluded e = check_excluded(cell, sites);
-        MESSAGE(cell << " at " << sites << " sites: " << e.placements << " placements, " << e.excluded << " excluded, " << e.refuted
-                     << " of them refuted by the router in rlimit " << e.rlimit);
+    struct Case {
+        Request request;
+        int sites;
+        bool excludes;
+    };
+    for (const auto& c : {Case{cell_request("AOI21_TEXTBOOK", "tests/cases/engine/aoi21_textbook.spice"), 7, true},
+                          Case{cell_request("AOI21_X1"), 7, false}, Case{cell_request("NAND2_X1"), 6, false}}) {
+        Excluded e = check_excluded(c.request, c.sites);
+        MESSAGE(c.request.cell << " at " << c.sites << " sites: " << e.placements << " placements, " << e.excluded << " excluded, "
+                               << e.refuted << " of them refuted by the router in rlimit " << e.rlimit);
         CHECK(e.refuted == e.excluded);
-        if (cell == "AOI21_X1") CHECK(e.excluded > 0);
+        if (c.excludes) CHECK(e.excluded > 0);
     }
 }

@@ -28,7 +28,7 @@ Other targets: `make schematics` writes the LVS references, `make cells` draws t
 | INV_X1 | Y = !A | drawn; 4 sites (1.92 x 5.04 um) against 3 sites at 3.78 um high for sg13g2_inv_1 |
 | FILL | rails, wells, pSD and ring sides | drawn; 1 site |
 | NAND2_X1 | Y = !(A & B) | drawn; 6 sites (2.88 x 5.04 um) against 4 sites at 3.78 um high for sg13g2_nand2_1 |
-| AOI21_X1 | Y = !((A1 & A2) \| B1) | not drawn yet; 7 sites refuted, 8 sites exhausted in `make bench` |
+| AOI21_X1 | Y = !((A1 & A2) \| B1) | drawn; 7 sites (3.36 x 5.04 um) against 5 sites at 3.78 um high for sg13g2_a21oi_1 |
 | DFFR_X1 | | not drawn yet |
 | INV_X4, BUF_X2, NOR2_X1, OAI21_X1, MUX2_X1, TIE, TAP | | not drawn yet |
 
