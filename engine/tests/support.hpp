@@ -42,7 +42,7 @@ struct Candidate {
 };
 
 // The first placements that the master gives at this width, told apart by gate slots and flips.
-inline std::vector<Candidate> placements(const Inputs& in, const Bound& bound, int sites, size_t count) {
+inline std::vector<Candidate> placements(const Inputs& in, const Bound& bound, int sites, size_t count, bool counting = true) {
     z3::context ctx;
     Families families(ctx);
     int slots = in.tmpl.slots_for(sites);
@@ -50,7 +50,8 @@ inline std::vector<Candidate> placements(const Inputs& in, const Bound& bound, i
     z3::solver master(ctx);
     master.set(solver_params(ctx, 0));
     for (const auto& r : placement.rules()) master.add(r);
-    for (const auto& r : placement.counting(bound)) master.add(r);
+    if (counting)
+        for (const auto& r : placement.counting(bound)) master.add(r);
     std::vector<Candidate> out;
     Budget budget{200000000, 0};
     while (out.size() < count && check(master, families.all(), budget) == z3::sat) {

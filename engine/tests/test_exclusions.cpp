@@ -12,12 +12,15 @@ struct Excluded {
     std::uint64_t rlimit = 0;
 };
 
-// Every placement of the cell at this width, those that the crossing rules exclude, and how many of
-// those a router without the rules refutes.
-Excluded check_excluded(const Request& request, int sites) {
+enum class Rules { Crossing, Counting };
+
+// Every placement of the cell at this width, those that the rules exclude, and how many of those a
+// router without the rules refutes. The crossing rules are checked on the master's placements, and
+// the counting constraints on those of the master without them.
+Excluded check_excluded(const Request& request, int sites, Rules which) {
     Inputs in = prepare(request);
     Bound bound = lower_bound(in.cell, in.tmpl);
-    auto all = placements(in, bound, sites, 100000);
+    auto all = placements(in, bound, sites, 100000, which == Rules::Crossing);
 
     z3::context ctx;
     Families families(ctx);
@@ -27,7 +30,10 @@ Excluded check_excluded(const Request& request, int sites) {
     z3::solver rules(ctx);
     rules.set(solver_params(ctx, 0));
     for (const auto& r : placement.rules()) rules.add(r);
-    for (const auto& r : crossing_rules(ctx, families, placement, in.cell, graph, in.tmpl)) rules.add(r);
+    if (which == Rules::Crossing)
+        for (const auto& r : crossing_rules(ctx, families, placement, in.cell, graph, in.tmpl)) rules.add(r);
+    else
+        for (const auto& r : placement.counting(bound)) rules.add(r);
     Router router(ctx, families, in.cell, in.rules, std::move(graph), placement, 0, 0);
 
     Excluded out;
@@ -63,7 +69,25 @@ TEST_CASE("the crossing rules exclude only placements that the router refutes") 
     };
     for (const auto& c : {Case{cell_request("AOI21_TEXTBOOK", "tests/cases/engine/aoi21_textbook.spice"), 7, true},
                           Case{cell_request("AOI21_X1"), 7, false}, Case{cell_request("NAND2_X1"), 6, false}}) {
-        Excluded e = check_excluded(c.request, c.sites);
+        Excluded e = check_excluded(c.request, c.sites, Rules::Crossing);
+        MESSAGE(c.request.cell << " at " << c.sites << " sites: " << e.placements << " placements, " << e.excluded << " excluded, "
+                               << e.refuted << " of them refuted by the router in rlimit " << e.rlimit);
+        CHECK(e.refuted == e.excluded);
+        if (c.excludes) CHECK(e.excluded > 0);
+    }
+}
+
+// The counting constraints rest on the lower bound. At the stack of three's bound they exclude the
+// placements with its three gates in neighbouring slots, whose pads can't all be drawn.
+TEST_CASE("the counting constraints exclude only placements that the router refutes") {
+    struct Case {
+        Request request;
+        int sites;
+        bool excludes;
+    };
+    for (const auto& c : {Case{cell_request("STACK3", "tests/cases/engine/stack3.spice"), 7, true}, Case{inverter_request(), 4, false},
+                          Case{cell_request("NAND2_X1"), 6, false}, Case{cell_request("AOI21_X1"), 7, false}}) {
+        Excluded e = check_excluded(c.request, c.sites, Rules::Counting);
         MESSAGE(c.request.cell << " at " << c.sites << " sites: " << e.placements << " placements, " << e.excluded << " excluded, "
                                << e.refuted << " of them refuted by the router in rlimit " << e.rlimit);
         CHECK(e.refuted == e.excluded);
