@@ -391,11 +391,12 @@ project with the engine of this step, each on one core.
        can spend.
      - Pending ``library:engine:enumerator``.
    * - F6
-     - The enumerator built 360 placements of the stack of three at 7 sites, and the master with its
-       counting constraints 288. Counting rests on the lower bound, which lets at most one pair of the
-       three gates share a junction, so it drops the 72 with all three in neighbouring slots.
+     - The enumerator built 360 placements of the stack of three at 7 sites (gate slots, flips and
+       contacts), and the master with its counting constraints 288. Counting rests on the lower
+       bound, which lets at most one pair of the three gates share a junction, so it drops those with
+       all three in neighbouring slots.
      - high
-     - None needed: those three gates' pads can't all be drawn, and the router refutes each of the
-       72 without the counting constraints.
+     - None needed: those three gates' pads can't all be drawn, and the router refutes each of them
+       (72 of 192 by gate slots and flips) without the counting constraints.
      - The doctest "the counting constraints exclude only placements that the router refutes" on the
        stack of three, INV_X1, NAND2_X1 and AOI21_X1 at their bounds.
