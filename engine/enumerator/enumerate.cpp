@@ -475,12 +475,6 @@ private:
     }
 };
 
-struct WidthResult {
-    int sites = 0, slots = 0;
-    std::uint64_t placements = 0, routed = 0, nodes = 0;
-    bool limit = false;
-};
-
 }  // namespace
 }  // namespace agmat
 
@@ -547,31 +541,26 @@ int main(int argc, char** argv) {
                     }
                 std::stable_sort(order.begin(), order.end());
                 for (const auto& [apart, a, b] : order) {
-                    {
-                        const auto& n = n_rows[a];
-                        const auto& p = p_rows[b];
-                        std::vector<SlotContent> rows[2] = {n, p};
-                        // Under the width every search must end; at it, one that routes is enough.
-                        std::uint64_t spent = 0;
-                        std::string outcome = "refuted";
-                        try {
-                            Search search(c, g, crossings, rows, cuts, distances, spent, sites < width ? limit - (nodes - before) : tries);
-                            if (search.run()) {
-                                ++routed;
-                                outcome = "routed";
-                            }
-                        } catch (const LimitReached&) {
-                            if (sites < width) limit_reached = true;
-                            else ++given_up;
-                            outcome = "given up";
+                    std::vector<SlotContent> rows[2] = {n_rows[a], p_rows[b]};
+                    // Under the width every search must end; at it, one that routes is enough.
+                    std::uint64_t spent = 0;
+                    std::string outcome = "refuted";
+                    try {
+                        Search search(c, g, crossings, rows, cuts, distances, spent, sites < width ? limit - (nodes - before) : tries);
+                        if (search.run()) {
+                            ++routed;
+                            outcome = "routed";
                         }
-                        nodes += spent;
-                        if (all && sites == width) std::cout << "  placement " << a << "." << b << ": " << outcome << " after " << spent << " nodes\n";
-                        // One routed placement settles a width: found at the width, a mismatch under it.
-                        bool settled = routed && (sites < width || !all);
-                        if (limit_reached || settled) break;
+                    } catch (const LimitReached&) {
+                        if (sites < width) limit_reached = true;
+                        else ++given_up;
+                        outcome = "given up";
                     }
-                    if (limit_reached || (routed && (sites < width || !all))) break;
+                    nodes += spent;
+                    if (all && sites == width) std::cout << "  placement " << a << "." << b << ": " << outcome << " after " << spent << " nodes\n";
+                    // One routed placement settles a width: found at the width, a mismatch under it.
+                    bool settled = routed && (sites < width || !all);
+                    if (limit_reached || settled) break;
                 }
             }
             std::cout << c.cell.name << " " << sites << " sites: " << placements << " placements, " << routed << " routed, "

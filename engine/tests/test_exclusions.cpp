@@ -57,19 +57,15 @@ Excluded check_excluded(const Request& request, int sites, Rules which) {
     return out;
 }
 
-}  // namespace
+struct Case {
+    Request request;
+    int sites;
+    bool excludes;  // the rules must exclude some placement here
+};
 
-// The router holds no crossing rules, so each refutation below rests on routing alone. The rules
-// exclude some placements of the AOI21 whose B1 PMOS sits at Y, and none of NAND2_X1's.
-TEST_CASE("the crossing rules exclude only placements that the router refutes") {
-    struct Case {
-        Request request;
-        int sites;
-        bool excludes;
-    };
-    for (const auto& c : {Case{cell_request("AOI21_TEXTBOOK", "tests/cases/engine/aoi21_textbook.spice"), 7, true},
-                          Case{cell_request("AOI21_X1"), 7, false}, Case{cell_request("NAND2_X1"), 6, false}}) {
-        Excluded e = check_excluded(c.request, c.sites, Rules::Crossing);
+void check_cases(Rules which, const std::vector<Case>& cases) {
+    for (const auto& c : cases) {
+        Excluded e = check_excluded(c.request, c.sites, which);
         MESSAGE(c.request.cell << " at " << c.sites << " sites: " << e.placements << " placements, " << e.excluded << " excluded, "
                                << e.refuted << " of them refuted by the router in rlimit " << e.rlimit);
         CHECK(e.refuted == e.excluded);
@@ -77,20 +73,21 @@ TEST_CASE("the crossing rules exclude only placements that the router refutes") 
     }
 }
 
+}  // namespace
+
+// The router holds no crossing rules, so each refutation below rests on routing alone. The rules
+// exclude some placements of the AOI21 whose B1 PMOS sits at Y, and none of NAND2_X1's.
+TEST_CASE("the crossing rules exclude only placements that the router refutes") {
+    check_cases(Rules::Crossing, {{cell_request("AOI21_TEXTBOOK", "tests/cases/engine/aoi21_textbook.spice"), 7, true},
+                                  {cell_request("AOI21_X1"), 7, false},
+                                  {cell_request("NAND2_X1"), 6, false}});
+}
+
 // The counting constraints rest on the lower bound. At the stack of three's bound they exclude the
 // placements with its three gates in neighbouring slots, whose pads can't all be drawn.
 TEST_CASE("the counting constraints exclude only placements that the router refutes") {
-    struct Case {
-        Request request;
-        int sites;
-        bool excludes;
-    };
-    for (const auto& c : {Case{cell_request("STACK3", "tests/cases/engine/stack3.spice"), 7, true}, Case{inverter_request(), 4, false},
-                          Case{cell_request("NAND2_X1"), 6, false}, Case{cell_request("AOI21_X1"), 7, false}}) {
-        Excluded e = check_excluded(c.request, c.sites, Rules::Counting);
-        MESSAGE(c.request.cell << " at " << c.sites << " sites: " << e.placements << " placements, " << e.excluded << " excluded, "
-                               << e.refuted << " of them refuted by the router in rlimit " << e.rlimit);
-        CHECK(e.refuted == e.excluded);
-        if (c.excludes) CHECK(e.excluded > 0);
-    }
+    check_cases(Rules::Counting, {{cell_request("STACK3", "tests/cases/engine/stack3.spice"), 7, true},
+                                  {inverter_request(), 4, false},
+                                  {cell_request("NAND2_X1"), 6, false},
+                                  {cell_request("AOI21_X1"), 7, false}});
 }
