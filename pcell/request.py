@@ -36,6 +36,13 @@ def space_of(cell, sizing):
     return value
 
 
+def groups_of(cell, sizing):
+    value = sizing_of(cell, sizing).get("groups", [])
+    if not isinstance(value, list) or not all(isinstance(g, list) and g and all(isinstance(d, str) for d in g) for g in value):
+        raise EngineError(f"cells/sizing.toml: [cell.{cell}] groups must be lists of device names")
+    return value
+
+
 def request(cell, netlist=None, drive=None, ratio=None, stack=None, root=ROOT):
     """The request for one cell; drive, ratio and stack default to cells/sizing.toml. With no cell,
     a request for the template alone."""
@@ -60,6 +67,7 @@ def request(cell, netlist=None, drive=None, ratio=None, stack=None, root=ROOT):
         "optimise_rlimit": int(engine["optimise_rlimit"]),
         "seed": int(engine["seed"]),
         "max_sites": int(engine.get("max_sites", 0)),
+        "groups": [] if cell == "template" else groups_of(cell, sizing),
     }
 
 
@@ -90,7 +98,7 @@ def cache_key(req, root=ROOT):
     """A hash of the sized netlist, the sizing, the agmat binary, the rule table and the template."""
     digest = hashlib.sha256()
     digest.update(run("schematic", req, root).encode())
-    keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites")
+    keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups")
     digest.update(json.dumps({key: req[key] for key in keys}, sort_keys=True).encode())
     for part in (binary(root), root / req["rules"], root / req["template"]):
         digest.update(Path(part).read_bytes())

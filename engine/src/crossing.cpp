@@ -4,6 +4,7 @@
 #include <map>
 #include <set>
 
+#include "bound.hpp"
 #include "router.hpp"
 
 namespace agmat {
@@ -166,6 +167,85 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
                 for (const auto& [m, b] : groups[j].takers)
                     if (n != m && (i != j || n < m)) require(!(a && b));
         }
+    }
+    return out;
+}
+
+std::vector<z3::expr> pad_rules(z3::context& ctx, Families& families, const Placement& placement, const SizedCell& cell, const RoutingGraph& graph) {
+    const auto& el = graph.elements;
+    std::vector<std::set<int>> collides = collisions(graph);
+    std::vector<z3::expr> out;
+    auto require = [&](const z3::expr& e) { out.push_back(families.guard("pads", e)); };
+
+    std::map<std::string, int> terminals;
+    for (const auto& tr : cell.transistors) {
+        ++terminals[tr.gate];
+        ++terminals[tr.drain];
+        ++terminals[tr.source];
+    }
+    for (int row = 0; row < 2; ++row) {
+        const auto& members = placement.members(row);
+        if (members.empty()) continue;
+        std::string r = row == 0 ? "N" : "P";
+
+        // The pads the routing graph offers at each slot
+        std::vector<std::vector<int>> pads(graph.slots);
+        for (int e = 0; e < static_cast<int>(el.size()); ++e)
+            if (el[e].kind == Kind::GateContact && static_cast<int>(el[e].row) == row) pads[el[e].slot].push_back(e);
+        auto apart = [&](int a, int b) { return !collides[a].count(b); };
+
+        // Three gates lie side by side only where the middle one shares a net with each, so a row
+        // without such a transistor needs the pairs alone.
+        std::set<std::string> shareable;
+        for (const auto& n : shareable_nets(cell, static_cast<Row>(row))) shareable.insert(n);
+        bool threes = false;
+        for (int i : members) {
+            const auto& t = cell.transistors[i];
+            threes |= t.drain != t.source && shareable.count(t.drain) && shareable.count(t.source);
+        }
+        std::vector<int> pairs, triples;
+        for (int s = 0; s + 1 < graph.slots; ++s) {
+            if (pads[s].empty() || pads[s + 1].empty()) continue;
+            bool fits = false;
+            for (int a : pads[s])
+                for (int b : pads[s + 1]) fits |= apart(a, b);
+            if (!fits) pairs.push_back(s);
+        }
+        // The outer two of three may share a net, so only each with the middle one is asked.
+        for (int s = 1; threes && s + 1 < graph.slots; ++s) {
+            if (pads[s - 1].empty() || pads[s].empty() || pads[s + 1].empty()) continue;
+            bool fits = false;
+            for (int m : pads[s]) {
+                bool left = false, right = false;
+                for (int a : pads[s - 1]) left |= apart(a, m);
+                for (int b : pads[s + 1]) right |= apart(m, b);
+                fits |= left && right;
+            }
+            if (!fits) triples.push_back(s);
+        }
+        if (pairs.empty() && triples.empty()) continue;
+
+        // A gate of this net lies at the slot.
+        auto net_at = [&](int slot, const std::string& g) {
+            std::vector<z3::expr> here;
+            if (slot >= 0 && slot < graph.slots)
+                for (size_t m = 0; m < members.size(); ++m)
+                    if (cell.transistors[members[m]].gate == g) here.push_back(placement.gate_at(row, static_cast<int>(m), slot));
+            return any_of(ctx, here);
+        };
+        // A gate with something to reach and no gate of its net beside it has a pad of its own.
+        std::vector<z3::expr> padded;
+        for (int s = 0; s < graph.slots; ++s) padded.push_back(ctx.bool_const(("padded " + r + std::to_string(s)).c_str()));
+        for (size_t m = 0; m < members.size(); ++m) {
+            const std::string& g = cell.transistors[members[m]].gate;
+            if (terminals[g] < 2 && !cell.is_port(g)) continue;
+            for (int s = 0; s < graph.slots; ++s)
+                require(z3::implies(placement.gate_at(row, static_cast<int>(m), s) && !net_at(s - 1, g) && !net_at(s + 1, g), padded[s]));
+        }
+
+        // Two or three such gates side by side, where no choice of pads keeps apart
+        for (int s : pairs) require(!(padded[s] && padded[s + 1]));
+        for (int s : triples) require(!(padded[s - 1] && padded[s] && padded[s + 1]));
     }
     return out;
 }

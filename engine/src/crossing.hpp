@@ -20,4 +20,9 @@ namespace agmat {
 std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const Placement& placement, const SizedCell& cell,
                                      const RoutingGraph& graph, const Template& tmpl);
 
+// A gate reaches its net only through a pad or a poly bridge to the gate beside it, so a gate with
+// no gate of its net beside it needs a pad of its own (family "pads"). Where the routing graph has
+// no pads for two or three such gates side by side that keep apart, the master may not place them so.
+std::vector<z3::expr> pad_rules(z3::context& ctx, Families& families, const Placement& placement, const SizedCell& cell, const RoutingGraph& graph);
+
 }  // namespace agmat

@@ -1,5 +1,6 @@
 #include "placement.hpp"
 
+#include <algorithm>
 #include <set>
 #include <stdexcept>
 
@@ -262,6 +263,32 @@ std::vector<z3::expr> Placement::aligned(std::string& why) {
             z3::expr p_before = position(1, matches[a].p) < position(1, matches[b].p);
             out.push_back(families_.guard("space", z3::implies(matches[a].when && matches[b].when, n_before == p_before)));
         }
+    return out;
+}
+
+std::vector<z3::expr> Placement::in_order(const std::vector<int> (&order)[2], const std::vector<bool> (&flipped)[2]) const {
+    std::vector<z3::expr> out;
+    for (int row = 0; row < 2; ++row) {
+        if (order[row].size() != members_[row].size() || flipped[row].size() != members_[row].size())
+            throw std::logic_error("an order must give every device of the row");
+        std::vector<int> member;
+        for (int t : order[row]) {
+            auto it = std::find(members_[row].begin(), members_[row].end(), t);
+            if (it == members_[row].end()) throw std::logic_error("an order names a device of the other row");
+            member.push_back(static_cast<int>(it - members_[row].begin()));
+        }
+        for (size_t i = 0; i < member.size(); ++i) {
+            const auto& tr = cell_.transistors[members_[row][member[i]]];
+            if (tr.drain != tr.source) out.push_back(flipped[row][i] ? flip_[row][member[i]] : !flip_[row][member[i]]);
+            if (i == 0) continue;
+            // The earlier device's gate lies left of this one's.
+            for (int s = 0; s < slots_; ++s) {
+                std::vector<z3::expr> left;
+                for (int t = 0; t < s; ++t) left.push_back(gate_at_[row][member[i - 1]][t]);
+                out.push_back(z3::implies(gate_at_[row][member[i]][s], any_of(ctx_, left)));
+            }
+        }
+    }
     return out;
 }
 

@@ -39,6 +39,10 @@ public:
     // can hold, and `why` says so; a cell with one gate per row needs no constraint at all.
     std::vector<z3::expr> aligned(std::string& why);
 
+    // Each row in this order of transistors (indices into the cell's), each with its flip; the slots
+    // and breaks are left to the master.
+    std::vector<z3::expr> in_order(const std::vector<int> (&order)[2], const std::vector<bool> (&flipped)[2]) const;
+
     Held held(const z3::model& m) const;
     // The literals that hold these gate slots and flips.
     Held hold(const std::vector<int> (&slot)[2], const std::vector<bool> (&flipped)[2]) const;

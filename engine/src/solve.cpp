@@ -11,6 +11,8 @@ namespace agmat {
 
 namespace {
 
+const size_t guide_orders = 64;
+
 Coord to_nm(double um) { return static_cast<Coord>(std::llround(um * 1000)); }
 
 double since(std::chrono::steady_clock::time_point start) {
@@ -32,7 +34,8 @@ class WidthSearch {
     z3::context ctx_;
 
 public:
-    WidthSearch(const Inputs& in, const Request& request, const Bound& bound, int sites, int slots, int usable, bool route)
+    WidthSearch(const Inputs& in, const Request& request, const Bound& bound, const std::vector<GuideOrder>& orders, int sites, int slots,
+                int usable, bool route)
         : families_(ctx_), master_(ctx_) {
         record.sites = sites;
         record.slots = usable;
@@ -53,10 +56,18 @@ public:
             guide_ = std::make_unique<z3::expr>(ctx_.bool_const("guide aligned"));
             for (const auto& r : aligned) master_.add(z3::implies(*guide_, r));
         }
+        // Guide orders come before all else, one at a time.
+        for (size_t k = 0; k < orders.size(); ++k) {
+            z3::expr literal = ctx_.bool_const(("guide order " + std::to_string(k)).c_str());
+            for (const auto& r : placement_->in_order(orders[k].order, orders[k].flipped)) master_.add(z3::implies(literal, r));
+            orders_.push_back(literal);
+        }
         if (route) {
             RoutingGraph graph = build_routing_graph(in.cell, in.tmpl, in.rules, sites);
-            if (request.crossing)
+            if (request.crossing) {
                 for (const auto& r : crossing_rules(ctx_, families_, *placement_, in.cell, graph, in.tmpl)) master_.add(r);
+                for (const auto& r : pad_rules(ctx_, families_, *placement_, in.cell, graph)) master_.add(r);
+            }
             router_ = std::make_unique<Router>(ctx_, families_, in.cell, in.rules, std::move(graph), *placement_, request.seed,
                                                request.shrink_rlimit);
         }
@@ -69,9 +80,16 @@ public:
         for (;;) {
             std::uint64_t before = budget.spent;
             z3::expr_vector assumptions = families_.all();
-            if (guide_) assumptions.push_back(*guide_);
+            bool ordered = next_order_ < orders_.size();
+            if (ordered) assumptions.push_back(orders_[next_order_]);
+            else if (guide_) assumptions.push_back(*guide_);
+            record.orders_tried = static_cast<int>(std::min(next_order_ + 1, orders_.size()));
             z3::check_result r = check(master_, assumptions, budget);
             record.place_rlimit += budget.spent - before;
+            if (r == z3::unsat && ordered) {
+                ++next_order_;
+                continue;
+            }
             if (r == z3::unsat && guide_) {
                 guide_.reset();
                 continue;
@@ -125,13 +143,15 @@ private:
     z3::solver master_;
     std::unique_ptr<Router> router_;
     std::unique_ptr<z3::expr> guide_;
+    std::vector<z3::expr> orders_;
+    size_t next_order_ = 0;
 };
 
 nlohmann::json record_json(const WidthRecord& r) {
     nlohmann::json j = {{"sites", r.sites}, {"outcome", r.outcome}};
     if (r.outcome == "under the bound" && r.core.empty()) return j;
     j.update({{"slots", r.slots}, {"place_rlimit", r.place_rlimit}, {"route_rlimit", r.route_rlimit}, {"placements", r.placements},
-              {"refuted", r.refuted}, {"paths", r.paths}, {"cuts", r.cuts}, {"shrink_checks", r.shrink_checks},
+              {"refuted", r.refuted}, {"orders_tried", r.orders_tried}, {"paths", r.paths}, {"cuts", r.cuts}, {"shrink_checks", r.shrink_checks},
               {"seconds", std::round(r.seconds * 1000) / 1000}, {"core", r.core}});
     return j;
 }
@@ -162,7 +182,7 @@ std::vector<std::string> binding_rules(const std::vector<std::string>& core, con
 }
 
 WidthRecord place_only(const Inputs& in, const Request& request, const Bound& bound, int sites, int slots, int usable) {
-    WidthSearch search(in, request, bound, sites, slots, usable, false);
+    WidthSearch search(in, request, bound, {}, sites, slots, usable, false);
     search.run(request.rlimit);
     return search.record;
 }
@@ -188,6 +208,7 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
         r.seed = j.value("seed", 0u);
         r.max_sites = j.value("max_sites", 0);
         r.spacer = j.value("spacer", false);
+        r.groups = j.value("groups", std::vector<std::vector<std::string>>{});
     } catch (const nlohmann::json::exception& e) {
         throw std::runtime_error(origin + ": " + e.what());
     } catch (const std::runtime_error& e) {
@@ -227,11 +248,18 @@ nlohmann::json solve(const Request& request) {
         throw StepError(cell.name, "width", "no layout up to " + std::to_string(widest) + " sites: the lower bound is " +
                                                 std::to_string(bound.sites) + " sites");
 
+    std::vector<GuideOrder> orders;
+    try {
+        orders = euler_orders(cell, bound, request.groups, guide_orders);
+    } catch (const std::runtime_error& e) {
+        throw StepError(cell.name, "guide", e.what());
+    }
+
     // Widths from the bound up, each found, refuted or exhausted; an exhausted width ends the run.
     std::vector<WidthRecord> records;
     std::unique_ptr<WidthSearch> kept;
     for (int sites = first; sites <= widest && !kept; ++sites) {
-        auto search = std::make_unique<WidthSearch>(in, request, bound, sites, t.slots_for(sites), t.slots_for(sites), true);
+        auto search = std::make_unique<WidthSearch>(in, request, bound, orders, sites, t.slots_for(sites), t.slots_for(sites), true);
         search->run(request.rlimit);
         records.push_back(search->record);
         const WidthRecord& r = search->record;

@@ -7,6 +7,7 @@
 
 #include "bound.hpp"
 #include "emit.hpp"
+#include "euler.hpp"
 #include "placement.hpp"
 #include "router.hpp"
 
@@ -32,6 +33,8 @@ struct Request {
     unsigned seed = 0;
     int max_sites = 0;  // widest width tried; 0 lets the engine take the bound plus a margin
     bool spacer = false;
+    // Devices grouped by function, whose Euler-path orders the master tries first
+    std::vector<std::vector<std::string>> groups;
 
     // For tests of the bound only: the master without its counting constraints, and a first width
     // below the bound, each of which it must then refute alone.
@@ -57,6 +60,7 @@ struct WidthRecord {
     std::string outcome;  // found, refuted, exhausted or "under the bound"
     std::uint64_t place_rlimit = 0, route_rlimit = 0;
     int placements = 0, refuted = 0, paths = 0, cuts = 0, shrink_checks = 0;
+    int orders_tried = 0;  // guide orders used up or in use, the found placement's among them
     double seconds = 0;
     std::vector<std::string> core;  // families of a refutation
 };

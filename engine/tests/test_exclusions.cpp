@@ -12,11 +12,11 @@ struct Excluded {
     std::uint64_t rlimit = 0;
 };
 
-enum class Rules { Crossing, Counting };
+enum class Rules { Crossing, Counting, Pads };
 
 // Every placement of the cell at this width, those that the rules exclude, and how many of those a
 // router without the rules refutes. The crossing rules are checked on the master's placements, and
-// the counting constraints on those of the master without them.
+// the counting constraints and the pad rules on those of the master without counting.
 Excluded check_excluded(const Request& request, int sites, Rules which) {
     Inputs in = prepare(request);
     Bound bound = lower_bound(in.cell, in.tmpl);
@@ -32,6 +32,8 @@ Excluded check_excluded(const Request& request, int sites, Rules which) {
     for (const auto& r : placement.rules()) rules.add(r);
     if (which == Rules::Crossing)
         for (const auto& r : crossing_rules(ctx, families, placement, in.cell, graph, in.tmpl)) rules.add(r);
+    else if (which == Rules::Pads)
+        for (const auto& r : pad_rules(ctx, families, placement, in.cell, graph)) rules.add(r);
     else
         for (const auto& r : placement.counting(bound)) rules.add(r);
     Router router(ctx, families, in.cell, in.rules, std::move(graph), placement, 0, 0);
@@ -90,4 +92,12 @@ TEST_CASE("the counting constraints exclude only placements that the router refu
                                   {inverter_request(), 4, false},
                                   {cell_request("NAND2_X1"), 6, false},
                                   {cell_request("AOI21_X1"), 7, false}});
+}
+
+// A gate with no gate of its net beside it needs a pad of its own. At the stack of three's bound the
+// pad rules exclude its three gates in neighbouring slots, and nothing of the cells with pairs.
+TEST_CASE("the pad rules exclude only placements that the router refutes") {
+    check_cases(Rules::Pads, {{cell_request("STACK3", "tests/cases/engine/stack3.spice"), 7, true},
+                              {inverter_request(), 4, false},
+                              {cell_request("NAND2_X1"), 6, false}});
 }
