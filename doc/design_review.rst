@@ -8,7 +8,7 @@ under `Second review`. The third looked at the first engine, which solved placem
 one joint model (`Joint model review`). The fourth read the engine's present design, a placement
 master beside a router, with the measurements that led to it (`Engine redesign review`). The
 cases that came up while building AOI21_X1 and the enumerator follow (`Findings while building
-AOI21_X1`). Each table
+AOI21_X1`), and then those of DFFR_X1 (`Findings while building DFFR_X1`). Each table
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet names the test that will come with that part, and its
 status says so.
@@ -400,3 +400,82 @@ project with the engine of this step, each on one core.
        (72 of 192 by gate slots and flips) without the counting constraints.
      - The doctest "the counting constraints exclude only placements that the router refutes" on the
        stack of three, INV_X1, NAND2_X1 and AOI21_X1 at their bounds.
+
+Findings while building DFFR_X1
+===============================
+
+These cases came up in solves of DFFR_X1 (26 transistors, bound 26 sites) in its ``aligned`` space
+and in the runs of its bench. The solves ran in a scratch copy of the project with this step's
+engine and a trace of each master and router check, one core each, with the rlimit raised to
+between 2 G and 4 G so that a check could end. The engine's own rlimit is 200 M per width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - The master put the slave keeper's stack of three (MNS3 to MNS5) in three neighbouring slots,
+       where the middle gate has no pad that keeps Gat.b from both others. The router refuted each
+       such placement, at 37.2 M and 18.7 M for the first two at 26 sites and 1 to 4 M each for
+       the 40 tried at 27 sites.
+     - high
+     - Pad rules in the master (family ``pads``): a gate with no gate of its net beside it needs
+       its own pad, and two or three such gates may not lie side by side where the routing graph
+       has no pads for them that keep apart. They are added only to a row with a transistor that
+       has a shareable net on each side, so INV_X1, NAND2_X1 and AOI21_X1 solve as before.
+     - The doctest "the pad rules exclude only placements that the router refutes": at 7 sites they
+       exclude 72 of the stack of three's 192 placements (without counting), and the router refutes
+       each; ``make bench`` for the other cells.
+   * - G2
+     - With its groups only in the order given (clock, master, slave, output), no guide order keeps
+       the PMOS row at its four trails. The best have 2 and 5 or 3 and 4 breaks, so no guide order
+       can hold the bound's 32 slots.
+     - high
+     - The guide joins the groups in every order. The least is then 7 breaks, with the PMOS row at 3.
+     - The doctest "DFFR_X1's guide orders hold both rows in one gate order".
+   * - G3
+     - Sorted by breaks and then span, the first 64 guide orders were those that can't fit the
+       bound, so at 26 sites the master refused every one before it reached an order that fits.
+     - medium
+     - Orders are sorted first by the slots of their wider row (its bound, and two slots for each
+       island over the bound's trails).
+     - The same doctest: the first order has 32 slots and the PMOS row at 3 breaks.
+   * - G4
+     - At 26 sites the master refuses each of the first 64 guide orders, which fit the bound's slot
+       count, in 0.05 to 0.4 M. Without the crossing and pad rules it places the first of them
+       (2.8 M), so the crossings between the rows, not the diffusion, keep DFFR_X1 off its bound.
+       After the guide the master searches the aligned space unguided. ``python3 engine/bench.py
+       DFFR_X1`` stopped after 163 s with "width 26 sites: exhausted after 200000000 of rlimit
+       200000000 (0 placements tried, 0 refuted)", and in a scratch run with 4 G that check had not
+       returned after 35 minutes.
+     - high
+     - None in this step. The width can't be found at the bound, and every width from the bound up
+       to the width must be refuted in the aligned space, which neither the master nor the router
+       does within 200 M.
+     - Pending ``library:cell:DFFR_X1``.
+   * - G5
+     - The router does not settle a DFFR_X1 placement within a width's rlimit. At 28 sites the first
+       placement after the pad rules was refuted in 229 M, with a core of 39 held literals. At 30
+       sites the first guided placement was refuted in 480 M, by a scratch router that first tried
+       each path inside a window of 1.8 µm around its terminals and then without it. The same
+       placement under the engine's router had not been refuted after 30 minutes. At 35 sites the
+       first router check had not returned when the run was stopped after 60 minutes.
+     - high
+     - None in this step: DFFR_X1 has no layout, and ``library:cell:DFFR_X1`` stays in
+       ``signoff/pending``. A router that settles a cell of this size within the rlimit is the
+       next step.
+     - Pending ``library:cell:DFFR_X1``.
+   * - G6
+     - With ngspice's default tolerances the bench failed at 10 of its 16 points: the cell's charges
+       lie far under the default ``chgtol``, so a step could pass over a whole edge, and inner nodes
+       showed about −0.9 V.
+     - high
+     - The deck sets ``reltol=1e-5 chgtol=1e-20 trtol=1``, with a bounded step.
+     - Every point was compared with a run of steps of at most 0.5 ns, and agreed within 2e-6 of
+       VDD.
+

@@ -138,6 +138,24 @@ A routed answer meets these rules, so they only exclude placements that the
 router would refute. At AOI21_X1's bound they exclude 4 of its 56 placements,
 and at NAND2_X1's none.
 
+A gate reaches its net only through its own pad or a poly bridge to the gate
+beside it. Where the routing graph has no pads for three gates side by side
+that keep apart, as in a stack of three without a spacer, the master refuses
+to place three gates so unless one shares its net with a neighbour. The rule is
+added only to a row that has a transistor with a shareable net on each side,
+because no other row can put three gates side by side. Like the crossing rules
+it only excludes placements that the router would refute.
+
+A cell may also list its devices in groups by function in
+``cells/sizing.toml``. The guide then orders the search. It takes, in each
+group, the common gate orders of both rows whose runs share diffusions (Euler
+paths of each row's diffusion graph), joins the groups side by side in every
+order of the groups, and sorts the results by diffusion breaks and then by the
+columns that the signal nets span. The master tries the first 64 such orders
+one at a time before the rest of the declared space. A guide order fixes the
+order and the flips of both rows, and leaves the slots and breaks to the
+master. The guide never narrows the space that the proof covers.
+
 A separate program, ``agmat-enumerate``, confirms the width of each cell of six
 transistors or fewer without any solver code. It builds every order, flip and
 break of both rows and searches each placement's routing depth first, judging
@@ -225,8 +243,9 @@ page yet.
 Cells
 =====
 
-INV_X1, NAND2_X1, AOI21_X1 and FILL are built now. The other cells follow, with
-DFFR_X1 first. Every cell also has VDD and VSS.
+INV_X1, NAND2_X1, AOI21_X1 and FILL are built now. DFFR_X1 has its schematic
+and bench but no layout yet. The other cells follow. Every cell also has VDD
+and VSS.
 
 ========  ==============================================  ==================  =======
 Cell      Function                                        Pins                Status
@@ -234,7 +253,7 @@ Cell      Function                                        Pins                St
 INV_X1    ``Y = !A``                                      A, Y                built
 NAND2_X1  ``Y = !(A & B)``                                A, B, Y             built
 AOI21_X1  ``Y = !((A1 & A2) | B1)``                       A1, A2, B1, Y       built
-DFFR_X1   Q on CLK rising, cleared while RESET_B is low   D, CLK, RESET_B, Q  planned
+DFFR_X1   Q on CLK rising, cleared while RESET_B is low   D, CLK, RESET_B, Q  schematic
 INV_X4    ``Y = !A``                                      A, Y                planned
 BUF_X2    ``X = A``                                       A, X                planned
 NOR2_X1   ``Y = !(A | B)``                                A, B, Y             planned
@@ -244,6 +263,43 @@ TIE       ``HI = 1``, ``LO = 0``                          HI, LO              pl
 TAP       well and substrate taps only                    none                planned
 FILL      rails, wells, pSD and ring sides                none                built
 ========  ==============================================  ==================  =======
+
+DFFR_X1 is a master-slave flip-flop of transmission gates with clocked
+keepers, 26 transistors in all. Two inverters make ``cn = !CLK`` and
+``c = !cn``. The master is open while CLK is low and the slave while CLK is
+high, and each storage node is written through its transmission gate while the
+clocked gate that keeps it is off, so no write is ratioed and no keeper is
+overpowered. RESET_B low holds the master's NAND and the slave's clocked NAND
+at 1, so Q is low whatever CLK does. An inverter drives Q from the slave's
+storage node.
+
+=======  ===============================================================
+Stage    Devices
+=======  ===============================================================
+clock    MNC1 MPC1 (CLK to cn), MNC2 MPC2 (cn to c)
+master   MNM1 MPM1 (D to mA), MNM2 MNM3 MPM2 MPM3 (NAND of mA and
+         RESET_B to mb), MNM4 MNM5 MPM4 MPM5 (mb keeps mA while CLK is
+         high)
+slave    MNS1 MPS1 (mb to sA), MNS2 MPS2 (sA to sb), MNS3 to MNS5 and
+         MPS3 to MPS5 (NAND of sb and RESET_B keeps sA while CLK is low)
+output   MNO1 MPO1 (sA to Q)
+=======  ===============================================================
+
+D reaches only the master's transmission gate, so its pin is a diffusion.
+Every device is one base unit wide, and the stack factor widens the series
+devices of the NAND and the keepers. The groups in ``cells/sizing.toml`` are
+these four stages. The space is ``aligned``.
+
+The bench ``benches/dffr_function.sp`` checks the function at both corners at
+1.2, 1.08, 0.9, 0.6 and 0.45 V, each at 25 °C and 125 °C, with slow edges. It
+captures 1 0 1 1 0 0 on rising CLK edges, holds each level with CLK idle high
+and idle low while D toggles, and clears Q with RESET_B low while CLK is held
+low, held high and toggling. Its rows are Q over VDD: at least 0.9 where Q must
+be high and at most 0.1 where it must be low, at the end of each window, over
+the hold windows and after RESET_B falls. The rows stand in the sign-off
+configuration and stay pending until the cell has a layout and is listed.
+Until then ``signoff sim`` runs the bench on the schematic, with the cell
+listed in a copy of the configuration.
 
 FILL is one site wide and contains no transistor. It carries the rails, the
 wells, the pSD and the ring sides, and it fills the gaps between cells in a
