@@ -451,8 +451,10 @@ between 2 G and 4 G so that a check could end. The engine's own rlimit is 200 M 
        (2.8 M), so the crossings between the rows, not the diffusion, keep DFFR_X1 off its bound.
        After the guide the master searches the aligned space unguided. ``python3 engine/bench.py
        DFFR_X1`` stopped after 163 s with "width 26 sites: exhausted after 200000000 of rlimit
-       200000000 (0 placements tried, 0 refuted)", and in a scratch run with 4 G that check had not
-       returned after 35 minutes.
+       200000000 (0 placements tried, 0 refuted)". In a scratch run with 4 G the unguided master
+       placed the cell at 26 sites after 2.20 G, so the aligned space at the bound holds placements
+       that the crossing and pad rules admit. The router refuted two of them, the second in 179 M,
+       and the width was exhausted at 4 G.
      - high
      - None in this step. The width can't be found at the bound, and every width from the bound up
        to the width must be refuted in the aligned space, which neither the master nor the router
@@ -464,7 +466,10 @@ between 2 G and 4 G so that a check could end. The engine's own rlimit is 200 M 
        sites the first guided placement was refuted in 480 M, by a scratch router that first tried
        each path inside a window of 1.8 µm around its terminals and then without it. The same
        placement under the engine's router had not been refuted after 30 minutes. At 35 sites the
-       first router check had not returned when the run was stopped after 60 minutes.
+       first router check had not returned when the run was stopped after 60 minutes. With Metal2
+       links along the tracks added to the routing graph in a scratch copy, the first router check
+       at 28 and at 30 sites did not end within 3 G either, so more room between the rows alone does
+       not make the router settle the cell.
      - high
      - None in this step: DFFR_X1 has no layout, and ``library:cell:DFFR_X1`` stays in
        ``signoff/pending``. A router that settles a cell of this size within the rlimit is the

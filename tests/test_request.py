@@ -47,6 +47,21 @@ def test_cache_key_follows_the_placement_space(project):
     assert engine.cache_key({**req, "space": "aligned"}, project) != key
 
 
+def test_groups_that_are_no_lists_of_device_names_are_refused(project):
+    sizing = project / "cells/sizing.toml"
+    text = sizing.read_text()
+    sizing.write_text(text.replace('["MNO1", "MPO1"]', '"MNO1 MPO1"', 1))
+    with pytest.raises(engine.EngineError, match=r"\[cell.DFFR_X1\] groups must be lists of device names"):
+        engine.request("DFFR_X1", root=project)
+    assert engine.request("NAND2_X1", root=project)["groups"] == []
+
+
+def test_cache_key_follows_the_groups(project):
+    req = engine.request("DFFR_X1", root=project)
+    key = engine.cache_key(req, project)
+    assert engine.cache_key({**req, "groups": req["groups"][::-1]}, project) != key
+
+
 def test_a_missing_binary_is_refused(project):
     (project / "build/engine/agmat").unlink()
     with pytest.raises(engine.EngineError, match="run make"):
