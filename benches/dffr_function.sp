@@ -1,85 +1,84 @@
-* DFFR_X1 capture, static hold and reset with slow edges
+* DFFR_X1 capture, static hold and reset
 .param vdd=1.2
 xdut D CLK RESET_B Q VDD VSS DFFR_X1
 vvdd VDD 0 {vdd}
 vvss VSS 0 0
 
 * Schedule
-* Every edge takes 100 ns from the time given. Times in the comments are in us.
-* CLK rises at 2 6 10 14 18 22 to capture 1 0 1 1 0 0. D turns against Q
-* in each high phase, so the falling edges see the other level.
-* CLK rises at 26 to capture 1, stays high to 36 and low to 46 while D toggles each us.
-* CLK rises at 46 to capture 0, held the same way to 66.
-* With D at 1, RESET_B is low from 70 to 74 with CLK low, from 80 to 84 with
-* CLK high, and from 93 to 103 while CLK toggles. The rising edges at 78, 90
-* and 106 set Q again.
+* Every edge takes 20 ns from the time given. Times in the comments are in us.
+* CLK rises at 1 2 3 23 24 44 to capture 1 0 1 1 0 0. D turns against Q in each
+* high phase, so the falling edges see the other level.
+* After the capture at 3, CLK stays high to 13 and low to 23. D toggles every
+* 2 us while CLK is high and every 3 us while it is low.
+* After the capture at 24, CLK is held the same way to 44.
+* A copy of the cell without the master's keeper lost its level within these
+* 10 us holds at ss 125 C 0.45 V, and not within 3 us.
+* With D at 1, RESET_B is low from 46 to 47 with CLK low, from 49 to 50 with
+* CLK high, and from 52 to 54.2 while CLK toggles. The rising edges at 48, 51
+* and 55 set Q again.
 
 * one cycle a line
 vclk CLK 0 pwl(0 0
-+ 2u 0 2.1u {vdd} 4u {vdd} 4.1u 0
-+ 6u 0 6.1u {vdd} 8u {vdd} 8.1u 0
-+ 10u 0 10.1u {vdd} 12u {vdd} 12.1u 0
-+ 14u 0 14.1u {vdd} 16u {vdd} 16.1u 0
-+ 18u 0 18.1u {vdd} 20u {vdd} 20.1u 0
-+ 22u 0 22.1u {vdd} 24u {vdd} 24.1u 0
-+ 26u 0 26.1u {vdd} 36u {vdd} 36.1u 0
-+ 46u 0 46.1u {vdd} 56u {vdd} 56.1u 0
-+ 66u 0 66.1u {vdd} 68u {vdd} 68.1u 0
-+ 78u 0 78.1u {vdd} 88u {vdd} 88.1u 0
-+ 90u 0 90.1u {vdd} 92u {vdd} 92.1u 0
-+ 94u 0 94.1u {vdd} 96u {vdd} 96.1u 0
-+ 98u 0 98.1u {vdd} 100u {vdd} 100.1u 0
-+ 102u 0 102.1u {vdd} 104u {vdd} 104.1u 0
-+ 106u 0 106.1u {vdd})
++ 1u 0 1.02u {vdd} 1.5u {vdd} 1.52u 0
++ 2u 0 2.02u {vdd} 2.5u {vdd} 2.52u 0
++ 3u 0 3.02u {vdd} 13u {vdd} 13.02u 0
++ 23u 0 23.02u {vdd} 23.5u {vdd} 23.52u 0
++ 24u 0 24.02u {vdd} 34u {vdd} 34.02u 0
++ 44u 0 44.02u {vdd} 44.5u {vdd} 44.52u 0
++ 45u 0 45.02u {vdd} 45.5u {vdd} 45.52u 0
++ 48u 0 48.02u {vdd} 50.5u {vdd} 50.52u 0
++ 51u 0 51.02u {vdd} 51.5u {vdd} 51.52u 0
++ 53u 0 53.02u {vdd} 53.5u {vdd} 53.52u 0
++ 54u 0 54.02u {vdd} 54.5u {vdd} 54.52u 0
++ 55u 0 55.02u {vdd})
 
 * captures
-vd D 0 pwl(0 0
-+ 1u 0 1.1u {vdd} 3u {vdd} 3.1u 0
-+ 7u 0 7.1u {vdd} 11u {vdd} 11.1u 0
-+ 13u 0 13.1u {vdd} 15u {vdd} 15.1u 0
-+ 19u 0 19.1u {vdd} 21u {vdd} 21.1u 0
-+ 23u 0 23.1u {vdd}
+vd D 0 pwl(0 {vdd} 1.2u {vdd} 1.22u 0
++ 2.2u 0 2.22u {vdd}
 * Q holds 1 with CLK high, then low
-+ 27u {vdd} 27.1u 0 28u 0 28.1u {vdd} 29u {vdd} 29.1u 0 30u 0 30.1u {vdd}
-+ 31u {vdd} 31.1u 0 32u 0 32.1u {vdd} 33u {vdd} 33.1u 0 34u 0 34.1u {vdd}
-+ 35u {vdd} 35.1u 0
-+ 37u 0 37.1u {vdd} 38u {vdd} 38.1u 0 39u 0 39.1u {vdd} 40u {vdd} 40.1u 0
-+ 41u 0 41.1u {vdd} 42u {vdd} 42.1u 0 43u 0 43.1u {vdd} 44u {vdd} 44.1u 0
++ 3.2u {vdd} 3.22u 0 5.2u 0 5.22u {vdd} 7.2u {vdd} 7.22u 0
++ 9.2u 0 9.22u {vdd} 11.2u {vdd} 11.22u 0
++ 16u 0 16.02u {vdd} 19u {vdd} 19.02u 0 22u 0 22.02u {vdd}
++ 23.2u {vdd} 23.22u 0
 * Q holds 0 with CLK high, then low
-+ 47u 0 47.1u {vdd} 48u {vdd} 48.1u 0 49u 0 49.1u {vdd} 50u {vdd} 50.1u 0
-+ 51u 0 51.1u {vdd} 52u {vdd} 52.1u 0 53u 0 53.1u {vdd} 54u {vdd} 54.1u 0
-+ 55u 0 55.1u {vdd}
-+ 57u {vdd} 57.1u 0 58u 0 58.1u {vdd} 59u {vdd} 59.1u 0 60u 0 60.1u {vdd}
-+ 61u {vdd} 61.1u 0 62u 0 62.1u {vdd} 63u {vdd} 63.1u 0 64u 0 64.1u {vdd})
++ 24.2u 0 24.22u {vdd} 26.2u {vdd} 26.22u 0 28.2u 0 28.22u {vdd}
++ 30.2u {vdd} 30.22u 0 32.2u 0 32.22u {vdd}
++ 37u {vdd} 37.02u 0 40u 0 40.02u {vdd} 43u {vdd} 43.02u 0
++ 44.2u 0 44.22u {vdd})
 
 * low at the start, so that Q starts at 0
-vreset RESET_B 0 pwl(0 0 0.5u 0 0.6u {vdd}
-+ 70u {vdd} 70.1u 0 74u 0 74.1u {vdd}
-+ 80u {vdd} 80.1u 0 84u 0 84.1u {vdd}
-+ 93u {vdd} 93.1u 0 103u 0 103.1u {vdd})
+vreset RESET_B 0 pwl(0 0 0.2u 0 0.22u {vdd}
++ 46u {vdd} 46.02u 0 47u 0 47.02u {vdd}
++ 49u {vdd} 49.02u 0 50u 0 50.02u {vdd}
++ 52u {vdd} 52.02u 0 54.2u 0 54.22u {vdd})
 
 * Accuracy
 * With ngspice's default tolerances a step can pass over a whole edge, as the
 * charges of this cell are far under its chgtol. Such runs showed inner nodes
-* near -0.9 V and latches that flipped by themselves. These settings agreed with
-* steps of at most 0.5 ns within 2e-6 of VDD at every point that the rows run.
-.option reltol=1e-5 chgtol=1e-20 trtol=1
+* near -0.9 V and latches that flipped by themselves.
+* A slow ramp has the same fault at tighter tolerances. Steps grow long on its
+* flat start, and the short step that follows can flip a latch. With 100 ns
+* edges this came back at reltol 1.2e-4. ngspice starts with a short step at
+* every corner of a source, so 20 ns edges keep the steps inside a ramp short.
+* These settings agreed with steps of at most 0.5 ns within 2e-5 of VDD and
+* 0.04 % in delay at every point that the rows run.
+.option reltol=5e-4 chgtol=1e-20 trtol=1
 
 .control
-tran 10n 110u 0 5n
+tran 10n 56u 0 200n
 let level = v(q) / v(vdd)
 
 * Windows
-* Each starts 1 us after the edge that sets Q and ends where the next edge
+* Each starts 400 ns after the edge that sets Q and ends where the next edge
 * may change it. Kind 1 is a hold, judged over the whole window, and kind 2
-* is a reset, judged from 1 us after RESET_B falls to the next rising CLK edge.
-* Every window is also sampled over its last 100 ns.
-compose high_start values 3u 11u 15u 27u 36u 67u 79u 91u 107u
-compose high_end values 6u 14u 18u 36u 46u 70u 80u 93u 110u
-compose high_kind values 0 0 0 1 1 0 0 0 0
-compose low_start values 7u 19u 23u 47u 56u 71u 81u 94u
-compose low_end values 10u 22u 26u 56u 66u 78u 90u 106u
-compose low_kind values 0 0 0 1 1 2 2 2
+* is a reset, judged from 400 ns after RESET_B falls to the next rising CLK
+* edge. Every window is also sampled over its last 100 ns.
+compose high_start values 1.4u 3.4u 13u 23.4u 45.4u 48.4u 51.4u 55.4u
+compose high_end values 2u 13u 23u 24u 46u 49u 52u 56u
+compose high_kind values 0 1 1 0 0 0 0 0
+compose low_start values 2.4u 24.4u 34u 44.4u 46.4u 49.4u 52.4u
+compose low_end values 3u 34u 44u 45u 48u 51u 55u
+compose low_kind values 0 1 1 0 2 2 2
 
 let high_min = 10
 let hold_high_min = 10

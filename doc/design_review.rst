@@ -480,7 +480,10 @@ between 2 G and 4 G so that a check could end. The engine's own rlimit is 200 M 
        lie far under the default ``chgtol``, so a step could pass over a whole edge, and inner nodes
        showed about −0.9 V.
      - high
-     - The deck sets ``reltol=1e-5 chgtol=1e-20 trtol=1``, with a bounded step.
-     - Every point was compared with a run of steps of at most 0.5 ns, and agreed within 2e-6 of
-       VDD.
+     - The deck sets ``chgtol=1e-20``. With 100 ns edges a step could also grow long on the flat
+       start of a ramp and the short step after it flip a latch, which came back at ``reltol``
+       1.2e-4. The deck now uses 20 ns edges, at whose corners ngspice starts short steps, with
+       ``reltol=5e-4 trtol=1`` and a step of at most 200 ns.
+     - Every point was compared with a run of steps of at most 0.5 ns and ``reltol=1e-5``. The
+       figures agreed within 2e-5 of VDD and the delays within 0.04 %.
 

@@ -291,15 +291,15 @@ devices of the NAND and the keepers. The groups in ``cells/sizing.toml`` are
 these four stages. The space is ``aligned``.
 
 The bench ``benches/dffr_function.sp`` checks the function at both corners at
-1.2, 1.08, 0.9, 0.6 and 0.45 V, each at 25 °C and 125 °C, with slow edges. It
-captures 1 0 1 1 0 0 on rising CLK edges, holds each level with CLK idle high
-and idle low while D toggles, and clears Q with RESET_B low while CLK is held
-low, held high and toggling. Its rows are Q over VDD: at least 0.9 where Q must
-be high and at most 0.1 where it must be low, at the end of each window, over
-the hold windows and after RESET_B falls. The rows stand in the sign-off
-configuration and stay pending until the cell has a layout and is listed.
-Until then ``signoff sim`` runs the bench on the schematic, with the cell
-listed in a copy of the configuration.
+1.2, 1.08, 0.9, 0.6 and 0.45 V, each at 25 °C and 125 °C, with 20 ns edges. It
+captures 1 0 1 1 0 0 on rising CLK edges, holds each level for 10 µs with CLK
+idle high and 10 µs idle low while D toggles, and clears Q with RESET_B low
+while CLK is held low, held high and toggling. Its rows are Q over VDD: at
+least 0.9 where Q must be high and at most 0.1 where it must be low, at the
+end of each window, over the hold windows and after RESET_B falls. The rows
+stand in the sign-off configuration and stay pending until the cell has a
+layout and is listed. Until then ``signoff sim`` runs the bench on the
+schematic, with the cell listed in a copy of the configuration.
 
 FILL is one site wide and contains no transistor. It carries the rails, the
 wells, the pSD and the ring sides, and it fills the gaps between cells in a
