@@ -20,6 +20,20 @@ struct Obstacle {
     std::vector<int> elements;  // a link collides with a pad only where it collides with every offset
 };
 
+// Nets with something to reach from a gate: a second terminal or a pin
+std::set<std::string> reaching_nets(const SizedCell& cell) {
+    std::map<std::string, int> terminals;
+    for (const auto& tr : cell.transistors) {
+        ++terminals[tr.gate];
+        ++terminals[tr.drain];
+        ++terminals[tr.source];
+    }
+    std::set<std::string> out;
+    for (const auto& [net, count] : terminals)
+        if (count > 1 || cell.is_port(net)) out.insert(net);
+    return out;
+}
+
 }  // namespace
 
 std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const Placement& placement, const SizedCell& cell,
@@ -39,15 +53,11 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
 
     // A gate that is its net's only gate in the row must be contacted where it lies, unless the net
     // has nothing else to reach: no other gate, no diffusion and no pin.
-    std::map<std::string, int> gates_of[2], terminals;
+    std::map<std::string, int> gates_of[2];
     for (int row = 0; row < 2; ++row)
         for (int i : placement.members(row)) ++gates_of[row][cell.transistors[i].gate];
-    for (const auto& tr : cell.transistors) {
-        ++terminals[tr.gate];
-        ++terminals[tr.drain];
-        ++terminals[tr.source];
-    }
-    auto needs_pad = [&](int row, const std::string& g) { return gates_of[row][g] == 1 && (terminals[g] > 1 || cell.is_port(g)); };
+    std::set<std::string> reaching = reaching_nets(cell);
+    auto needs_pad = [&](int row, const std::string& g) { return gates_of[row][g] == 1 && reaching.count(g); };
 
     std::vector<Obstacle> obstacles;
     std::map<std::pair<int, int>, int> pad_of;  // (row, slot) -> obstacle
@@ -177,12 +187,7 @@ std::vector<z3::expr> pad_rules(z3::context& ctx, Families& families, const Plac
     std::vector<z3::expr> out;
     auto require = [&](const z3::expr& e) { out.push_back(families.guard("pads", e)); };
 
-    std::map<std::string, int> terminals;
-    for (const auto& tr : cell.transistors) {
-        ++terminals[tr.gate];
-        ++terminals[tr.drain];
-        ++terminals[tr.source];
-    }
+    std::set<std::string> reaching = reaching_nets(cell);
     for (int row = 0; row < 2; ++row) {
         const auto& members = placement.members(row);
         if (members.empty()) continue;
@@ -238,7 +243,7 @@ std::vector<z3::expr> pad_rules(z3::context& ctx, Families& families, const Plac
         for (int s = 0; s < graph.slots; ++s) padded.push_back(ctx.bool_const(("padded " + r + std::to_string(s)).c_str()));
         for (size_t m = 0; m < members.size(); ++m) {
             const std::string& g = cell.transistors[members[m]].gate;
-            if (terminals[g] < 2 && !cell.is_port(g)) continue;
+            if (!reaching.count(g)) continue;
             for (int s = 0; s < graph.slots; ++s)
                 require(z3::implies(placement.gate_at(row, static_cast<int>(m), s) && !net_at(s - 1, g) && !net_at(s + 1, g), padded[s]));
         }
