@@ -16,7 +16,10 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/agmat12t_site.lef
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice) $(SCHEMATIC_ONLY:%=build/schematic/%.spice)
 ENGINE_INPUTS := engine/engine.toml engine/rules/sg13g2.json engine/template/agmat12t.json cells/sizing.toml pcell/request.py
 
-.PHONY: all venv engine cells schematics views test test-engine test-enumerator test-python bench signoff clean
+# The PDK's own topologies, drawn at drive 1 and Wp/Wn 1.5 from tests/fixtures
+KIT_TOPOLOGIES := KIT_INV_1 KIT_INV_4 KIT_NAND2_1
+
+.PHONY: all venv engine cells schematics views test test-engine test-enumerator test-python test-kit bench signoff clean
 all: engine schematics cells
 
 venv: $(VENV)/.installed
@@ -47,7 +50,7 @@ views: cells
 	cp $(LEF) views/lef/
 
 # Each stage prints its time, which CI records.
-test: test-engine test-enumerator test-python signoff
+test: test-engine test-enumerator test-python test-kit signoff
 
 test-engine: engine
 	@start=$$(date +%s); $(MAKE) -C engine test Z3_DIR=$(Z3_DIR) && echo "time: engine tests $$(( $$(date +%s) - start )) s"
@@ -59,6 +62,13 @@ test-enumerator: engine
 
 test-python: all
 	@start=$$(date +%s); $(VENV_PY) -m pytest -q tests && echo "time: python tests $$(( $$(date +%s) - start )) s"
+
+build/kit/%.gds build/kit/%.lef build/kit/%.spice: tests/fixtures/%.spice pcell/agmat_lib.py pcell/draw.py $(ENGINE_INPUTS) $(AGMAT)
+	$(KLAYOUT) -zz -r pcell/draw.py -rd netlist=$< -rd drive=1 -rd ratio=1.5 -rd out=build/kit/$*.gds -rd lef=build/kit/$*.lef -rd schematic=build/kit/$*.spice
+
+# These drawings are no library cells and have no models, so only the drawn checks that need none are run.
+test-kit: $(KIT_TOPOLOGIES:%=build/kit/%.gds)
+	@start=$$(date +%s); signoff run signoff/kit_topologies.toml --only drc,lvs,lef,abutment && echo "time: kit topologies $$(( $$(date +%s) - start )) s"
 
 signoff: all
 	@echo "open items (signoff/pending):"

@@ -8,7 +8,8 @@ under `Second review`. The third looked at the first engine, which solved placem
 one joint model (`Joint model review`). The fourth read the engine's present design, a placement
 master beside a router, with the measurements that led to it (`Engine redesign review`). The
 cases that came up while building AOI21_X1 and the enumerator follow (`Findings while building
-AOI21_X1`), and then those of DFFR_X1 (`Findings while building DFFR_X1`). Each table
+AOI21_X1`), then those of DFFR_X1 (`Findings while building DFFR_X1`), and then those of
+trying the PCell as a new user would and of a draw of mutants (`Inputs and mutants`). Each table
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet names the test that will come with that part, and its
 status says so.
@@ -325,8 +326,10 @@ through them.
        counts w · m. Reading each finger as w would draw four times the width.
      - medium
      - A device becomes m · ng fingers of w/ng each, w · m in all, in the shared sizing step.
-     - Comes with topologies read as CDL (pending ``library:engine:cdl_topology``): LVS on the
-       PDK's inv_1, inv_4 and nand2_1 topologies.
+     - Exists: the doctest "widths in the PDK's format are relative sizes of the narrowest finger of
+       each type" (inv_4 at drive 1 and Wp/Wn 1.5 is four NMOS fingers of 0.74 µm and four PMOS
+       fingers of 1.11 µm), and ``make test-kit``, where signoff drc, lvs, lef and abutment pass on
+       the PDK's inv_1, inv_4 and nand2_1 topologies drawn by the engine.
 
 Findings while building AOI21_X1
 ================================
@@ -487,3 +490,57 @@ between 2 G and 4 G so that a check could end. The engine's own rlimit is 200 M 
      - Every point was compared with a run of steps of at most 0.5 ns and ``reltol=1e-5``. The
        figures agreed within 2e-5 of VDD and the delays within 0.04 %.
 
+Inputs and mutants
+==================
+
+These cases came from calls of the PCell as a new user would make them, in KLayout with the
+sg13g2 technology, and from a random draw of 8 single-line mutants of engine/src and pcell/ (seed
+20261221, from 32 candidates), each run through ``make`` and ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - ``layout.create_cell("AgmatCell", "AGMAT", {"netlist": "tests/cases/engine/stack2.spice",
+       ...})`` printed ``cells/sizing.toml has no [cell.MY_NAND2]`` and left an empty cell: the request
+       took the placement space and the groups from ``cells/sizing.toml`` even when the drive, ratio
+       and stack were given.
+     - high
+     - The PCell takes the netlist, the cell name, the drive, the ratio, the stack factor, the space
+       and the groups, and a request for a netlist reads no ``[cell.NAME]`` entry. Library cells get
+       the same parameters from ``cells/sizing.toml`` through ``make cells``. A missing netlist, a
+       wrong space, a netlist with two cells or none and a cell name that the netlist does not hold
+       end with a message that names the netlist, and the variant is left empty.
+     - ``tests/test_pcell.py`` (STACK2 drawn as the engine answers it, and each refusal through
+       ``klayout -zz``); the pytest "a request for any netlist needs no entry in sizing.toml".
+   * - H2
+     - A topology with a PMOS drain on a net ``Z`` that nothing else touches, so that Y has no
+       pull-up, and a topology of one NMOS were each solved and drawn at 4 sites without a word.
+     - high
+     - The engine refuses a device in one row only, a signal port that touches no device, a net that
+       is no port and has one terminal, a net that only gates reach, and an output with no channel
+       path to VDD or to VSS, naming the net or the row. FILL, with no device, is read as before.
+     - The doctest "a netlist from which no gate can be drawn is refused with the net or row at
+       fault", on six test inputs in ``tests/cases/engine``.
+   * - H3
+     - Named like a PDK cell (``sg13g2_inv_1``), a drawing of the PDK's topology got its port order
+       and ``area_um2`` from the PDK's LEF in signoff lvs (5.44 µm² for a 9.68 µm² drawing).
+     - low
+     - The copies in ``tests/fixtures`` are renamed ``KIT_INV_1``, ``KIT_INV_4`` and
+       ``KIT_NAND2_1``, and their LEF comes from the engine.
+     - ``make test-kit``, which prints 9.68, 21.77 and 14.52 µm².
+   * - H4
+     - The LEF calls a port OUTPUT where it meets a drain or source, so DFFR_X1's D, which reaches
+       only the master's transmission gate, would be written OUTPUT. The topology check of H2 needs a
+       channel path from every such port to both rails, which refuses TIE (HI reaches only VDD and LO
+       only VSS) and the data inputs of a transmission-gate MUX2 (no rail at all).
+     - medium
+     - None in this step, because none of these cells is drawn. Their ports need directions given
+       with the topology, as the PDK's CDL gives them in ``*.PININFO``.
+     - Pending ``library:case:port_directions``.

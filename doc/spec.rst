@@ -88,6 +88,55 @@ A pSD leg must be 0.31 µm wide (pSD.a), which puts its inner edge 0.155 µm
 inside the cell. The NWell ends at the cell edge at the end of a row, so the
 ntap strip stops 0.24 µm short of each side edge to keep NW.e.
 
+Topologies
+==========
+
+A cell starts as a topology, one ``.subckt`` of MOS devices with VDD and VSS
+among its ports. The engine reads it in either of two formats, and every
+device of a topology must be given in the same one.
+
+==================  ==============================================  ============================================
+Item                Base units (``cells/CELL.spice``)               PDK format (CDL or an xschem export)
+==================  ==============================================  ============================================
+devices             ``M`` lines with model ``nmos`` or ``pmos``     ``M`` or ``X`` lines with ``sg13_lv_nmos``
+                                                                    or ``sg13_lv_pmos``
+width               ``w`` in base units (``w=1``)                   ``w`` in SI units (``740n``, ``1.12u``,
+                                                                    ``7.4e-7``)
+other parameters    none                                            ``l``, which must be 0.13 µm, and ``m``
+                                                                    and ``ng``, whole numbers
+fingers             folded where the band needs it                  at least m · ng, of w/ng each
+==================  ==============================================  ============================================
+
+In the PDK format a device of ``w``, ``m`` and ``ng`` is m · ng fingers of
+w/ng each, so w · m in all, as the PDK's LVS counts it. The widths are taken as
+relative sizes within each device type: the narrowest finger of each type is
+one base unit. The drive, the Wp/Wn ratio and the stack factor then set the
+widths as they do in base units. The PDK's sg13g2_inv_4 (NMOS ``w=2.96u
+ng=4``) at drive 1 and Wp/Wn 1.5 is, for example, four NMOS fingers of 0.74 µm
+and four PMOS fingers of 1.11 µm. A finger wider than its band is folded
+further.
+
+Anything else is refused with the file and line at fault, among it another
+device (``sg13_hv_nmos``, a resistor or a subcircuit instance), a parameter
+that the engine does not read (``ad=0.2p``), an ``l`` other than 0.13 µm, a
+number that can't be read, and a second ``.subckt``. A topology must also be
+one from which a gate can be drawn. The engine refuses, naming the net or row:
+
+* a device in one row only (cells with no device at all, such as FILL, are
+  allowed),
+* a signal port that touches no device,
+* a net that is not a port and has only one terminal,
+* a net that reaches gates only, so that no device drives it,
+* an output, that is a signal port on a drain or source, with no path through
+  the devices' channels to VDD or to VSS.
+
+The PCell ``AgmatCell`` takes the netlist, the cell name (the ``.subckt``'s
+name where left empty), the drive, the Wp/Wn ratio, the stack factor, the
+placement space (``free`` by default) and guide groups. A call needs no entry
+in ``cells/sizing.toml``, whose ``[base]`` width is the base unit. The
+library's own cells take their sizing, space and groups from their
+``[cell.NAME]`` entries through ``make cells``.
+
 Slots
 =====
 

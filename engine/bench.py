@@ -18,7 +18,7 @@ import request as engine  # noqa: E402
 
 
 def solve(cell):
-    req = engine.request(cell)
+    req = engine.library_request(cell)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "request.json"
         path.write_text(json.dumps(req))

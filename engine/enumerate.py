@@ -22,10 +22,9 @@ ENUMERATOR = engine.ROOT / "build/engine/agmat-enumerate"
 def request_for(spec):
     cell, _, netlist = spec.partition("=")
     if not netlist:
-        return engine.request(cell)
-    req = engine.request("INV_X1")
-    req.update(cell=cell, netlist=netlist, optimise_rlimit=1000)
-    req["sizing"]["stack"] = 1.2
+        return engine.library_request(cell)
+    req = engine.request(engine.ROOT / netlist, cell, stack=1.2)
+    req["optimise_rlimit"] = 1000
     return req
 
 

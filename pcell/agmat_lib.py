@@ -23,17 +23,21 @@ class AgmatCell(pya.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("netlist", self.TypeString, "Topology netlist", default="cells/INV_X1.spice")
-        self.param("cell_name", self.TypeString, "Cell name", default="INV_X1")
+        self.param("cell_name", self.TypeString, "Cell name (empty: the netlist's .subckt)", default="")
         self.param("drive", self.TypeDouble, "Drive", default=1.0)
         self.param("ratio", self.TypeDouble, "Wp/Wn ratio", default=1.75)
         self.param("stack", self.TypeDouble, "Stack factor", default=1.0)
+        self.param("space", self.TypeString, "Placement space", default="free", choices=[["free", "free"], ["aligned", "aligned"]])
+        self.param("groups", self.TypeList, "Guide groups (device names, one group each)", default=[])
 
     def display_text_impl(self):
-        return f"{self.cell_name} (drive {self.drive:g}, Wp/Wn {self.ratio:g}, stack {self.stack:g})"
+        name = self.cell_name or Path(self.netlist).stem
+        return f"{name} (drive {self.drive:g}, Wp/Wn {self.ratio:g}, stack {self.stack:g}, {self.space})"
 
     def produce_impl(self):
-        req = engine.request(self.cell_name, self.netlist, self.drive, self.ratio, self.stack)
-        draw_result(engine.solve(req), self.cell, self.layout)
+        # An engine error reaches KLayout, which prints it and leaves the variant empty.
+        parameters = {name: getattr(self, name) for name in ("netlist", "cell_name", "drive", "ratio", "stack", "space", "groups")}
+        draw_result(engine.solve(engine.parameter_request(parameters)), self.cell, self.layout)
 
 
 class AgmatLibrary(pya.Library):

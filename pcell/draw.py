@@ -1,7 +1,9 @@
-"""klayout -zz -r pcell/draw.py -rd cell=NAME -rd out=FILE.gds [-rd lef=FILE.lef]
+"""klayout -zz -r pcell/draw.py -rd cell=NAME -rd out=FILE.gds [-rd lef=FILE.lef] [-rd schematic=FILE.spice]
+klayout -zz -r pcell/draw.py -rd netlist=FILE [-rd cell=NAME] [-rd drive=D] [-rd ratio=R] [-rd stack=S] [-rd space=free|aligned] -rd out=FILE.gds ...
 
-Places the AGMAT PCell for one cell with its sizing from cells/sizing.toml, converts it to a static
-cell of that name and writes the GDS, and the engine's LEF where asked.
+Places the AGMAT PCell for one library cell, with its sizing, space and groups from cells/sizing.toml,
+or for any netlist with the sizing given, converts it to a static cell of the cell's name and writes
+the GDS, and where asked the engine's LEF and the sized schematic (the LVS reference).
 """
 
 import sys
@@ -9,26 +11,41 @@ from pathlib import Path
 
 import pya
 
-sys.path.insert(0, "pcell")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agmat_lib  # noqa: E402,F401  registers the library
 import request as engine  # noqa: E402
 
 
-def main(name, out, lef=None):
+def parameters_given(given):
+    if "netlist" not in given:
+        return engine.library_parameters(given["cell"])
+    parameters = {"netlist": given["netlist"], "cell_name": given.get("cell", "")}
+    for name in ("drive", "ratio", "stack"):
+        if name in given:
+            try:
+                parameters[name] = float(given[name])
+            except ValueError:
+                raise engine.EngineError(f"{given['netlist']}: {name} '{given[name]}' is not a number") from None
+    if "space" in given:
+        parameters["space"] = given["space"]
+    return parameters
+
+
+def main(given):
     if not pya.Technology.has_technology("sg13g2"):
         raise SystemExit("draw: KLayout has no sg13g2 technology; set KLAYOUT_PATH to the kit's libs.tech/klayout")
-    _, sizing = engine.settings()
-    values = engine.sizing_of(name, sizing)
-    netlist = f"cells/{name}.spice"
+    if "out" not in given or not ("cell" in given or "netlist" in given):
+        raise SystemExit(__doc__.strip())
+    parameters = parameters_given(given)
 
     # Solve first, so that an engine failure ends the run with its own message and exit code.
-    result = engine.solve(engine.request(name, netlist))
+    result = engine.solve(engine.parameter_request(parameters))
+    name = result["cell"]
 
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    variant = layout.create_cell("AgmatCell", "AGMAT", {"netlist": netlist, "cell_name": name, "drive": float(values["drive"]),
-                                                         "ratio": float(values["ratio"]), "stack": float(values["stack"])})
+    variant = layout.create_cell("AgmatCell", "AGMAT", parameters)
     if variant is None:
         raise SystemExit("draw: the AGMAT library has no PCell AgmatCell")
     static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
@@ -37,20 +54,23 @@ def main(name, out, lef=None):
     if static.bbox().empty():
         raise SystemExit(f"draw: the PCell drew nothing for {name}")
 
+    out = given["out"]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     # No timestamps in the GDS header, so that a rebuilt cell is byte-equal to the last.
     options = pya.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     options.select_cell(static.cell_index())
     layout.write(out, options)
-    if lef:
-        Path(lef).parent.mkdir(parents=True, exist_ok=True)
-        Path(lef).write_text(result["lef"])
+    for view, text in (("lef", result["lef"]), ("schematic", result["schematic"])):
+        if view in given:
+            Path(given[view]).parent.mkdir(parents=True, exist_ok=True)
+            Path(given[view]).write_text(text)
     print(f"draw: {name}: {result['sites']} sites, written to {out}")
 
 
 try:
-    main(cell, out, globals().get("lef"))  # noqa: F821  given with -rd
+    main({key: globals()[key] for key in ("cell", "netlist", "drive", "ratio", "stack", "space", "out", "lef", "schematic")
+          if key in globals()})
 except engine.EngineError as error:
     print(f"draw: {error}", file=sys.stderr)
     sys.exit(1)

@@ -17,7 +17,7 @@ def main(argv):
         return 2
     command, cell, out = (argv[1], None, argv[2]) if argv[1] == "site-lef" else argv[1:]
     try:
-        text = engine.run(command, engine.request(cell))
+        text = engine.run(command, engine.template_request() if cell is None else engine.library_request(cell))
     except engine.EngineError as error:
         print(f"make_view: {error}", file=sys.stderr)
         return 1

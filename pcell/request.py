@@ -22,6 +22,9 @@ def settings(root=ROOT):
     return engine, sizing
 
 
+SPACES = ("free", "aligned")
+
+
 def sizing_of(cell, sizing):
     try:
         return dict(sizing["cell"][cell])
@@ -31,7 +34,7 @@ def sizing_of(cell, sizing):
 
 def space_of(cell, sizing):
     value = sizing_of(cell, sizing).get("space")
-    if value not in ("free", "aligned"):
+    if value not in SPACES:
         raise EngineError(f"cells/sizing.toml: [cell.{cell}] needs space = \"free\" or \"aligned\"")
     return value
 
@@ -43,32 +46,63 @@ def groups_of(cell, sizing):
     return value
 
 
-def request(cell, netlist=None, drive=None, ratio=None, stack=None, root=ROOT):
-    """The request for one cell; drive, ratio and stack default to cells/sizing.toml. With no cell,
-    a request for the template alone."""
+def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", groups=(), root=ROOT):
+    """The request for one netlist, sized as given. An empty cell name takes the netlist's .subckt.
+    A relative netlist path is taken from the current folder."""
     engine, sizing = settings(root)
-    if cell is None:
-        cell, drive, ratio, stack = "template", 1, 1, 1
-    given = sizing_of(cell, sizing) if None in (drive, ratio, stack) else {}
-    values = {"drive": drive if drive is not None else given["drive"],
-              "ratio": ratio if ratio is not None else given["ratio"],
-              "stack": stack if stack is not None else given["stack"]}
+    path = Path(netlist)
+    if not path.is_absolute():
+        path = Path.cwd() / path
+    if not path.is_file():
+        raise EngineError(f"{netlist}: no such netlist")
+    if space not in SPACES:
+        raise EngineError(f"{netlist}: the placement space is free or aligned, not '{space}'")
+    groups = [list(g) for g in groups]
+    if not all(g and all(isinstance(d, str) and d for d in g) for g in groups):
+        raise EngineError(f"{netlist}: guide groups must be lists of device names")
     return {
         "cell": cell,
-        "netlist": str(netlist or f"cells/{cell}.spice"),
+        "netlist": str(path),
         "kit": engine["kit"],
         "rules": engine["rules"],
         "template": engine["template"],
-        "sizing": {**{key: float(value) for key, value in values.items()},
+        "sizing": {"drive": float(drive), "ratio": float(ratio), "stack": float(stack),
                    "base_width": float(sizing["base"]["width"]), "length": float(sizing["base"]["length"])},
-        "space": "free" if cell == "template" else space_of(cell, sizing),
+        "space": space,
         "rlimit": int(engine["rlimit"]),
         "shrink_rlimit": int(engine["shrink_rlimit"]),
         "optimise_rlimit": int(engine["optimise_rlimit"]),
         "seed": int(engine["seed"]),
         "max_sites": int(engine.get("max_sites", 0)),
-        "groups": [] if cell == "template" else groups_of(cell, sizing),
+        "groups": groups,
     }
+
+
+def library_parameters(cell, root=ROOT):
+    """The PCell parameters of a library cell, from cells/sizing.toml."""
+    _, sizing = settings(root)
+    given = sizing_of(cell, sizing)
+    return {"netlist": str(root / "cells" / f"{cell}.spice"), "cell_name": cell, "drive": float(given["drive"]),
+            "ratio": float(given["ratio"]), "stack": float(given["stack"]), "space": space_of(cell, sizing),
+            "groups": [" ".join(g) for g in groups_of(cell, sizing)]}
+
+
+def parameter_request(parameters, root=ROOT):
+    """The request for a set of PCell parameters; a group is a string of device names."""
+    values = {"cell_name": "", "drive": 1.0, "ratio": 1.75, "stack": 1.0, "space": "free", "groups": [], **parameters}
+    return request(values["netlist"], values["cell_name"], values["drive"], values["ratio"], values["stack"], values["space"],
+                   [str(g).split() for g in values["groups"]], root)
+
+
+def library_request(cell, root=ROOT, **changes):
+    """The request for a library cell, with its sizing, space and groups from cells/sizing.toml and
+    any of drive, ratio and stack changed."""
+    return parameter_request({**library_parameters(cell, root), **changes}, root)
+
+
+def template_request(root=ROOT):
+    """A request for the row template alone."""
+    return request(root / "cells/FILL.spice", "FILL", root=root)
 
 
 def binary(root=ROOT):
@@ -83,7 +117,7 @@ def run(command, req, root=ROOT):
     """Run `agmat COMMAND` on a request; an engine failure raises with its message."""
     folder = root / "build/requests"
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{req['cell']}.{os.getpid()}.json"
+    path = folder / f"{req['cell'] or 'cell'}.{os.getpid()}.json"
     path.write_text(json.dumps(req, indent=1))
     try:
         done = subprocess.run([str(binary(root)), command, str(path)], cwd=root, capture_output=True, text=True)
@@ -108,7 +142,7 @@ def cache_key(req, root=ROOT):
 def solve(req, root=ROOT):
     """The engine's result for a request, from build/cache where the key is known."""
     key = cache_key(req, root)
-    cached = root / "build/cache" / f"{req['cell']}-{key[:24]}.json"
+    cached = root / "build/cache" / f"{req['cell'] or 'cell'}-{key[:24]}.json"
     if cached.is_file():
         return json.loads(cached.read_text())
     result = json.loads(run("solve", req, root))

@@ -21,7 +21,7 @@ def outcomes(text):
 
 
 def test_the_inverter_is_confirmed_at_four_sites_and_refused_at_five(tmp_path):
-    req = engine.request("INV_X1")
+    req = engine.library_request("INV_X1")
     assert enumerate_cell(tmp_path, req, 4).returncode == 0
     # At five sites the four-site layout is a legal one narrower than the width given.
     five = enumerate_cell(tmp_path, req, 5)
@@ -30,7 +30,7 @@ def test_the_inverter_is_confirmed_at_four_sites_and_refused_at_five(tmp_path):
 
 
 def test_a_search_that_reaches_its_node_limit_fails(tmp_path):
-    done = enumerate_cell(tmp_path, engine.request("INV_X1"), 5, "--nodes", "10")
+    done = enumerate_cell(tmp_path, engine.library_request("INV_X1"), 5, "--nodes", "10")
     assert done.returncode == 3
     assert "reached its limit of 10 nodes at 4 sites" in done.stdout
 
@@ -38,7 +38,7 @@ def test_a_search_that_reaches_its_node_limit_fails(tmp_path):
 @pytest.mark.parametrize("args", [["no_such_request.json", "4"], ["REQUEST", "four"], ["REQUEST", "4", "--nodes"]])
 def test_bad_input_fails_with_its_usage(tmp_path, args):
     path = tmp_path / "request.json"
-    path.write_text(json.dumps(engine.request("INV_X1")))
+    path.write_text(json.dumps(engine.library_request("INV_X1")))
     args = [str(path) if a == "REQUEST" else a for a in args]
     done = subprocess.run([str(ENUMERATOR), *args], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2
@@ -46,7 +46,7 @@ def test_bad_input_fails_with_its_usage(tmp_path, args):
 
 
 def test_a_garbled_netlist_fails(tmp_path):
-    req = engine.request("INV_X1")
+    req = engine.library_request("INV_X1")
     req["netlist"] = "tests/cases/engine/garbled.spice"
     done = enumerate_cell(tmp_path, req, 4)
     assert done.returncode == 2
@@ -58,7 +58,7 @@ def test_a_garbled_netlist_fails(tmp_path):
 # by the one without the rule, and say nothing about the rule.
 @pytest.mark.parametrize("rule", ["--no-cuts", "--no-distances"])
 def test_each_pruning_rule_keeps_every_outcome_of_the_search_without_it(tmp_path, rule):
-    req = engine.request("INV_X1")
+    req = engine.library_request("INV_X1")
     tries = ["--all", "--tries", "600000"]
     pruned = outcomes(enumerate_cell(tmp_path, req, 4, *tries).stdout)
     plain = outcomes(enumerate_cell(tmp_path, req, 4, *tries, rule).stdout)
@@ -73,7 +73,7 @@ def test_each_pruning_rule_keeps_every_outcome_of_the_search_without_it(tmp_path
 
 
 def test_a_request_for_another_kit_fails(tmp_path):
-    req = engine.request("INV_X1")
+    req = engine.library_request("INV_X1")
     req["kit"] = "nokit"
     done = enumerate_cell(tmp_path, req, 4)
     assert done.returncode == 2

@@ -8,7 +8,7 @@ from conftest import ROOT
 
 
 def test_cache_key_follows_the_rule_table(project):
-    req = engine.request("INV_X1", root=project)
+    req = engine.library_request("INV_X1", root=project)
     key = engine.cache_key(req, project)
     assert engine.cache_key(req, project) == key
     rules = project / "engine/rules/sg13g2.json"
@@ -21,9 +21,9 @@ def test_cache_key_follows_the_rule_table(project):
 
 
 def test_cache_key_follows_the_sizing_and_the_binary(project):
-    req = engine.request("INV_X1", root=project)
+    req = engine.library_request("INV_X1", root=project)
     key = engine.cache_key(req, project)
-    assert engine.cache_key(engine.request("INV_X1", ratio=1.8, root=project), project) != key
+    assert engine.cache_key(engine.library_request("INV_X1", ratio=1.8, root=project), project) != key
     with open(project / "build/engine/agmat", "ab") as binary:
         binary.write(b"\0")
     assert engine.cache_key(req, project) != key
@@ -31,18 +31,18 @@ def test_cache_key_follows_the_sizing_and_the_binary(project):
 
 def test_a_cell_without_sizing_is_refused(project):
     with pytest.raises(engine.EngineError, match=r"\[cell.UNSIZED_X1\]"):
-        engine.request("UNSIZED_X1", root=project)
+        engine.library_request("UNSIZED_X1", root=project)
 
 
 def test_a_cell_without_a_placement_space_is_refused(project):
     sizing = project / "cells/sizing.toml"
     sizing.write_text(sizing.read_text().replace('space = "free"', 'space = "diagonal"', 1))
     with pytest.raises(engine.EngineError, match=r"\[cell.INV_X1\] needs space"):
-        engine.request("INV_X1", root=project)
+        engine.library_request("INV_X1", root=project)
 
 
 def test_cache_key_follows_the_placement_space(project):
-    req = engine.request("NAND2_X1", root=project)
+    req = engine.library_request("NAND2_X1", root=project)
     key = engine.cache_key(req, project)
     assert engine.cache_key({**req, "space": "aligned"}, project) != key
 
@@ -52,12 +52,12 @@ def test_groups_that_are_no_lists_of_device_names_are_refused(project):
     text = sizing.read_text()
     sizing.write_text(text.replace('["MNO1", "MPO1"]', '"MNO1 MPO1"', 1))
     with pytest.raises(engine.EngineError, match=r"\[cell.DFFR_X1\] groups must be lists of device names"):
-        engine.request("DFFR_X1", root=project)
-    assert engine.request("NAND2_X1", root=project)["groups"] == []
+        engine.library_request("DFFR_X1", root=project)
+    assert engine.library_request("NAND2_X1", root=project)["groups"] == []
 
 
 def test_cache_key_follows_the_groups(project):
-    req = engine.request("DFFR_X1", root=project)
+    req = engine.library_request("DFFR_X1", root=project)
     key = engine.cache_key(req, project)
     assert engine.cache_key({**req, "groups": req["groups"][::-1]}, project) != key
 
@@ -65,7 +65,7 @@ def test_cache_key_follows_the_groups(project):
 def test_a_missing_binary_is_refused(project):
     (project / "build/engine/agmat").unlink()
     with pytest.raises(engine.EngineError, match="run make"):
-        engine.run("schematic", engine.request("INV_X1", root=project), project)
+        engine.run("schematic", engine.library_request("INV_X1", root=project), project)
 
 
 def run_agmat(project, req):
@@ -75,7 +75,7 @@ def run_agmat(project, req):
 
 
 def test_an_unsatisfiable_solve_exits_non_zero_naming_the_cell(project):
-    req = engine.request("INV_X1", root=project)
+    req = engine.library_request("INV_X1", root=project)
     req["max_sites"] = 3
     done = run_agmat(project, req)
     assert done.returncode == 1
@@ -84,7 +84,7 @@ def test_an_unsatisfiable_solve_exits_non_zero_naming_the_cell(project):
 
 @pytest.mark.parametrize("cell, rlimit, width", [("INV_X1", 1, 4), ("NAND2_X1", 20000, 6)])
 def test_an_exhausted_width_exits_non_zero_naming_the_cell_and_the_width(project, cell, rlimit, width):
-    req = engine.request(cell, root=project)
+    req = engine.library_request(cell, root=project)
     req["rlimit"] = rlimit
     done = run_agmat(project, req)
     assert done.returncode == 1
@@ -94,7 +94,7 @@ def test_an_exhausted_width_exits_non_zero_naming_the_cell_and_the_width(project
 
 
 def test_the_kit_nokit_is_refused(project):
-    req = engine.request("INV_X1", root=project)
+    req = engine.library_request("INV_X1", root=project)
     req["kit"] = "nokit"
     done = run_agmat(project, req)
     assert done.returncode == 1
@@ -113,3 +113,14 @@ def test_the_z3_header_check_fails_on_an_empty_folder(tmp_path):
     done = subprocess.run(["make", "-C", str(ROOT / "engine"), "check-z3", f"Z3_DIR={tmp_path}"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "no z3++.h and libz3.so" in done.stderr
+
+
+def test_a_request_for_any_netlist_needs_no_entry_in_sizing_toml(project):
+    sizing = project / "cells/sizing.toml"
+    text = sizing.read_text()
+    sizing.write_text(text[:text.index("[cell.")])
+    req = engine.request(ROOT / "tests/cases/engine/stack2.spice", ratio=1.5, root=project)
+    assert req["cell"] == "" and req["space"] == "free" and req["groups"] == []
+    assert ".subckt STACK2 A B Y VDD VSS" in engine.run("schematic", req, project)
+    with pytest.raises(engine.EngineError, match=r"\[cell.INV_X1\]"):
+        engine.library_request("INV_X1", root=project)

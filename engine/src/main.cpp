@@ -51,10 +51,11 @@ int main(int argc, char** argv) {
             return 2;
         }
     }
-    std::string cell = "?";
+    std::string cell = "?", named_by_netlist;
     try {
         agmat::Request request = agmat::Request::from_json(read_json(request_path), request_path);
-        cell = request.cell;
+        cell = request.cell.empty() ? request.netlist : request.cell;
+        if (request.cell.empty()) named_by_netlist = request.netlist;
         if (command == "solve") {
             write(output, agmat::solve(request).dump(1) + "\n");
         } else if (command == "schematic") {
@@ -94,7 +95,10 @@ int main(int argc, char** argv) {
         std::cerr << "agmat: " << e.what() << "\n";
         return 1;
     } catch (const std::exception& e) {
-        std::cerr << "agmat: " << cell << ": " << e.what() << "\n";
+        // With no cell name, a message that starts with the netlist's path is named enough.
+        std::string what = e.what();
+        if (!named_by_netlist.empty() && what.rfind(named_by_netlist, 0) == 0) std::cerr << "agmat: " << what << "\n";
+        else std::cerr << "agmat: " << cell << ": " << what << "\n";
         return 1;
     }
     return 0;

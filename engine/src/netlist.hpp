@@ -14,16 +14,22 @@ struct Device {
     std::string name;
     Row type = Row::N;
     std::string drain, gate, source, bulk;
-    double w = 0;  // base units in a topology, micrometres once sized
+    double w = 0;       // in base units
+    int fingers = 1;    // at least m · ng fingers, for a device in the PDK's format
+    Coord length = 0;   // nm, as the PDK's format gives it; 0 in base units
+    int line = 0;
 };
 
 struct Topology {
-    std::string name;
+    std::string name, origin;
     std::vector<std::string> ports;
     std::vector<Device> devices;
 };
 
-// A topology: one .subckt of MOS devices whose widths are in units of the base width.
+// A topology: one .subckt of MOS devices, either nmos and pmos with widths in units of the base
+// width, or the PDK's sg13_lv_nmos and sg13_lv_pmos with w, l, m and ng in SI units. In the PDK's
+// format the narrowest finger of each device type is one unit. A netlist from which no gate can be
+// drawn is refused with the net or row at fault.
 Topology parse_topology(const std::string& text, const std::string& origin);
 Topology read_topology(const std::string& path);
 

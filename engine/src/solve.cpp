@@ -226,7 +226,7 @@ Inputs prepare(const Request& request) {
                                                    " is for '" + rules.kit() + "'");
     Template tmpl = Template::load(request.tmpl, rules, request.sizing.length);
     Topology topology = read_topology(request.netlist);
-    if (topology.name != request.cell)
+    if (!request.cell.empty() && topology.name != request.cell)
         throw StepError(request.cell, "netlist", request.netlist + " holds .subckt " + topology.name + ", not " + request.cell);
     SizedCell cell = size_cell(topology, request.sizing, tmpl, rules.grid());
     return {std::move(rules), std::move(tmpl), std::move(cell)};

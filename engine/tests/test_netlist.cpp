@@ -16,7 +16,87 @@ TEST_CASE("garbled netlists fail with the file, line and fault") {
 
 TEST_CASE("an unknown device names itself") {
     CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/unknown_device.spice"),
-                         doctest::Contains("unknown device 'sg13_lv_nmos'"), std::runtime_error);
+                         doctest::Contains("unknown_device.spice:3: unknown device 'sg13_hv_nmos'"), std::runtime_error);
+}
+
+TEST_CASE("a netlist holds one cell") {
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/two_cells.spice"),
+                         doctest::Contains("two_cells.spice:6: a second .subckt (TWO_B)"), std::runtime_error);
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/no_subckt.spice"), doctest::Contains("no_subckt.spice: no .subckt found"),
+                         std::runtime_error);
+}
+
+TEST_CASE("netlists in the PDK's format are refused with the line at fault") {
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/kit_resistor.spice"), doctest::Contains("kit_resistor.spice:5: 'R0' is a resistor"),
+                         std::runtime_error);
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/kit_unread_parameter.spice"),
+                         doctest::Contains("kit_unread_parameter.spice:3: unknown parameter 'ad'"), std::runtime_error);
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/kit_garbled_number.spice"),
+                         doctest::Contains("kit_garbled_number.spice:4: w='1.1.2u' is not a number in SI units"), std::runtime_error);
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/kit_mixed.spice"), doctest::Contains("kit_mixed.spice:4: a topology gives all its devices in one format"),
+                         std::runtime_error);
+
+    // A gate length is judged against the sizing's, so the 0.15 um gate is refused when the cell is sized.
+    RuleTable rules = RuleTable::load(rules_path);
+    Template t = plain_template(rules);
+    Sizing s;
+    s.base_width = 740;
+    s.length = 130;
+    Topology longer = read_topology("tests/cases/engine/kit_long_gate.spice");
+    CHECK_THROWS_WITH_AS(size_cell(longer, s, t, rules.grid()), doctest::Contains("kit_long_gate.spice:3: l of MN0 is 0.15 um"), std::runtime_error);
+    s.length = 150;
+    CHECK_THROWS_WITH_AS(size_cell(longer, s, t, rules.grid()), doctest::Contains("kit_long_gate.spice:4: l of MP0 is 0.13 um"), std::runtime_error);
+}
+
+TEST_CASE("widths in the PDK's format are relative sizes of the narrowest finger of each type") {
+    RuleTable rules = RuleTable::load(rules_path);
+    Template t = plain_template(rules);
+    Sizing s;
+    s.base_width = 740;
+    s.length = 130;
+    s.ratio = 1.5;
+
+    Topology inv4 = read_topology("tests/fixtures/KIT_INV_4.spice");
+    REQUIRE(inv4.devices.size() == 2);
+    CHECK(inv4.devices[0].fingers == 4);
+    CHECK(inv4.devices[0].w == doctest::Approx(4));
+    SizedCell sized = size_cell(inv4, s, t, rules.grid());
+    REQUIRE(sized.transistors.size() == 8);  // ng = 4 gives four fingers of a quarter of w
+    for (const auto& tr : sized.transistors) CHECK(tr.w == (tr.type == Row::N ? 740 : 1110));
+
+    // m = 2 and ng = 2 both give two fingers; the PMOS unit is the 1.12 um finger.
+    Topology xschem = read_topology("tests/cases/engine/kit_xschem.spice");
+    SizedCell nand = size_cell(xschem, s, t, rules.grid());
+    REQUIRE(nand.transistors.size() == 6);
+    CHECK(nand.transistors[1].w == 740);
+    CHECK(nand.transistors[2].name == "XM3_0");
+    CHECK(nand.transistors[5].name == "XM4_1");
+    CHECK(nand.transistors[5].w == 1110);
+    CHECK(schematic_text(nand).find("\nXM4_1 Y B VDD VDD sg13_lv_pmos w=1.110u l=0.130u ng=1 m=1\n") != std::string::npos);
+
+    // Drive and ratio set the widths as they do for a topology in base units.
+    s.drive = 2;
+    s.ratio = 2;
+    SizedCell inv1 = size_cell(read_topology("tests/fixtures/KIT_INV_1.spice"), s, t, rules.grid());
+    REQUIRE(inv1.transistors.size() == 4);  // 1.48 um of NMOS and 2.96 um of PMOS, two fingers each
+    CHECK(inv1.transistors[0].w == 740);
+    CHECK(inv1.transistors[3].w == 1480);
+}
+
+TEST_CASE("a netlist from which no gate can be drawn is refused with the net or row at fault") {
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/dangling.spice"),
+                         doctest::Contains("dangling.spice:4: net Z has one terminal only (the drain of MP) and is not a port"), std::runtime_error);
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/no_pullup.spice"), doctest::Contains("output Y of NO_PULLUP has no path to VDD"),
+                         std::runtime_error);
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/one_row.spice"), doctest::Contains("has no PMOS: its PMOS row is empty"),
+                         std::runtime_error);
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/undriven.spice"), doctest::Contains("undriven.spice:3: net n1 reaches gates only"),
+                         std::runtime_error);
+    CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/unused_port.spice"), doctest::Contains("port B of UNUSED_PORT touches no device"),
+                         std::runtime_error);
+
+    // Cells with no devices at all keep their rails only.
+    CHECK(read_topology("cells/FILL.spice").devices.empty());
 }
 
 TEST_CASE("the sizing step applies drive, ratio and stack factor, and folds what its band can't hold") {

@@ -1,0 +1,5 @@
+* an inverter in the PDK's format with a drain area, which the engine does not read
+.SUBCKT KIT_UNREAD Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1 ad=0.2p
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

@@ -1,0 +1,1 @@
+* a netlist with no cell in it
