@@ -78,11 +78,15 @@ void check_cases(Rules which, const std::vector<Case>& cases) {
 }  // namespace
 
 // The router holds no crossing rules, so each refutation below rests on routing alone. The rules
-// exclude some placements of the AOI21 whose B1 PMOS sits at Y, and none of NAND2_X1's.
+// exclude some placements of the AOI21 whose B1 PMOS sits at Y, and none of NAND2_X1's. NOR2_LONG
+// has pairs of gates of one net side by side, joined by poly, so either pad of a pair may be left out
+// and neither is an obstacle to the other nets. At 8 sites two of its placements route with each
+// pair's pad on its outer gate, and rules that took every pad as fixed would exclude them.
 TEST_CASE("the crossing rules exclude only placements that the router refutes") {
     check_cases(Rules::Crossing, {{cell_request("AOI21_TEXTBOOK", "tests/cases/engine/aoi21_textbook.spice"), 7, true},
                                   {cell_request("AOI21_X1"), 7, false},
-                                  {cell_request("NAND2_X1"), 6, false}});
+                                  {cell_request("NAND2_X1"), 6, false},
+                                  {cell_request("NOR2_LONG", "tests/cases/engine/nor2_long.spice"), 8, false}});
 }
 
 // The counting constraints rest on the lower bound. At the stack of three's bound they exclude the
