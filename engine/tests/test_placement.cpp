@@ -139,3 +139,36 @@ TEST_CASE("a cell with more NMOS than PMOS gates on a net can't be aligned, and 
     request.space = Space::Aligned;
     CHECK_THROWS_WITH_AS(solve(request), doctest::Contains("net B has 1 NMOS and 0 PMOS gates"), StepError);
 }
+
+// NAND2_X1's PMOS pair in two islands, MP1 at slot 1 and MP2 right of it, with `gap` empty slots
+// between the islands' contacts. The NMOS pair shares n1 at slots 1 and 2.
+TEST_CASE("two diffusion islands need break_slots empty slots between them (Act.b)") {
+    Request request = cell_request("NAND2_X1");
+    Inputs in = prepare(request);
+    REQUIRE(in.tmpl.break_slots >= 1);
+    int slots = 6 + in.tmpl.break_slots;  // up to MP2's right contact
+    auto islands = [&](int gap, std::vector<std::string>& core) {
+        z3::context ctx;
+        Families families(ctx);
+        Placement placement(ctx, families, in.cell, in.tmpl, slots, slots);
+        z3::solver solver(ctx);
+        solver.set(solver_params(ctx, 0));
+        for (const auto& r : placement.rules()) solver.add(r);
+        z3::expr_vector assumptions = families.all();
+        assumptions.push_back(placement.gate_at(0, 0, 1));
+        assumptions.push_back(placement.gate_at(0, 1, 2));
+        assumptions.push_back(placement.gate_at(1, 0, 1));
+        assumptions.push_back(placement.gate_at(1, 1, 4 + gap));
+        Budget budget{request.rlimit, 0};
+        z3::check_result result = check(solver, assumptions, budget);
+        if (result == z3::unsat) {
+            z3::expr_vector found = solver.unsat_core();
+            for (unsigned i = 0; i < found.size(); ++i) core.push_back(families.name_of(found[i]));
+        }
+        return result;
+    };
+    std::vector<std::string> core;
+    CHECK(islands(in.tmpl.break_slots, core) == z3::sat);
+    CHECK(islands(in.tmpl.break_slots - 1, core) == z3::unsat);
+    CHECK(std::find(core.begin(), core.end(), "Act.b") != core.end());
+}
