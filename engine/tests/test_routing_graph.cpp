@@ -102,3 +102,30 @@ TEST_CASE("two pads of one gate at different offsets may not both be drawn, even
         }
     CHECK(pairs == 3);
 }
+
+// The Metal2 columns of this template sit 0.02 um left of the library's, so the Metal1 of each
+// landing and via on the first column would come within M1.b / 2 of the left edge.
+TEST_CASE("no routing shape comes within half a spacing of a side edge, nor Metal2 of the top or bottom") {
+    RuleTable rules = RuleTable::load(rules_path);
+    Template t = Template::load("tests/cases/engine/near_edge.json", rules, 130);
+    auto keep = [&](Layer layer) { return (rules.nm(space_rule(layer)) + 1) / 2; };
+    REQUIRE(t.metal2_x(0) - t.via_m1_long < keep(Layer::Metal1));
+
+    RoutingGraph g = build_routing_graph(prepare(inverter_request()).cell, t, rules, 4);
+    int shapes = 0;
+    for (const auto& e : g.elements) {
+        if (e.kind == Kind::Rail) continue;
+        for (const auto& s : e.shapes) {
+            if (!s.drawn || space_rule(s.layer).empty() || s.layer == Layer::Activ) continue;
+            CAPTURE(static_cast<int>(e.kind));
+            CAPTURE(e.slot);
+            CAPTURE(e.column);
+            CAPTURE(e.track);
+            CHECK(s.rect.x1 >= keep(s.layer));
+            CHECK(s.rect.x2 <= g.width - keep(s.layer));
+            if (s.layer == Layer::Metal2) CHECK((s.rect.y1 >= keep(s.layer) && s.rect.y2 <= t.height - keep(s.layer)));
+            ++shapes;
+        }
+    }
+    CHECK(shapes > 0);
+}
