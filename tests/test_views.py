@@ -25,6 +25,35 @@ def test_every_lef_says_it_is_generated_and_has_its_site():
     assert "CLASS CORE SPACER ;" in (ROOT / "views/lef/FILL.lef").read_text()
 
 
+def schematic_nets(path):
+    """The ports of a schematic's subcircuit and the nets on a drain or source of its devices."""
+    ports, diffusion = [], set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            ports = words[2:]
+        elif words and words[0].upper().startswith("X"):
+            diffusion.update((words[1], words[3]))
+    return ports, diffusion
+
+
+def test_every_pin_direction_follows_the_schematic():
+    # The LEFs just built are read as well as the committed ones, so that a `make views` can't hide a fault.
+    for folder in ("build/lef", "views/lef"):
+        lefs = [path for path in sorted((ROOT / folder).glob("*.lef")) if (ROOT / "build/schematic" / f"{path.stem}.spice").is_file()]
+        assert lefs, folder
+        for path in lefs:
+            ports, diffusion = schematic_nets(ROOT / "build/schematic" / f"{path.stem}.spice")
+            directions = dict(re.findall(r"^  PIN (\S+)\n    DIRECTION (\S+) ;", path.read_text(), re.M))
+            assert sorted(directions) == sorted(ports), f"{folder}/{path.name}"
+            for port in ports:
+                if port in ("VDD", "VSS"):
+                    expected = "INOUT"
+                else:
+                    expected = "OUTPUT" if port in diffusion else "INPUT"
+                assert directions[port] == expected, f"{folder}/{path.name}: pin {port}"
+
+
 def test_a_cell_drawn_twice_is_byte_equal(tmp_path):
     outputs = []
     for run in range(2):
