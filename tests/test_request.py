@@ -20,6 +20,19 @@ def test_cache_key_follows_the_rule_table(project):
     assert engine.cache_key(req, project) != key
 
 
+def test_cache_key_follows_the_template(project):
+    req = engine.request("INV_X1", root=project)
+    key = engine.cache_key(req, project)
+    schematic = engine.run("schematic", req, project)
+    path = project / "engine/template/agmat12t.json"
+    template = json.loads(path.read_text())
+    template["slot_pitch"] = 0.38
+    path.write_text(json.dumps(template))
+    # The sized netlist stays as it was, so only the template itself can change the key.
+    assert engine.run("schematic", req, project) == schematic
+    assert engine.cache_key(req, project) != key
+
+
 def test_cache_key_follows_the_sizing_and_the_binary(project):
     req = engine.request("INV_X1", root=project)
     key = engine.cache_key(req, project)
