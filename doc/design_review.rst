@@ -544,3 +544,49 @@ sg13g2 technology, and from a random draw of 8 single-line mutants of engine/src
      - None in this step, because none of these cells is drawn. Their ports need directions given
        with the topology, as the PDK's CDL gives them in ``*.PININFO``.
      - Pending ``library:case:port_directions``.
+   * - H5
+     - Mutant: in the crossing rules a gate's pad was taken as fixed wherever the row holds a gate of
+       its net (``gates_of[row][g] >= 1`` for ``== 1``). It survived, because no test input had two
+       gates of one net in a row.
+     - medium
+     - A test input, ``tests/cases/engine/nor2_long.spice``, whose NMOS are each two devices in series
+       on one gate and whose B PMOS are two in parallel. At 8 sites two of its placements route with
+       each pair's pad on its outer gate. No input was found on which today's rule excludes a
+       placement while two gates of one net share a row: of about 100 tried, none did.
+     - The doctest "the crossing rules exclude only placements that the router refutes": NOR2_LONG at
+       8 sites has no exclusion, and under the mutant 96, of which the router refutes 94.
+   * - H6
+     - Mutant: a terminal in the slot left of a line counted as right of it (``t < s`` for
+       ``t <= s``). Caught only as a changed LEF.
+     - medium
+     - None needed in the product.
+     - The doctest "a net whose terminals span slots a to b must cross exactly the lines a to b - 1"
+       on four NAND2_X1 placements, which fails 15 checks under the mutant.
+   * - H7
+     - Mutant: Act.b between islands dropped (``d < break_slots`` for ``d <= break_slots``). Caught only
+       because a doctest ran out of rlimit.
+     - medium
+     - None needed in the product.
+     - The doctest "two diffusion islands need break_slots empty slots between them (Act.b)": one
+       slot fewer is refused with Act.b in the core.
+   * - H8
+     - Mutant: OUTPUT and INPUT exchanged in the LEF. Caught only as a changed LEF, so ``make views``
+       would have let it through.
+     - medium
+     - None needed in the product.
+     - ``tests/test_views.py``, "every pin direction follows the schematic", on the LEFs just built
+       and the committed ones.
+   * - H9
+     - Mutant: the template left out of the cache key. It survived, and the PCell would draw an old
+       layout after a template edit.
+     - high
+     - None needed in the product.
+     - ``tests/test_request.py``, "cache key follows the template", with a slot pitch of 0.38 µm.
+   * - H10
+     - Mutant: the left-edge keep-out of routing shapes dropped. It survived, and is harmless with the
+       library's template, whose nearest shape lies 0.095 µm from the edge against a keep-out of
+       0.09 µm.
+     - low
+     - None needed in the product.
+     - The doctest "no routing shape comes within half a spacing of a side edge", on a template whose
+       Metal2 columns lie 0.02 µm further left (``tests/cases/engine/near_edge.json``).

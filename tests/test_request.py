@@ -21,7 +21,7 @@ def test_cache_key_follows_the_rule_table(project):
 
 
 def test_cache_key_follows_the_template(project):
-    req = engine.request("INV_X1", root=project)
+    req = engine.library_request("INV_X1", root=project)
     key = engine.cache_key(req, project)
     schematic = engine.run("schematic", req, project)
     path = project / "engine/template/agmat12t.json"
