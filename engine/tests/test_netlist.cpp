@@ -4,6 +4,20 @@
 
 using namespace agmat;
 
+namespace {
+
+// The library's base width and gate length, with a Wp/Wn ratio and a stack factor
+Sizing library_sizing(double ratio = 1, double stack = 1) {
+    Sizing s;
+    s.base_width = 740;
+    s.length = 130;
+    s.ratio = ratio;
+    s.stack = stack;
+    return s;
+}
+
+}  // namespace
+
 TEST_CASE("garbled netlists fail with the file, line and fault") {
     CHECK_THROWS_WITH_AS(read_topology("tests/cases/engine/garbled.spice"), doctest::Contains("garbled.spice:3: a MOS device needs"),
                          std::runtime_error);
@@ -39,9 +53,7 @@ TEST_CASE("netlists in the PDK's format are refused with the line at fault") {
     // A gate length is judged against the sizing's, so the 0.15 um gate is refused when the cell is sized.
     RuleTable rules = RuleTable::load(rules_path);
     Template t = plain_template(rules);
-    Sizing s;
-    s.base_width = 740;
-    s.length = 130;
+    Sizing s = library_sizing();
     Topology longer = read_topology("tests/cases/engine/kit_long_gate.spice");
     CHECK_THROWS_WITH_AS(size_cell(longer, s, t, rules.grid()), doctest::Contains("kit_long_gate.spice:3: l of MN0 is 0.15 um"), std::runtime_error);
     s.length = 150;
@@ -51,10 +63,7 @@ TEST_CASE("netlists in the PDK's format are refused with the line at fault") {
 TEST_CASE("widths in the PDK's format are relative sizes of the narrowest finger of each type") {
     RuleTable rules = RuleTable::load(rules_path);
     Template t = plain_template(rules);
-    Sizing s;
-    s.base_width = 740;
-    s.length = 130;
-    s.ratio = 1.5;
+    Sizing s = library_sizing(1.5);
 
     Topology inv4 = read_topology("tests/fixtures/KIT_INV_4.spice");
     REQUIRE(inv4.devices.size() == 2);
@@ -102,11 +111,7 @@ TEST_CASE("a netlist from which no gate can be drawn is refused with the net or 
 TEST_CASE("the sizing step applies drive, ratio and stack factor, and folds what its band can't hold") {
     RuleTable rules = RuleTable::load(rules_path);
     Template t = plain_template(rules);
-    Sizing s;
-    s.base_width = 740;
-    s.length = 130;
-    s.ratio = 1.75;
-    s.stack = 1.2;
+    Sizing s = library_sizing(1.75, 1.2);
     SizedCell inv = size_cell(read_topology("cells/INV_X1.spice"), s, t, rules.grid());
     REQUIRE(inv.transistors.size() == 2);
     CHECK(inv.transistors[0].w == 740);
