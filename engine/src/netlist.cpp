@@ -305,7 +305,7 @@ std::vector<std::string> SizedCell::nets() const {
 
 namespace {
 
-std::string um(Coord nm) {
+std::string microns(Coord nm) {
     std::ostringstream s;
     s << nm / 1000.0 << " um";
     return s.str();
@@ -335,8 +335,8 @@ SizedCell size_cell(const Topology& topology, const Sizing& sizing, const Templa
 
     for (const auto& d : topology.devices) {
         if (d.length != 0 && d.length != sizing.length)
-            fail(topology.origin, d.line, "l of " + d.name + " is " + um(d.length) + ": the cells are drawn at a gate length of " +
-                                              um(sizing.length) + " only");
+            fail(topology.origin, d.line, "l of " + d.name + " is " + microns(d.length) + ": the cells are drawn at a gate length of " +
+                                              microns(sizing.length) + " only");
         bool stacked = internal(d.drain, d.type) || internal(d.source, d.type);
         double um = d.w * sizing.base_width / 1000.0 * sizing.drive;
         if (d.type == Row::P) um *= sizing.ratio;
