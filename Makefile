@@ -19,7 +19,13 @@ ENGINE_INPUTS := engine/engine.toml engine/rules/sg13g2.json engine/template/agm
 # The PDK's own topologies, drawn at drive 1 and Wp/Wn 1.5 from tests/fixtures
 KIT_TOPOLOGIES := KIT_INV_1 KIT_INV_4 KIT_NAND2_1
 
-.PHONY: all venv engine cells schematics views test test-engine test-enumerator test-python test-kit bench signoff clean
+# Test cells solved in stages, from tests/cases/staged, each with its stages left to right
+STAGED := BUF_STAGED AND2_STAGED CHAIN4_STAGED
+STAGES_BUF_STAGED := MN1 MP1;MN2 MP2
+STAGES_AND2_STAGED := MN1 MN2 MP1 MP2;MN3 MP3
+STAGES_CHAIN4_STAGED := MN1 MP1;MN2 MP2;MN3 MP3;MN4 MP4
+
+.PHONY: all venv engine cells schematics views test test-engine test-enumerator test-python test-kit test-staged bench signoff clean
 all: engine schematics cells
 
 venv: $(VENV)/.installed
@@ -50,7 +56,7 @@ views: cells
 	cp $(LEF) views/lef/
 
 # Each stage prints its time, which CI records.
-test: test-engine test-enumerator test-python test-kit signoff
+test: test-engine test-enumerator test-python test-kit test-staged signoff
 
 test-engine: engine
 	@start=$$(date +%s); $(MAKE) -C engine test Z3_DIR=$(Z3_DIR) && echo "time: engine tests $$(( $$(date +%s) - start )) s"
@@ -74,6 +80,13 @@ signoff: all
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 	@start=$$(date +%s); signoff run signoff/agmat.toml && echo "time: signoff $$(( $$(date +%s) - start )) s"
+
+build/staged/%.gds build/staged/%.lef build/staged/%.spice: tests/cases/staged/%.spice pcell/agmat_lib.py pcell/draw.py $(ENGINE_INPUTS) $(AGMAT)
+	$(KLAYOUT) -zz -r pcell/draw.py -rd netlist=$< -rd stack=1.2 -rd "stages=$(STAGES_$*)" -rd out=build/staged/$*.gds -rd lef=build/staged/$*.lef -rd schematic=build/staged/$*.spice
+
+# Drawn in stages and no library cells, so only the drawn checks are run, as on the PDK's topologies.
+test-staged: $(STAGED:%=build/staged/%.gds)
+	@start=$$(date +%s); signoff run signoff/staged_cells.toml --only drc,lvs,lef,abutment && echo "time: staged cells $$(( $$(date +%s) - start )) s"
 
 bench: engine
 	$(PYTHON) engine/bench.py $(CELLS)

@@ -1,8 +1,9 @@
 """klayout -zz -r pcell/draw.py -rd cell=NAME -rd out=FILE.gds [-rd lef=FILE.lef] [-rd schematic=FILE.spice]
-klayout -zz -r pcell/draw.py -rd netlist=FILE [-rd cell=NAME] [-rd drive=D] [-rd ratio=R] [-rd stack=S] [-rd space=free|aligned] -rd out=FILE.gds ...
+klayout -zz -r pcell/draw.py -rd netlist=FILE [-rd cell=NAME] [-rd drive=D] [-rd ratio=R] [-rd stack=S] [-rd space=free|aligned]
+    [-rd stages="MN1 MP1;MN2 MP2"] -rd out=FILE.gds ...
 
-Places the AGMAT PCell for one library cell, with its sizing, space and groups from cells/sizing.toml,
-or for any netlist with the sizing given, converts it to a static cell of the cell's name and writes
+Places the AGMAT PCell for one library cell, with its sizing, space, groups and stages from
+cells/sizing.toml, or for any netlist with the sizing given (stages separated by semicolons), converts it to a static cell of the cell's name and writes
 the GDS, and where asked the engine's LEF and the sized schematic (the LVS reference).
 """
 
@@ -28,6 +29,10 @@ def parameters_given(given):
                 raise engine.EngineError(f"{given['netlist']}: {name} '{given[name]}' is not a number") from None
     if "space" in given:
         parameters["space"] = given["space"]
+    if "stages" in given:
+        parameters["stages"] = [stage.strip() for stage in given["stages"].split(";")]
+        if not all(parameters["stages"]):
+            raise engine.EngineError(f"{given['netlist']}: an empty stage in '{given['stages']}'")
     return parameters
 
 
@@ -69,7 +74,7 @@ def main(given):
 
 
 try:
-    main({key: globals()[key] for key in ("cell", "netlist", "drive", "ratio", "stack", "space", "out", "lef", "schematic")
+    main({key: globals()[key] for key in ("cell", "netlist", "drive", "ratio", "stack", "space", "stages", "out", "lef", "schematic")
           if key in globals()})
 except engine.EngineError as error:
     print(f"draw: {error}", file=sys.stderr)

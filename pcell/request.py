@@ -46,9 +46,17 @@ def groups_of(cell, sizing):
     return value
 
 
-def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", groups=(), root=ROOT):
+def stages_of(cell, sizing):
+    value = sizing_of(cell, sizing).get("stages", [])
+    if not isinstance(value, list) or not all(isinstance(g, list) and g and all(isinstance(d, str) for d in g) for g in value):
+        raise EngineError(f"cells/sizing.toml: [cell.{cell}] stages must be lists of device names")
+    return value
+
+
+def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", groups=(), root=ROOT, stages=()):
     """The request for one netlist, sized as given. An empty cell name takes the netlist's .subckt.
-    A relative netlist path is taken from the current folder."""
+    A relative netlist path is taken from the current folder. Stages, where given, are lists of
+    device names, solved side by side in their order."""
     engine, sizing = settings(root)
     path = Path(netlist)
     if not path.is_absolute():
@@ -60,6 +68,9 @@ def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", gr
     groups = [list(g) for g in groups]
     if not all(g and all(isinstance(d, str) and d for d in g) for g in groups):
         raise EngineError(f"{netlist}: guide groups must be lists of device names")
+    stages = [list(g) for g in stages]
+    if not all(g and all(isinstance(d, str) and d for d in g) for g in stages):
+        raise EngineError(f"{netlist}: stages must be lists of device names")
     return {
         "cell": cell,
         "netlist": str(path),
@@ -75,6 +86,9 @@ def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", gr
         "seed": int(engine["seed"]),
         "max_sites": int(engine.get("max_sites", 0)),
         "groups": groups,
+        "stages": stages,
+        "top_rlimit": int(engine["top_rlimit"]),
+        "stage_checks": int(engine["stage_checks"]),
     }
 
 
@@ -84,14 +98,14 @@ def library_parameters(cell, root=ROOT):
     given = sizing_of(cell, sizing)
     return {"netlist": str(root / "cells" / f"{cell}.spice"), "cell_name": cell, "drive": float(given["drive"]),
             "ratio": float(given["ratio"]), "stack": float(given["stack"]), "space": space_of(cell, sizing),
-            "groups": [" ".join(g) for g in groups_of(cell, sizing)]}
+            "groups": [" ".join(g) for g in groups_of(cell, sizing)], "stages": [" ".join(g) for g in stages_of(cell, sizing)]}
 
 
 def parameter_request(parameters, root=ROOT):
-    """The request for a set of PCell parameters; a group is a string of device names."""
-    values = {"cell_name": "", "drive": 1.0, "ratio": 1.75, "stack": 1.0, "space": "free", "groups": [], **parameters}
+    """The request for a set of PCell parameters; a group or a stage is a string of device names."""
+    values = {"cell_name": "", "drive": 1.0, "ratio": 1.75, "stack": 1.0, "space": "free", "groups": [], "stages": [], **parameters}
     return request(values["netlist"], values["cell_name"], values["drive"], values["ratio"], values["stack"], values["space"],
-                   [str(g).split() for g in values["groups"]], root)
+                   [str(g).split() for g in values["groups"]], root, [str(g).split() for g in values["stages"]])
 
 
 def library_request(cell, root=ROOT, **changes):
@@ -132,7 +146,8 @@ def cache_key(req, root=ROOT):
     """A hash of the sized netlist, the sizing, the agmat binary, the rule table and the template."""
     digest = hashlib.sha256()
     digest.update(run("schematic", req, root).encode())
-    keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups")
+    keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups", "stages", "top_rlimit",
+            "stage_checks")
     digest.update(json.dumps({key: req[key] for key in keys}, sort_keys=True).encode())
     for part in (binary(root), root / req["rules"], root / req["template"]):
         digest.update(Path(part).read_bytes())

@@ -19,7 +19,7 @@ std::vector<std::string> shareable_nets(const SizedCell& cell, Row row) {
     }
     std::vector<std::string> out;
     for (const auto& [net, w] : widths) {
-        if (cell.is_port(net) || elsewhere[net]) continue;
+        if (cell.leaves(net) || elsewhere[net]) continue;
         if (w.size() == 2 && w[0] == w[1]) out.push_back(net);
     }
     return out;

@@ -30,7 +30,7 @@ std::set<std::string> reaching_nets(const SizedCell& cell) {
     }
     std::set<std::string> out;
     for (const auto& [net, count] : terminals)
-        if (count > 1 || cell.is_port(net)) out.insert(net);
+        if (count > 1 || cell.leaves(net)) out.insert(net);
     return out;
 }
 

@@ -203,11 +203,13 @@ std::vector<std::string> self_check(const Drawing& d, const RuleTable& rules) {
         std::vector<const DrawnShape*> conductors;
         for (const auto& s : d.shapes)
             if (s.purpose == "drawing" && !s.net.empty() &&
-                (s.layer == Layer::GatPoly || s.layer == Layer::Cont || s.layer == Layer::Metal1 || s.layer == Layer::Via1 || s.layer == Layer::Metal2))
+                (s.layer == Layer::GatPoly || s.layer == Layer::Cont || s.layer == Layer::Metal1 || s.layer == Layer::Via1 || s.layer == Layer::Metal2 ||
+                 s.layer == Layer::Activ))
                 conductors.push_back(&s);
+        // Only the taps' Activ carries a net here, so a contact on the ring joins VSS through it.
         auto meets = [](const DrawnShape& a, const DrawnShape& b) {
             auto cut_on = [](Layer cut, Layer other) {
-                return (cut == Layer::Cont && (other == Layer::GatPoly || other == Layer::Metal1)) ||
+                return (cut == Layer::Cont && (other == Layer::GatPoly || other == Layer::Metal1 || other == Layer::Activ)) ||
                        (cut == Layer::Via1 && (other == Layer::Metal1 || other == Layer::Metal2));
             };
             if (a.layer == b.layer) return joined(a.rect, b.rect);
@@ -268,6 +270,45 @@ std::vector<std::string> pin_faults(const Drawing& d, const Template& t, const R
     for (const auto& pin : d.pins)
         if (pin.use == "SIGNAL" && pin_landings(d, t, rules, pin).empty()) faults.push_back("pin " + pin.name + " has no legal Via1 landing");
     return faults;
+}
+
+std::vector<std::string> tie_faults(const Drawing& d, const Template& t, const RuleTable& rules) {
+    Coord limit = rules.nm("LU.d1"), ring_y = t.track_y(t.ring_track);
+    std::vector<Coord> on_strip, under_vss;
+    for (const auto& s : d.shapes) {
+        if (s.layer != Layer::Cont || s.purpose != "drawing") continue;
+        Coord x = (s.rect.x1 + s.rect.x2) / 2, y = (s.rect.y1 + s.rect.y2) / 2;
+        if (s.rect.y1 >= t.ring_bottom && s.rect.y2 <= t.ring_top) on_strip.push_back(x);
+        if (s.rect.y1 >= -t.tap_half && s.rect.y2 <= t.tap_half) under_vss.push_back(x);
+    }
+    // From a side of the cell down its ring side to the nearest tap contact under VSS
+    auto down = [&](Coord edge) {
+        Coord best = -1;
+        for (Coord x : under_vss) {
+            Coord dist = ring_y + std::abs(x - edge);
+            if (best < 0 || dist < best) best = dist;
+        }
+        return best;
+    };
+    Coord left = down(0), right = down(d.width);
+    Coord worst = -1, at = 0;
+    for (Coord x = 0; x <= d.width; x += t.grid) {
+        Coord best = -1;
+        auto take = [&](Coord dist) {
+            if (dist >= 0 && (best < 0 || dist < best)) best = dist;
+        };
+        for (Coord c : on_strip) take(std::abs(x - c));
+        if (left >= 0) take(x + left);
+        if (right >= 0) take(d.width - x + right);
+        if (best < 0) return {"LU.d1: the ring's top strip has no contact within reach"};
+        if (best > worst) {
+            worst = best;
+            at = x;
+        }
+    }
+    if (worst > limit)
+        return {"LU.d1: the ring's top strip at x = " + um(at) + " lies " + um(worst) + " um from its nearest contact, over " + um(limit)};
+    return {};
 }
 
 std::string cell_lef(const Drawing& d, const Template& t, bool spacer) {

@@ -53,6 +53,11 @@ std::vector<std::pair<Coord, Coord>> pin_landings(const Drawing& d, const Templa
 // A fault for each signal pin without a landing
 std::vector<std::string> pin_faults(const Drawing& d, const Template& t, const RuleTable& rules);
 
+// LU.d1 on the ring's top strip: every point of it lies within the rule's distance of a contact,
+// measured along the tie Activ, through the ring's sides to the tap contacts under VSS or to a
+// contact on the strip itself. A fault names the farthest point.
+std::vector<std::string> tie_faults(const Drawing& d, const Template& t, const RuleTable& rules);
+
 std::string cell_lef(const Drawing& d, const Template& t, bool spacer);
 std::string site_lef(const Template& t);
 

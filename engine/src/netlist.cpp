@@ -295,8 +295,14 @@ bool SizedCell::is_port(const std::string& net) const {
     return std::find(ports.begin(), ports.end(), net) != ports.end();
 }
 
+bool SizedCell::leaves(const std::string& net) const {
+    return is_port(net) || std::find(seam_nets.begin(), seam_nets.end(), net) != seam_nets.end();
+}
+
 std::vector<std::string> SizedCell::nets() const {
     std::vector<std::string> out = ports;
+    for (const auto& n : seam_nets)
+        if (std::find(out.begin(), out.end(), n) == out.end()) out.push_back(n);
     for (const auto& t : transistors)
         for (const auto& n : {t.drain, t.gate, t.source})
             if (std::find(out.begin(), out.end(), n) == out.end()) out.push_back(n);

@@ -54,10 +54,14 @@ struct SizedCell {
     std::vector<Transistor> transistors;
     Sizing sizing;
     std::set<std::string> stacked;  // devices widened by the stack factor
+    // A stage of a larger cell only: nets that leave the stage at a seam, in the order of the cell's nets
+    std::vector<std::string> seam_nets;
 
     std::string supply(Row row) const { return row == Row::N ? "VSS" : "VDD"; }
     bool is_port(const std::string& net) const;
-    std::vector<std::string> nets() const;  // every net, ports first
+    // A port, or a net that leaves at a seam: it has something to reach outside the devices here.
+    bool leaves(const std::string& net) const;
+    std::vector<std::string> nets() const;  // every net, ports first, then the seam nets
 };
 
 // The one sizing step: drive, Wp/Wn ratio and stack factor turn base units into widths, and a device

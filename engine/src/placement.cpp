@@ -14,8 +14,10 @@ Space space_from_name(const std::string& name) {
     throw std::runtime_error("unknown placement space '" + name + "': a cell's space is free or aligned");
 }
 
-Placement::Placement(z3::context& ctx, Families& families, const SizedCell& cell, const Template& tmpl, int slots, int usable)
+Placement::Placement(z3::context& ctx, Families& families, const SizedCell& cell, const Template& tmpl, int slots, int usable,
+                     const StageFrame* frame)
     : ctx_(ctx), families_(families), cell_(cell), slots_(slots) {
+    if (frame) frame_ = *frame;
     nets_ = cell.nets();
     for (size_t i = 0; i < nets_.size(); ++i) net_index_[nets_[i]] = static_cast<int>(i);
     for (size_t i = 0; i < cell.transistors.size(); ++i) members_[static_cast<int>(cell.transistors[i].type)].push_back(static_cast<int>(i));
@@ -25,6 +27,68 @@ Placement::Placement(z3::context& ctx, Families& families, const SizedCell& cell
         widths_[row].assign(widths.begin(), widths.end());
     }
     build(tmpl, usable);
+
+    // A seam slot holds nothing, so no diffusion island crosses the seam.
+    for (int side = 0; side < 2; ++side) {
+        if (!frame_.seam[side]) continue;
+        int s = side == 0 ? 0 : slots_ - 1;
+        for (int row = 0; row < 2; ++row) require("seam", !contacted_[row][s] && !uncontacted_[row][s]);
+        std::string at = side == 0 ? "left" : "right";
+        // A net crosses a seam on one track, so assuming one track excludes the others.
+        for (const auto& net : frame_.crossing[side]) {
+            std::vector<z3::expr> tracks;
+            for (int track : frame_.tracks) {
+                z3::expr l = ctx_.bool_const(("cross " + at + " " + std::to_string(track) + " " + net).c_str());
+                crossing_.emplace(SeamCrossing{side, track, net}, l);
+                tracks.push_back(l);
+            }
+            require("seam", at_most_one(ctx_, tracks));
+        }
+        ring_.emplace(side, ctx_.bool_const(("ring contact " + at).c_str()));
+    }
+    for (const auto& p : frame_.optional_pins) pin_here_.emplace(p, ctx_.bool_const(("pin here " + p).c_str()));
+}
+
+std::optional<z3::expr> Placement::crossing(int side, int track, const std::string& net) const {
+    auto it = crossing_.find({side, track, net});
+    if (it == crossing_.end()) return std::nullopt;
+    return it->second;
+}
+
+std::optional<z3::expr> Placement::ring(int side) const {
+    auto it = ring_.find(side);
+    if (it == ring_.end()) return std::nullopt;
+    return it->second;
+}
+
+std::optional<z3::expr> Placement::pin_here(const std::string& port) const {
+    auto it = pin_here_.find(port);
+    if (it == pin_here_.end()) return std::nullopt;
+    return it->second;
+}
+
+std::vector<z3::expr> Placement::assume(const StageChoice& choice) const {
+    std::vector<z3::expr> out;
+    for (const auto& c : choice.crossings) {
+        auto l = crossing(c.side, c.track, c.net);
+        if (!l) throw std::logic_error("a seam assignment names a crossing that the stage's frame lacks");
+        out.push_back(*l);
+    }
+    // A ring contact is assumed present or absent, since both stages at a seam draw it.
+    for (int side = 0; side < 2; ++side) {
+        auto l = ring(side);
+        if (!l) {
+            if (choice.ring[side]) throw std::logic_error("a ring contact at a side with no seam");
+            continue;
+        }
+        out.push_back(choice.ring[side] ? *l : !*l);
+    }
+    for (const auto& p : choice.pins) {
+        auto l = pin_here(p);
+        if (!l) throw std::logic_error("a pin landing that the stage's frame does not offer");
+        out.push_back(*l);
+    }
+    return out;
 }
 
 z3::expr Placement::any_gate(int row, int slot) const {

@@ -1,6 +1,8 @@
 #pragma once
 
 #include <map>
+#include <optional>
+#include <tuple>
 #include <string>
 #include <vector>
 #include <z3++.h>
@@ -18,11 +20,39 @@ enum class Space { Free, Aligned };
 const char* space_name(Space space);
 Space space_from_name(const std::string& name);
 
-// What the router holds of a master answer: the gate slot and the flip of every device.
+// A net that crosses a stage's seam (side 0 left, 1 right) on a Metal1 track.
+struct SeamCrossing {
+    int side = 0, track = 0;
+    std::string net;
+    bool operator<(const SeamCrossing& o) const { return std::tie(side, track, net) < std::tie(o.side, o.track, o.net); }
+    bool operator==(const SeamCrossing& o) const { return side == o.side && track == o.track && net == o.net; }
+};
+
+// What a stage's seams may hold: the nets that cross each seam, the tracks they may take, and the
+// ports whose pin may lie in this stage or in another.
+struct StageFrame {
+    bool seam[2] = {false, false};
+    std::vector<std::string> crossing[2];
+    std::vector<int> tracks;
+    std::vector<std::string> optional_pins;
+};
+
+// One seam assignment of a stage, as it is assumed: each crossing net's track, a ring contact at
+// each seam or not, and the optional pins that land in this stage.
+struct StageChoice {
+    std::vector<SeamCrossing> crossings;
+    bool ring[2] = {false, false};
+    std::vector<std::string> pins;
+};
+
+// What the router holds of a master answer: the gate slot and the flip of every device, and for a
+// stage the seam assignment under which it is routed (`choices`, assumed beside `literals`).
 struct Held {
     std::vector<int> slot[2];
     std::vector<bool> flipped[2];
     std::vector<z3::expr> literals;
+    std::vector<z3::expr> choices;
+    StageChoice choice;
 };
 
 // The placement variables of both rows at one width and the rules that tie them together. `slots`
@@ -30,7 +60,8 @@ struct Held {
 // the bound can name the margin.
 class Placement {
 public:
-    Placement(z3::context& ctx, Families& families, const SizedCell& cell, const Template& tmpl, int slots, int usable);
+    Placement(z3::context& ctx, Families& families, const SizedCell& cell, const Template& tmpl, int slots, int usable,
+              const StageFrame* frame = nullptr);
 
     const std::vector<z3::expr>& rules() const { return rules_; }
     // Counting constraints from the lower bound: islands, diffusion slots, shared junctions, slot budget.
@@ -42,6 +73,15 @@ public:
     // Each row in this order of transistors (indices into the cell's), each with its flip; the slots
     // and breaks are left to the master.
     std::vector<z3::expr> in_order(const std::vector<int> (&order)[2], const std::vector<bool> (&flipped)[2]) const;
+
+    // A stage's seam literals: a crossing on a track, a ring contact at a seam, a pin landing here.
+    // Each is assumed by the checks that need it, never asserted.
+    const StageFrame& frame() const { return frame_; }
+    std::optional<z3::expr> crossing(int side, int track, const std::string& net) const;
+    std::optional<z3::expr> ring(int side) const;
+    std::optional<z3::expr> pin_here(const std::string& port) const;
+    // The literals that assume this choice; a literal the frame lacks is a logic error.
+    std::vector<z3::expr> assume(const StageChoice& choice) const;
 
     Held held(const z3::model& m) const;
     // The literals that hold these gate slots and flips.
@@ -65,6 +105,10 @@ private:
     Families& families_;
     const SizedCell& cell_;
     int slots_ = 0;
+    StageFrame frame_;
+    std::map<SeamCrossing, z3::expr> crossing_;
+    std::map<int, z3::expr> ring_;
+    std::map<std::string, z3::expr> pin_here_;
     std::vector<std::string> nets_;
     std::map<std::string, int> net_index_;
     std::vector<z3::expr> rules_;

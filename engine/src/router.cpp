@@ -36,6 +36,10 @@ std::vector<int> allowed_nets(const Element& e, const SizedCell& cell, const Pla
         for (const auto& p : cell.ports)
             if (p != "VDD" && p != "VSS") out.insert(placement.net(p));
         break;
+    case Kind::Seam:
+        for (const auto& n : placement.frame().crossing[e.slot == 0 ? 0 : 1]) out.insert(placement.net(n));
+        break;
+    case Kind::RingContact: out.insert(placement.net("VSS")); break;
     default:
         for (size_t n = 0; n < placement.nets().size(); ++n) out.insert(static_cast<int>(n));
     }
@@ -59,6 +63,7 @@ void Router::build() {
         if (el[e].kind == Kind::GateStub) stub_[{static_cast<int>(el[e].row), el[e].slot}] = e;
         if (el[e].kind == Kind::DiffContact) contact_[{static_cast<int>(el[e].row), el[e].slot, el[e].offset}] = e;
         if (el[e].kind == Kind::Rail) rails_[el[e].fixed_net == "VDD"] = e;
+        if (el[e].kind == Kind::Seam) seam_[{el[e].slot == 0 ? 0 : 1, el[e].track}] = e;
     }
 
     // Placement decides the elements of gates and diffusion contacts, and their nets.
@@ -86,6 +91,16 @@ void Router::build() {
             require("placement", z3::implies(used_[e], placement_.any_gate(row, x.slot)));
         } else if (x.kind == Kind::PolyBridge) {
             require("placement", z3::implies(used_[e], placement_.any_gate(row, x.slot) && placement_.any_gate(row, x.slot2)));
+        } else if (x.kind == Kind::Seam) {
+            // A seam's track carries a net exactly where the seam assignment says it crosses there.
+            int side = x.slot == 0 ? 0 : 1;
+            for (auto& [n, u] : uses_[e]) {
+                auto l = placement_.crossing(side, x.track, placement_.nets()[n]);
+                require("seam", u == (l ? *l : ctx_.bool_val(false)));
+            }
+        } else if (x.kind == Kind::RingContact) {
+            auto l = placement_.ring(x.slot == 0 ? 0 : 1);
+            require("seam", used_[e] == (l ? *l : ctx_.bool_val(false)));
         }
     }
 
@@ -160,7 +175,8 @@ void Router::build() {
                 auto it = uses_[e].find(n);
                 if (it != uses_[e].end()) landings.push_back(it->second);
             }
-        require("pin access", any_of(ctx_, landings));
+        auto here = placement_.pin_here(p);
+        require("pin access", here ? z3::implies(*here, any_of(ctx_, landings)) : any_of(ctx_, landings));
     }
 
     // Routing elements start unused, so an answer holds few stray wires.
@@ -195,13 +211,14 @@ std::vector<int> Router::answer_nets(const z3::model& m) const {
 // A path of links that carry net n from one end to the other: each end meets one link of the path
 // and every other vertex none or two. It is asked for only where both ends carry n, so it holds for
 // every placement. A path to any landing (`to` -1) stands for pin access and takes that family.
-void Router::add_path(int n, int from, int to) {
+void Router::add_path(int n, int from, int to, std::optional<z3::expr> when) {
     if (!paths_.insert({n, from, to}).second) return;
     const auto& el = graph_.elements;
     std::string family = to < 0 ? "pin access" : "connectivity";
     std::string name = "path " + std::to_string(stats_.paths++) + " ";
     z3::expr guard = uses_[from].at(n);
     if (to >= 0) guard = guard && uses_[to].at(n);
+    if (when) guard = guard && *when;
 
     std::vector<std::vector<z3::expr>> flows(el.size());
     for (size_t l = 0; l < graph_.links.size(); ++l) {
@@ -269,13 +286,24 @@ void Router::add_paths(const Held& held) {
             }
         }
     }
+    // A stage's crossings come after the placement's terminals, so a net with both is anchored on
+    // the placement and its paths to the seams hold under every seam assignment.
+    for (const auto& c : held.choice.crossings) {
+        auto it = seam_.find({c.side, c.track});
+        if (it == seam_.end()) throw std::logic_error("a crossing on a track with no seam element");
+        terminals[placement_.net(c.net)].push_back(it->second);
+    }
     for (auto& [n, list] : terminals) {
         std::vector<int> unique;
         for (int t : list)
             if (std::find(unique.begin(), unique.end(), t) == unique.end()) unique.push_back(t);
         int anchor = unique.front();
         for (size_t i = 1; i < unique.size(); ++i) add_path(n, anchor, unique[i]);
-        if (cell_.is_port(placement_.nets()[n]) && placement_.nets()[n] != "VDD" && placement_.nets()[n] != "VSS") add_path(n, anchor, -1);
+        const std::string& name = placement_.nets()[n];
+        if (!cell_.is_port(name) || name == "VDD" || name == "VSS") continue;
+        auto here = placement_.pin_here(name);
+        if (!here) add_path(n, anchor, -1);
+        else if (std::find(held.choice.pins.begin(), held.choice.pins.end(), name) != held.choice.pins.end()) add_path(n, anchor, -1, *here);
     }
 }
 
@@ -451,16 +479,19 @@ z3::check_result Router::solve(const std::vector<z3::expr>& held, Budget& budget
 Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3::expr>& nogood) {
     nogood.reset();
     add_paths(held);
-    z3::check_result r = solve(held.literals, budget);
+    std::vector<z3::expr> assumed = held.literals;
+    assumed.insert(assumed.end(), held.choices.begin(), held.choices.end());
+    z3::check_result r = solve(assumed, budget);
     if (r == z3::sat) return Outcome::Routed;
     if (r == z3::unknown) return Outcome::Exhausted;
 
-    // Split the core into held literals and families, then drop each held literal that the rest
+    // Split the core into held literals and families, then drop each placement literal that the rest
     // refutes without, each trial under its own small rlimit. A shrink rlimit of 0 keeps the core.
+    // A stage's seam literals stay assumed through the pass, so the nogood names those it needed.
     auto split = [&](const z3::expr_vector& core, std::vector<z3::expr>& kept, std::vector<z3::expr>& given) {
         kept.clear();
         given.clear();
-        for (const auto& l : held.literals)
+        for (const auto& l : assumed)
             for (unsigned i = 0; i < core.size(); ++i)
                 if (z3::eq(core[i], l)) kept.push_back(l);
         for (unsigned i = 0; i < core.size(); ++i)
@@ -468,8 +499,12 @@ Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3
     };
     std::vector<z3::expr> kept, given;
     split(solver_.unsat_core(), kept, given);
+    auto is_choice = [&](const z3::expr& l) {
+        return std::any_of(held.choices.begin(), held.choices.end(), [&](const z3::expr& c) { return z3::eq(c, l); });
+    };
     for (const auto& candidate : std::vector<z3::expr>(kept)) {
         if (shrink_rlimit_ == 0 || budget.left() == 0) break;
+        if (is_choice(candidate)) continue;
         auto it = std::find_if(kept.begin(), kept.end(), [&](const z3::expr& e) { return z3::eq(e, candidate); });
         if (it == kept.end()) continue;
         z3::expr_vector trial = families_.all();
@@ -531,6 +566,7 @@ Optimised Router::optimise(const Held& held, Budget& budget) {
             z3::expr tighter = ctx_.bool_const(("tighter " + std::to_string(step++)).c_str());
             solver_.add(z3::implies(tighter, at_most(*t, o.value - 1)));
             std::vector<z3::expr> assume = held.literals;
+            assume.insert(assume.end(), held.choices.begin(), held.choices.end());
             assume.insert(assume.end(), fixed.begin(), fixed.end());
             assume.push_back(tighter);
             z3::check_result r = solve(assume, budget);

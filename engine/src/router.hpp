@@ -68,6 +68,7 @@ private:
     std::map<std::pair<int, int>, int> stub_;               // (row, slot)
     std::map<std::tuple<int, int, Coord>, int> contact_;   // (row, slot, width class)
     int rails_[2] = {-1, -1};
+    std::map<std::pair<int, int>, int> seam_;              // (side, track)
     std::set<std::tuple<int, int, int>> paths_;            // (net, from, to); to is -1 for any landing
     std::unique_ptr<z3::model> model_;
     RouteStats stats_;
@@ -78,7 +79,8 @@ private:
     std::vector<int> answer_nets(const z3::model& m) const;
 
     void add_paths(const Held& held);
-    void add_path(int n, int from, int to);
+    // `when` guards the path further: a pin that lands in this stage only under a seam assignment.
+    void add_path(int n, int from, int to, std::optional<z3::expr> when = std::nullopt);
     // Both take the net of every element in an answer.
     bool join_pieces(const std::vector<int>& net);
     std::vector<z3::expr> area_cuts(const std::vector<int>& net);

@@ -13,13 +13,20 @@ bool is_vertex(Kind kind) {
     case Kind::M1Along:
     case Kind::M2Along:
     case Kind::PolyBridge:
-    case Kind::GateContact: return false;
+    case Kind::GateContact:
+    case Kind::RingContact: return false;
     default: return true;
     }
 }
 
 bool is_terminal(Kind kind) {
-    return kind == Kind::Rail || kind == Kind::GateStub || kind == Kind::DiffContact;
+    return kind == Kind::Rail || kind == Kind::GateStub || kind == Kind::DiffContact || kind == Kind::Seam;
+}
+
+Coord ring_pad_half(const Template& t, const RuleTable& rules) {
+    Coord side = t.contact_half * 2 + 2 * rules.nm("M1.c");
+    while (side * side < rules.nm2("M1.d")) side += 2 * t.grid;
+    return side / 2;
 }
 
 std::string space_rule(Layer layer) {
@@ -85,7 +92,7 @@ bool links_collide(const std::vector<int>& a, const std::vector<int>& b, const s
 
 std::vector<TrackCrossing> line_crossings(const RoutingGraph& graph, const Template& tmpl, int s, const std::vector<std::set<int>>& collide) {
     const auto& el = graph.elements;
-    Coord line = (tmpl.slot_x(s) + tmpl.slot_x(s + 1)) / 2;
+    Coord line = (tmpl.slot_x(graph.origin + s) + tmpl.slot_x(graph.origin + s + 1)) / 2;
     auto left = [&](int v) { return centre_x(el[v]) < line; };
     std::map<int, TrackCrossing> tracks;
     std::vector<TrackCrossing> out;
@@ -146,6 +153,15 @@ struct Builder {
     const RuleTable& rules;
     RoutingGraph grid;
 
+    Coord x_of(int slot) const { return t.slot_x(grid.origin + slot); }
+    bool seam_slot(int slot) const { return (slot == 0 && grid.seam[0]) || (slot == grid.slots - 1 && grid.seam[1]); }
+    // The crossing Metal1 at a seam reaches past the seam line, as the neighbour's does, and so does a
+    // ring contact's pad: both stages hold these same shapes.
+    bool at_seam(const Element& e) const {
+        if (e.kind == Kind::Seam || e.kind == Kind::RingContact) return true;
+        return e.kind == Kind::M1Across && (seam_slot(e.slot) || seam_slot(e.slot2));
+    }
+
     Coord keep(Layer layer) const {
         std::string rule = space_rule(layer);
         return rule.empty() ? 0 : (rules.nm(rule) + 1) / 2;
@@ -155,10 +171,11 @@ struct Builder {
     // also inside the top and bottom, so that a neighbour or a flipped row never meets them. A router's
     // via beside a landing is the router's to keep clear of the neighbours.
     bool inside(const Element& e) const {
+        if (at_seam(e)) return true;
         for (const auto& s : e.shapes) {
             if (!s.drawn || s.layer == Layer::Activ || s.layer == Layer::pSD || s.layer == Layer::NWell) continue;
             Coord k = keep(s.layer);
-            if (s.rect.x1 < k || s.rect.x2 > grid.width - k) return false;
+            if (s.rect.x1 < grid.left + k || s.rect.x2 > grid.right - k) return false;
             if (s.layer == Layer::Metal2 && (s.rect.y1 < k || s.rect.y2 > t.height - k)) return false;
         }
         return true;
@@ -173,6 +190,26 @@ struct Builder {
         grid.sites = sites;
         grid.width = t.width(sites);
         grid.slots = t.slots_for(sites);
+        grid.left = 0;
+        grid.right = grid.width;
+        fill();
+    }
+
+    void build(const Window& w) {
+        if (w.slots < 2 || w.origin < 0) throw std::logic_error("a stage's window needs two slots or more");
+        grid.origin = w.origin;
+        grid.slots = w.slots;
+        grid.seam[0] = w.seam[0];
+        grid.seam[1] = w.seam[1];
+        grid.left = w.seam[0] ? x_of(0) : 0;
+        grid.right = w.seam[1] ? x_of(w.slots - 1) : w.right;
+        grid.width = grid.right;
+        if (!w.seam[1] && grid.right < x_of(w.slots - 1) + t.first_slot) throw std::logic_error("a stage's window ends inside the margin");
+        if (!w.seam[0] && w.origin != 0) throw std::logic_error("only the first stage starts at the cell's left side");
+        fill();
+    }
+
+    void fill() {
         int slots = grid.slots;
         const Coord h = t.m1_half, H = t.height;
 
@@ -183,14 +220,16 @@ struct Builder {
             grid.diff_widths[static_cast<int>(row)].assign(widths.begin(), widths.end());
         }
 
-        add({Kind::Rail, Row::N, -1, -1, 0, -1, -1, 0, {{Layer::Metal1, {0, -t.rail_width / 2, grid.width, t.rail_width / 2}, true}}, "VSS", 0});
-        add({Kind::Rail, Row::P, -1, -1, t.tracks, -1, -1, 0, {{Layer::Metal1, {0, H - t.rail_width / 2, grid.width, H + t.rail_width / 2}, true}}, "VDD", 0});
+        const Coord L = grid.left, R = grid.right;
+        add({Kind::Rail, Row::N, -1, -1, 0, -1, -1, 0, {{Layer::Metal1, {L, -t.rail_width / 2, R, t.rail_width / 2}, true}}, "VSS", 0});
+        add({Kind::Rail, Row::P, -1, -1, t.tracks, -1, -1, 0, {{Layer::Metal1, {L, H - t.rail_width / 2, R, H + t.rail_width / 2}, true}}, "VDD", 0});
 
         for (Row row : {Row::N, Row::P}) {
             Coord yg = t.gate_track_y(row);
             int track = row == Row::N ? t.nmos_gate_track : t.pmos_gate_track;
             for (int s = 1; s + 1 < slots; ++s) {
-                Coord x = t.slot_x(s);
+                if (seam_slot(s - 1) || seam_slot(s + 1)) continue;  // a gate needs a diffusion on each side
+                Coord x = x_of(s);
                 Rect stub = row == Row::N ? Rect{x - t.gate_length / 2, t.nact_bottom - t.gate_overhang, x + t.gate_length / 2, yg}
                                           : Rect{x - t.gate_length / 2, yg, x + t.gate_length / 2, t.pact_top + t.gate_overhang};
                 add({Kind::GateStub, row, s, -1, track, -1, -1, 0, {{Layer::GatPoly, stub, true}}, "", 0});
@@ -204,33 +243,42 @@ struct Builder {
                           {Layer::Metal1, centred(cx, yg, t.m1_half, t.contact_half + t.m1_cap), true}},
                          "", 2});
                 }
-                if (s + 2 < slots) {
-                    Coord x2 = t.slot_x(s + 1);
+                if (s + 2 < slots && !seam_slot(s + 2)) {
+                    Coord x2 = x_of(s + 1);
                     add({Kind::PolyBridge, row, s, s + 1, track, -1, -1, 0,
                          {{Layer::GatPoly, {x - t.gate_length / 2, yg - t.gate_length / 2, x2 + t.gate_length / 2, yg + t.gate_length / 2}, true}},
                          "", static_cast<int>((x2 - x) / 10)});
                 }
             }
-            for (int s = 0; s < slots; ++s)
+            for (int s = 0; s < slots; ++s) {
+                if (seam_slot(s)) continue;
                 for (Coord w : grid.diff_widths[static_cast<int>(row)])
-                    add({Kind::DiffContact, row, s, -1, -1, -1, -1, w, diffusion_contact_shapes(t, row, t.slot_x(s), w), "", 0});
+                    add({Kind::DiffContact, row, s, -1, -1, -1, -1, w, diffusion_contact_shapes(t, row, x_of(s), w), "", 0});
+            }
         }
 
+        Coord pad = ring_pad_half(t, rules);
         for (int s = 0; s < slots; ++s) {
-            Coord x = t.slot_x(s);
+            Coord x = x_of(s);
             for (int k = 1; k < t.tracks; ++k) {
                 Coord y = t.track_y(k);
-                add({Kind::M1Node, Row::N, s, -1, k, -1, -1, 0, {{Layer::Metal1, centred(x, y, h, h), true}}, "", 1});
+                add({seam_slot(s) ? Kind::Seam : Kind::M1Node, Row::N, s, -1, k, -1, -1, 0, {{Layer::Metal1, centred(x, y, h, h), true}}, "", 1});
                 if (s + 1 < slots)
                     add({Kind::M1Across, Row::N, s, s + 1, k, -1, -1, 0,
-                         {{Layer::Metal1, {x - h, y - h, t.slot_x(s + 1) + h, y + h}, true}}, "", static_cast<int>(t.slot_pitch / 10)});
+                         {{Layer::Metal1, {x - h, y - h, x_of(s + 1) + h, y + h}, true}}, "", static_cast<int>(t.slot_pitch / 10)});
+            }
+            if (seam_slot(s)) {
+                Coord y = t.track_y(t.ring_track);
+                add({Kind::RingContact, Row::N, s, -1, t.ring_track, -1, -1, 0,
+                     {{Layer::Cont, centred(x, y, t.contact_half, t.contact_half), true}, {Layer::Metal1, centred(x, y, pad, pad), true}}, "VSS", 0});
+                continue;  // nothing runs along a seam slot
             }
             for (int k = 0; k < t.tracks; ++k)
                 add({Kind::M1Along, Row::N, s, -1, k, k + 1, -1, 0,
                      {{Layer::Metal1, {x - h, t.track_y(k) - h, x + h, t.track_y(k + 1) + h}, true}}, "", static_cast<int>(t.track_pitch / 10)});
         }
 
-        for (int j = 0; j < sites; ++j) {
+        for (int j = 0; t.metal2_x(j) < grid.right; ++j) {
             Coord x = t.metal2_x(j);
             for (int k = 1; k < t.tracks; ++k) {
                 Coord y = t.track_y(k);
@@ -277,7 +325,7 @@ struct Builder {
         int rails[2] = {-1, -1};
         for (int e = 0; e < n; ++e) {
             const auto& x = el[e];
-            if (x.kind == Kind::M1Node) m1[{x.slot, x.track}] = e;
+            if (x.kind == Kind::M1Node || x.kind == Kind::Seam) m1[{x.slot, x.track}] = e;
             if (x.kind == Kind::M2Node) m2[{x.column, x.track}] = e;
             if (x.kind == Kind::GateStub) stub[{static_cast<int>(x.row), x.slot}] = e;
             if (x.kind == Kind::Rail) rails[x.fixed_net == "VDD"] = e;
@@ -406,6 +454,12 @@ struct Builder {
 RoutingGraph build_routing_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, int sites) {
     Builder b{cell, tmpl, rules, {}};
     b.build(sites);
+    return std::move(b.grid);
+}
+
+RoutingGraph build_stage_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, const Window& window) {
+    Builder b{cell, tmpl, rules, {}};
+    b.build(window);
     return std::move(b.grid);
 }
 

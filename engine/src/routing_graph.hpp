@@ -31,6 +31,8 @@ enum class Kind {
     Via,          // Via1 with its Metal1 and Metal2 pads
     M2Node,
     M2Along,
+    Seam,         // a stage's Metal1 track at a seam slot: the terminal of the net that crosses there
+    RingContact,  // a contact on the ring's top strip at a seam slot, with its Metal1, tied to VSS
 };
 
 struct Element {
@@ -66,6 +68,11 @@ bool is_terminal(Kind kind);
 struct RoutingGraph {
     int sites = 0, slots = 0;  // slots usable under the margins
     Coord width = 0;
+    // A stage's window of a larger cell: local slot 0 is the cell's slot `origin`, and a side that is
+    // a seam has its slot empty, with Seam and RingContact elements there in place of Metal1 nodes.
+    int origin = 0;
+    bool seam[2] = {false, false};
+    Coord left = 0, right = 0;  // the edges that shapes keep inside: the cell's sides or the seam lines
     std::vector<Element> elements;
     std::vector<Conflict> conflicts;
     std::vector<Link> links;
@@ -75,6 +82,18 @@ struct RoutingGraph {
 
 // Every element of a cell `sites` wide, with conflicts and connections derived from the rule table.
 RoutingGraph build_routing_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, int sites);
+
+// The slots of one stage of a larger cell. A side with a seam ends at the middle of its empty seam
+// slot; the cell's left side lies at x = 0 and its right side at `right`.
+struct Window {
+    int origin = 0, slots = 0;
+    bool seam[2] = {false, false};
+    Coord right = 0;  // the cell's right side, where seam[1] is false
+};
+RoutingGraph build_stage_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, const Window& window);
+
+// Half the side of the square Metal1 over a ring contact, which alone meets M1.d.
+Coord ring_pad_half(const Template& tmpl, const RuleTable& rules);
 
 // How two elements meet on their shared layers: shapes that overlap may not carry different nets, and
 // shapes closer than the layer's spacing may carry neither different nets nor one net unless a third

@@ -1,6 +1,7 @@
 #include "solve.hpp"
 
 #include "crossing.hpp"
+#include "stage.hpp"
 
 #include <chrono>
 #include <cmath>
@@ -28,18 +29,26 @@ std::vector<std::string> family_names(const z3::expr_vector& core, const Familie
     return {out.begin(), out.end()};
 }
 
-// One width: a master that proposes placements and a router that routes each with it held.
+// Where a search places its cell: a whole cell `sites` wide, or a stage's window with its seams.
+struct Frame {
+    int sites = 0, slots = 0, usable = 0;
+    const StageFrame* stage = nullptr;
+    const Window* window = nullptr;
+};
+
+// One width: a master that proposes placements and a router that routes each with it held. A stage
+// is searched under one seam assignment at a time, each assumed, so what it learns holds for all.
 class WidthSearch {
     // First, so that every expression below, `held` too, is released before the context.
     z3::context ctx_;
 
 public:
-    WidthSearch(const Inputs& in, const Request& request, const Bound& bound, const std::vector<GuideOrder>& orders, int sites, int slots,
-                int usable, bool route)
+    WidthSearch(const SizedCell& cell, const RuleTable& rules, const Template& tmpl, const Request& request, const Bound& bound,
+                const std::vector<GuideOrder>& orders, const Frame& frame, bool route)
         : families_(ctx_), master_(ctx_) {
-        record.sites = sites;
-        record.slots = usable;
-        placement_ = std::make_unique<Placement>(ctx_, families_, in.cell, in.tmpl, slots, usable);
+        record.sites = frame.sites;
+        record.slots = frame.usable;
+        placement_ = std::make_unique<Placement>(ctx_, families_, cell, tmpl, frame.slots, frame.usable, frame.stage);
         master_.set(solver_params(ctx_, request.seed));
         for (const auto& r : placement_->rules()) master_.add(r);
         if (request.counting)
@@ -49,7 +58,7 @@ public:
         std::string why;
         std::vector<z3::expr> aligned = placement_->aligned(why);
         if (request.space == Space::Aligned && !why.empty())
-            throw StepError(in.cell.name, "placement", "the aligned space needs as many NMOS as PMOS gates on each net, and " + why);
+            throw StepError(cell.name, "placement", "the aligned space needs as many NMOS as PMOS gates on each net, and " + why);
         if (request.space == Space::Aligned) {
             for (const auto& r : aligned) master_.add(r);
         } else if (!aligned.empty()) {
@@ -63,23 +72,30 @@ public:
             orders_.push_back(literal);
         }
         if (route) {
-            RoutingGraph graph = build_routing_graph(in.cell, in.tmpl, in.rules, sites);
+            RoutingGraph graph = frame.window ? build_stage_graph(cell, tmpl, rules, *frame.window) : build_routing_graph(cell, tmpl, rules, frame.sites);
             if (request.crossing) {
-                for (const auto& r : crossing_rules(ctx_, families_, *placement_, in.cell, graph, in.tmpl)) master_.add(r);
-                for (const auto& r : pad_rules(ctx_, families_, *placement_, in.cell, graph)) master_.add(r);
+                for (const auto& r : crossing_rules(ctx_, families_, *placement_, cell, graph, tmpl)) master_.add(r);
+                for (const auto& r : pad_rules(ctx_, families_, *placement_, cell, graph)) master_.add(r);
             }
-            router_ = std::make_unique<Router>(ctx_, families_, in.cell, in.rules, std::move(graph), *placement_, request.seed,
+            router_ = std::make_unique<Router>(ctx_, families_, cell, rules, std::move(graph), *placement_, request.seed,
                                                request.shrink_rlimit);
         }
     }
 
-    // Placements until one routes, the master refutes the rest, or the rlimit runs out.
-    void run(std::uint64_t limit) {
+    // Placements until one routes, the master refutes the rest, or the rlimit runs out. A stage's
+    // seam assignment is assumed in every check, master and router alike.
+    void run(std::uint64_t limit, const StageChoice* choice = nullptr) {
         auto start = std::chrono::steady_clock::now();
         Budget budget{limit, 0};
+        record.outcome.clear();
+        record.core.clear();
+        atoms.clear();
+        std::vector<z3::expr> chosen;
+        if (choice) chosen = placement_->assume(*choice);
         for (;;) {
             std::uint64_t before = budget.spent;
             z3::expr_vector assumptions = families_.all();
+            for (const auto& l : chosen) assumptions.push_back(l);
             bool ordered = next_order_ < orders_.size();
             if (ordered) assumptions.push_back(orders_[next_order_]);
             else if (guide_) assumptions.push_back(*guide_);
@@ -100,11 +116,17 @@ public:
             }
             if (r == z3::unsat) {
                 record.outcome = "refuted";
-                record.core = family_names(master_.unsat_core(), families_);
+                z3::expr_vector core = master_.unsat_core();
+                record.core = family_names(core, families_);
+                atoms = atoms_of(core);
                 break;
             }
             ++record.placements;
             held = placement_->held(master_.get_model());
+            if (choice) {
+                held.choice = *choice;
+                held.choices = chosen;
+            }
             if (!router_) {
                 record.outcome = "placed";
                 break;
@@ -136,6 +158,33 @@ public:
 
     WidthRecord record;
     Held held;
+    std::vector<ChoiceAtom> atoms;  // a refuted stage: the parts of its seam assignment that the core needed
+
+private:
+    std::vector<ChoiceAtom> atoms_of(const z3::expr_vector& core) const {
+        auto in_core = [&](const z3::expr& e) {
+            for (unsigned i = 0; i < core.size(); ++i)
+                if (z3::eq(core[i], e)) return true;
+            return false;
+        };
+        std::vector<ChoiceAtom> out;
+        const StageFrame& f = placement_->frame();
+        for (int side = 0; side < 2; ++side) {
+            for (const auto& n : f.crossing[side])
+                for (int track : f.tracks) {
+                    auto l = placement_->crossing(side, track, n);
+                    if (l && in_core(*l)) out.push_back({ChoiceAtom::Cross, side, track, n, true});
+                }
+            auto ring = placement_->ring(side);
+            if (ring && in_core(*ring)) out.push_back({ChoiceAtom::Ring, side, 0, "", true});
+            if (ring && in_core(!*ring)) out.push_back({ChoiceAtom::Ring, side, 0, "", false});
+        }
+        for (const auto& p : f.optional_pins) {
+            auto l = placement_->pin_here(p);
+            if (l && in_core(*l)) out.push_back({ChoiceAtom::Pin, 0, 0, p, true});
+        }
+        return out;
+    }
 
 private:
     Families families_;
@@ -154,6 +203,285 @@ nlohmann::json record_json(const WidthRecord& r) {
               {"refuted", r.refuted}, {"orders_tried", r.orders_tried}, {"paths", r.paths}, {"cuts", r.cuts}, {"shrink_checks", r.shrink_checks},
               {"seconds", std::round(r.seconds * 1000) / 1000}, {"core", r.core}});
     return j;
+}
+
+// Draws a placed and routed cell, checks the drawing, and returns the engine's answer without its summary.
+nlohmann::json drawn_result(const Inputs& in, const Request& request, const Layout& layout) {
+    const SizedCell& cell = in.cell;
+    const Template& t = in.tmpl;
+    Drawing drawing = draw(cell, t, layout);
+    auto faults = self_check(drawing, in.rules);
+    for (const auto& f : pin_faults(drawing, t, in.rules)) faults.push_back(f);
+    for (const auto& f : tie_faults(drawing, t, in.rules)) faults.push_back(f);
+    if (!faults.empty()) {
+        std::string text;
+        for (size_t i = 0; i < faults.size() && i < 8; ++i) text += (i ? "; " : "") + faults[i];
+        throw StepError(cell.name, "self-check", text);
+    }
+
+    nlohmann::json out;
+    out["cell"] = cell.name;
+    out["kit"] = in.rules.kit();
+    out["sites"] = layout.sites;
+    out["width_nm"] = drawing.width;
+    out["height_nm"] = drawing.height;
+    nlohmann::json shapes = nlohmann::json::array();
+    for (const auto& s : drawing.shapes) {
+        auto gds = s.purpose == "pin" ? in.rules.pin_gds(s.layer) : in.rules.gds(s.layer);
+        shapes.push_back({{"layer", layer_name(s.layer)}, {"purpose", s.purpose}, {"gds", {gds.first, gds.second}},
+                          {"rect", {s.rect.x1, s.rect.y1, s.rect.x2, s.rect.y2}}, {"net", s.net}});
+    }
+    out["shapes"] = shapes;
+    nlohmann::json labels = nlohmann::json::array();
+    for (const auto& l : drawing.labels) {
+        auto gds = in.rules.text_gds(l.layer);
+        labels.push_back({{"text", l.text}, {"layer", layer_name(l.layer)}, {"gds", {gds.first, gds.second}}, {"x", l.x}, {"y", l.y}});
+    }
+    out["labels"] = labels;
+    out["lef"] = cell_lef(drawing, t, request.spacer || cell.transistors.empty());
+    out["schematic"] = schematic_text(cell);
+    return out;
+}
+
+nlohmann::json rows_json(const SizedCell& cell, const Layout& layout) {
+    nlohmann::json rows;
+    for (int row = 0; row < 2; ++row) {
+        nlohmann::json order = nlohmann::json::array();
+        for (const auto& c : layout.rows[row]) {
+            switch (c.type) {
+            case SlotContent::Gate: order.push_back(cell.transistors[c.transistor].name + (c.flipped ? " flipped" : "")); break;
+            case SlotContent::Contacted: order.push_back("contact " + c.net); break;
+            case SlotContent::Uncontacted: order.push_back("shared"); break;
+            case SlotContent::Empty: order.push_back("empty"); break;
+            }
+        }
+        rows[row == 0 ? "nmos" : "pmos"] = order;
+    }
+    return rows;
+}
+
+nlohmann::json bound_json(const Bound& bound) {
+    auto row_bound = [&](int row) {
+        const RowBound& b = bound.rows[row];
+        return nlohmann::json{{"transistors", b.transistors}, {"trails", b.trails}, {"shared_junctions", b.shared_junctions}, {"slots", b.slots}};
+    };
+    return {{"slots", bound.slots}, {"sites", bound.sites}, {"nmos", row_bound(0)}, {"pmos", row_bound(1)}};
+}
+
+// The engine's stage checks: one search per stage window, kept across seam assignments, each
+// assignment assumed in turn.
+class EngineOracle : public StageOracle {
+public:
+    EngineOracle(const Inputs& in, const StagedCell& staged, const Request& request) : in_(in), staged_(staged), request_(request) {
+        for (const auto& c : staged.cells) bounds_.push_back(lower_bound(c, in.tmpl));
+        spent_.assign(staged.cells.size(), 0);
+        checks_.assign(staged.cells.size(), 0);
+    }
+
+    // The window of a key at its canonical origin: the first stage at slot 0, any other at its phase.
+    Window window(const StageKey& key) const {
+        int count = static_cast<int>(staged_.cells.size());
+        Window w;
+        w.seam[0] = key.stage > 0;
+        w.seam[1] = key.stage + 1 < count;
+        w.origin = key.stage == 0 ? 0 : key.phase;
+        w.slots = key.slots + (w.seam[0] ? 1 : 0) + (w.seam[1] ? 1 : 0);
+        if (!w.seam[1]) w.right = in_.tmpl.slot_x(w.origin + w.slots - 1) + key.edge;
+        return w;
+    }
+
+    StageVerdict check(const StageKey& key, const StageChoice& choice) override {
+        WidthSearch& search = search_for(key);
+        search.run(request_.rlimit, &choice);
+        const WidthRecord& r = search.record;
+        StageVerdict v;
+        v.rlimit = r.place_rlimit + r.route_rlimit - spent_before_;
+        spent_[key.stage] += v.rlimit;
+        ++checks_[key.stage];
+        if (r.outcome == "found") {
+            v.outcome = StageVerdict::Found;
+            found_.erase({key, choice_key(choice)});
+            found_.emplace(std::make_pair(key, choice_key(choice)), search.held);
+        } else if (r.outcome == "refuted") {
+            v.outcome = StageVerdict::Refuted;
+            v.core = search.atoms;
+            v.families = r.core;
+        } else {
+            v.outcome = StageVerdict::Exhausted;
+        }
+        return v;
+    }
+
+    // The stage's layout under its choice, routed again with its placement held and optimised, its
+    // slots and shapes moved to the stage's origin on the cell's grid.
+    Layout place(const StageKey& key, const StageChoice& choice, int origin, Budget& budget, Optimised& optimised) {
+        auto it = found_.find({key, choice_key(choice)});
+        if (it == found_.end()) throw std::logic_error("a stage placed under a choice it was not found under");
+        WidthSearch& search = search_for(key);
+        std::optional<z3::expr> nogood;
+        Budget again{request_.rlimit, 0};
+        if (search.router().route(it->second, again, nogood) != Router::Outcome::Routed)
+            throw StepError(in_.cell.name, "stage " + std::to_string(key.stage + 1), "a found placement did not route again under its assignment");
+        optimised = search.router().optimise(it->second, budget);
+        Layout local = search.router().layout();
+
+        const Template& t = in_.tmpl;
+        int shift = origin - window(key).origin;
+        Coord dx = shift * t.slot_pitch;
+        if (shift < 0 || dx % t.site_width != 0) throw std::logic_error("a stage moved off its phase");
+        int columns = static_cast<int>(dx / t.site_width);
+        for (auto& e : local.graph.elements) {
+            for (auto& s : e.shapes) {
+                s.rect.x1 += dx;
+                s.rect.x2 += dx;
+            }
+            if (e.slot >= 0) e.slot += origin;
+            if (e.slot2 >= 0) e.slot2 += origin;
+            if (e.column >= 0) e.column += columns;
+        }
+        for (int row = 0; row < 2; ++row)
+            for (auto& c : local.rows[row])
+                if (c.transistor >= 0) c.transistor = staged_.members[key.stage][c.transistor];
+        return local;
+    }
+
+    std::uint64_t spent(int stage) const { return spent_[stage]; }
+    int checks(int stage) const { return checks_[stage]; }
+    const Bound& bound(int stage) const { return bounds_[stage]; }
+
+private:
+    const Inputs& in_;
+    const StagedCell& staged_;
+    const Request& request_;
+    std::vector<Bound> bounds_;
+    std::map<StageKey, std::unique_ptr<WidthSearch>> searches_;
+    std::map<std::pair<StageKey, std::string>, Held> found_;
+    std::vector<std::uint64_t> spent_;
+    std::vector<int> checks_;
+    std::uint64_t spent_before_ = 0;
+    std::vector<std::unique_ptr<Window>> windows_;
+
+    WidthSearch& search_for(const StageKey& key) {
+        auto it = searches_.find(key);
+        if (it == searches_.end()) {
+            windows_.push_back(std::make_unique<Window>(window(key)));
+            const Window* w = windows_.back().get();
+            Request plain = request_;
+            plain.space = Space::Free;
+            Frame frame{0, w->slots, w->slots, &staged_.frames[key.stage], w};
+            it = searches_.emplace(key, std::make_unique<WidthSearch>(staged_.cells[key.stage], in_.rules, in_.tmpl, plain, bounds_[key.stage],
+                                                                     std::vector<GuideOrder>{}, frame, true)).first;
+        }
+        const WidthRecord& r = it->second->record;
+        spent_before_ = r.place_rlimit + r.route_rlimit;
+        return *it->second;
+    }
+};
+
+nlohmann::json staged_width_json(const StagedWidth& w) {
+    return {{"sites", w.sites}, {"slots", w.slots}, {"outcome", w.outcome}, {"assignments", w.assignments},
+            {"stage_checks", w.stage_checks}, {"top_rlimit", w.rlimit}, {"open", w.open}};
+}
+
+nlohmann::json solve_staged(const Request& request, const Inputs& in) {
+    const SizedCell& cell = in.cell;
+    const Template& t = in.tmpl;
+    StagedCell staged;
+    try {
+        staged = split_stages(cell, request.stages, t);
+    } catch (const std::runtime_error& e) {
+        throw StepError(cell.name, "stages", e.what());
+    }
+    EngineOracle oracle(in, staged, request);
+    std::vector<int> least;
+    for (size_t k = 0; k < staged.cells.size(); ++k) least.push_back(std::max(1, oracle.bound(static_cast<int>(k)).slots));
+    TopLevel top(staged, t, least, {request.top_rlimit, request.stage_checks, request.seed});
+    int first = t.sites_for(top.least_slots());
+    int widest = request.max_sites > 0 ? request.max_sites : first + 8;
+    if (widest < first)
+        throw StepError(cell.name, "width", "no layout up to " + std::to_string(widest) + " sites: the staged lower bound is " +
+                                                std::to_string(first) + " sites");
+
+    // Widths from the staged bound up; the first with an assignment whose every stage is found is the cell's.
+    StagedSearch search = search_widths(top, oracle, cell.name, first, widest);
+    const std::vector<StagedWidth>& records = search.widths;
+    const std::optional<Assignment>& found = search.found;
+    int sites = records.back().sites;
+
+    // The cell on its own grid: each stage's layout at its origin.
+    Layout layout;
+    layout.sites = sites;
+    layout.slots = t.slots_for(sites);
+    layout.nets = cell.nets();
+    layout.graph.sites = sites;
+    layout.graph.slots = layout.slots;
+    layout.graph.width = t.width(sites);
+    layout.graph.right = layout.graph.width;
+    for (int row = 0; row < 2; ++row) layout.rows[row].assign(layout.slots, SlotContent{});
+    std::map<std::string, int> net_index;
+    for (size_t n = 0; n < layout.nets.size(); ++n) net_index[layout.nets[n]] = static_cast<int>(n);
+    nlohmann::json stages = nlohmann::json::array();
+    std::uint64_t optimise_spent = 0;
+    for (size_t k = 0; k < staged.cells.size(); ++k) {
+        Budget budget{request.optimise_rlimit, 0};
+        Optimised optimised;
+        Layout local = oracle.place(found->keys[k], found->choices[k], found->origin[k], budget, optimised);
+        optimise_spent += budget.spent;
+        for (size_t e = 0; e < local.graph.elements.size(); ++e) {
+            // The stage on the left of a seam already gave its crossings and ring contact.
+            const Element& x = local.graph.elements[e];
+            if (k > 0 && (x.kind == Kind::Seam || x.kind == Kind::RingContact) && x.slot == found->origin[k]) continue;
+            layout.graph.elements.push_back(x);
+            int n = local.element_net[e];
+            layout.element_net.push_back(n < 0 ? -1 : net_index.at(local.nets[n]));
+        }
+        for (int row = 0; row < 2; ++row)
+            for (size_t s = 0; s < local.rows[row].size(); ++s)
+                if (local.rows[row][s].type != SlotContent::Empty) layout.rows[row][found->origin[k] + s] = local.rows[row][s];
+        std::vector<std::string> devices;
+        for (int i : staged.members[k])
+            if (std::find(devices.begin(), devices.end(), cell.transistors[i].device) == devices.end()) devices.push_back(cell.transistors[i].device);
+        nlohmann::json objectives = nlohmann::json::array();
+        for (const auto& o : optimised.objectives) objectives.push_back({{"name", o.name}, {"value", o.value}, {"least", o.least}});
+        const StageKey& key = found->keys[k];
+        stages.push_back({{"devices", devices}, {"fingers", staged.members[k].size()}, {"lower_bound", bound_json(oracle.bound(static_cast<int>(k)))},
+                          {"slots", key.slots}, {"origin", found->origin[k]}, {"phase", key.phase},
+                          {"assignment", top.describe(static_cast<int>(k), key, found->choices[k])}, {"rlimit", oracle.spent(static_cast<int>(k))},
+                          {"checks", oracle.checks(static_cast<int>(k))}, {"optimise", objectives}});
+    }
+
+    nlohmann::json out = drawn_result(in, request, layout);
+    nlohmann::json widths = nlohmann::json::array();
+    std::uint64_t top_spent = 0;
+    bool proved = true;
+    for (const auto& r : records) {
+        widths.push_back(staged_width_json(r));
+        top_spent += r.rlimit;
+        if (r.sites < sites && r.outcome != "refuted") proved = false;
+    }
+    nlohmann::json rings = nlohmann::json::array();
+    for (size_t s = 0; s < found->ring.size(); ++s)
+        if (found->ring[s]) rings.push_back(t.slot_x(found->origin[s + 1]) / 1000.0);
+    Bound flat = lower_bound(cell, t);
+    int staged_slots = top.least_slots();
+    out["summary"] = {
+        {"engine", "top-level master over stages, each a placement master and router"},
+        {"space", "staged"},
+        {"lower_bound", {{"staged", {{"slots", staged_slots}, {"sites", first}}}, {"cell", bound_json(flat)}}},
+        {"sites", sites},
+        {"slots", layout.slots},
+        {"width_um", t.width(sites) / 1000.0},
+        {"widths", widths},
+        {"proved_minimal", proved && records.back().outcome == "found"},
+        {"stages", stages},
+        {"ring_contacts_um", rings},
+        {"spent", {{"top", top_spent}, {"optimise", optimise_spent}}},
+        {"limits", {{"stage", request.rlimit}, {"top", request.top_rlimit}, {"stage_checks", request.stage_checks}, {"shrink", request.shrink_rlimit},
+                    {"optimise", request.optimise_rlimit}}},
+        {"rows", rows_json(cell, layout)},
+        {"seed", request.seed},
+    };
+    return out;
 }
 
 }  // namespace
@@ -182,7 +510,7 @@ std::vector<std::string> binding_rules(const std::vector<std::string>& core, con
 }
 
 WidthRecord place_only(const Inputs& in, const Request& request, const Bound& bound, int sites, int slots, int usable) {
-    WidthSearch search(in, request, bound, {}, sites, slots, usable, false);
+    WidthSearch search(in.cell, in.rules, in.tmpl, request, bound, {}, Frame{sites, slots, usable}, false);
     search.run(request.rlimit);
     return search.record;
 }
@@ -209,6 +537,9 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
         r.max_sites = j.value("max_sites", 0);
         r.spacer = j.value("spacer", false);
         r.groups = j.value("groups", std::vector<std::vector<std::string>>{});
+        r.stages = j.value("stages", std::vector<std::vector<std::string>>{});
+        r.top_rlimit = j.value("top_rlimit", std::uint64_t{0});
+        r.stage_checks = j.value("stage_checks", 0);
     } catch (const nlohmann::json::exception& e) {
         throw std::runtime_error(origin + ": " + e.what());
     } catch (const std::runtime_error& e) {
@@ -216,6 +547,8 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
     }
     if (r.rlimit == 0 || r.optimise_rlimit == 0)
         throw std::runtime_error(origin + ": rlimit and optimise_rlimit must be positive counts");
+    if (!r.stages.empty() && (r.top_rlimit == 0 || r.stage_checks <= 0))
+        throw std::runtime_error(origin + ": a cell in stages needs top_rlimit and stage_checks, both positive counts");
     return r;
 }
 
@@ -232,6 +565,20 @@ Inputs prepare(const Request& request) {
     return {std::move(rules), std::move(tmpl), std::move(cell)};
 }
 
+StageRun run_stage(const Request& request, const StageKey& key, const std::vector<StageChoice>& choices, int origin) {
+    Inputs in = prepare(request);
+    StagedCell staged = split_stages(in.cell, request.stages, in.tmpl);
+    EngineOracle oracle(in, staged, request);
+    StageRun out;
+    for (const auto& c : choices) out.verdicts.push_back(oracle.check(key, c));
+    if (!out.verdicts.empty() && out.verdicts.back().outcome == StageVerdict::Found) {
+        Budget budget{request.optimise_rlimit, 0};
+        Optimised optimised;
+        out.layout = oracle.place(key, choices.back(), origin, budget, optimised);
+    }
+    return out;
+}
+
 nlohmann::json solve(const Request& request) {
     Inputs in = prepare(request);
     const SizedCell& cell = in.cell;
@@ -243,6 +590,11 @@ nlohmann::json solve(const Request& request) {
     z3::set_param("smt.random_seed", static_cast<int>(request.seed));
     z3::set_param("sat.random_seed", static_cast<int>(request.seed));
     z3::set_param("parallel.enable", false);
+
+    if (!request.stages.empty()) return solve_staged(request, in);
+    if (static_cast<int>(cell.transistors.size()) > stage_cap)
+        throw StepError(cell.name, "stages", std::to_string(cell.transistors.size()) + " fingers after sizing, over the " + std::to_string(stage_cap) +
+                                                 " that one placement may hold: a larger cell declares its stages");
 
     if (widest < first)
         throw StepError(cell.name, "width", "no layout up to " + std::to_string(widest) + " sites: the lower bound is " +
@@ -259,7 +611,7 @@ nlohmann::json solve(const Request& request) {
     std::vector<WidthRecord> records;
     std::unique_ptr<WidthSearch> kept;
     for (int sites = first; sites <= widest && !kept; ++sites) {
-        auto search = std::make_unique<WidthSearch>(in, request, bound, orders, sites, t.slots_for(sites), t.slots_for(sites), true);
+        auto search = std::make_unique<WidthSearch>(cell, in.rules, t, request, bound, orders, Frame{sites, t.slots_for(sites), t.slots_for(sites)}, true);
         search->run(request.rlimit);
         records.push_back(search->record);
         const WidthRecord& r = search->record;
@@ -304,50 +656,8 @@ nlohmann::json solve(const Request& request) {
     double optimise_seconds = since(start);
 
     Layout layout = kept->router().layout();
-    Drawing drawing = draw(cell, t, layout);
-    auto faults = self_check(drawing, in.rules);
-    for (const auto& f : pin_faults(drawing, t, in.rules)) faults.push_back(f);
-    if (!faults.empty()) {
-        std::string text;
-        for (size_t i = 0; i < faults.size() && i < 8; ++i) text += (i ? "; " : "") + faults[i];
-        throw StepError(cell.name, "self-check", text);
-    }
-
-    nlohmann::json out;
-    out["cell"] = cell.name;
-    out["kit"] = in.rules.kit();
-    out["sites"] = found;
-    out["width_nm"] = drawing.width;
-    out["height_nm"] = drawing.height;
-    nlohmann::json shapes = nlohmann::json::array();
-    for (const auto& s : drawing.shapes) {
-        auto gds = s.purpose == "pin" ? in.rules.pin_gds(s.layer) : in.rules.gds(s.layer);
-        shapes.push_back({{"layer", layer_name(s.layer)}, {"purpose", s.purpose}, {"gds", {gds.first, gds.second}},
-                          {"rect", {s.rect.x1, s.rect.y1, s.rect.x2, s.rect.y2}}, {"net", s.net}});
-    }
-    out["shapes"] = shapes;
-    nlohmann::json labels = nlohmann::json::array();
-    for (const auto& l : drawing.labels) {
-        auto gds = in.rules.text_gds(l.layer);
-        labels.push_back({{"text", l.text}, {"layer", layer_name(l.layer)}, {"gds", {gds.first, gds.second}}, {"x", l.x}, {"y", l.y}});
-    }
-    out["labels"] = labels;
-    out["lef"] = cell_lef(drawing, t, request.spacer || cell.transistors.empty());
-    out["schematic"] = schematic_text(cell);
-
-    nlohmann::json rows;
-    for (int row = 0; row < 2; ++row) {
-        nlohmann::json order = nlohmann::json::array();
-        for (const auto& c : layout.rows[row]) {
-            switch (c.type) {
-            case SlotContent::Gate: order.push_back(cell.transistors[c.transistor].name + (c.flipped ? " flipped" : "")); break;
-            case SlotContent::Contacted: order.push_back("contact " + c.net); break;
-            case SlotContent::Uncontacted: order.push_back("shared"); break;
-            case SlotContent::Empty: order.push_back("empty"); break;
-            }
-        }
-        rows[row == 0 ? "nmos" : "pmos"] = order;
-    }
+    nlohmann::json out = drawn_result(in, request, layout);
+    nlohmann::json rows = rows_json(cell, layout);
     nlohmann::json widths = nlohmann::json::array();
     std::uint64_t proof = 0;
     for (const auto& r : records) {
@@ -356,17 +666,13 @@ nlohmann::json solve(const Request& request) {
     }
     nlohmann::json objectives = nlohmann::json::array();
     for (const auto& o : optimised.objectives) objectives.push_back({{"name", o.name}, {"value", o.value}, {"least", o.least}});
-    auto row_bound = [&](int row) {
-        const RowBound& b = bound.rows[row];
-        return nlohmann::json{{"transistors", b.transistors}, {"trails", b.trails}, {"shared_junctions", b.shared_junctions}, {"slots", b.slots}};
-    };
     out["summary"] = {
         {"engine", "placement master and router"},
         {"space", space_name(request.space)},
-        {"lower_bound", {{"slots", bound.slots}, {"sites", bound.sites}, {"nmos", row_bound(0)}, {"pmos", row_bound(1)}}},
+        {"lower_bound", bound_json(bound)},
         {"sites", found},
         {"slots", layout.slots},
-        {"width_um", drawing.width / 1000.0},
+        {"width_um", t.width(found) / 1000.0},
         {"widths", widths},
         {"proved_minimal", proved_minimal(records, bound.sites, found)},
         {"core_below", core},

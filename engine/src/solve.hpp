@@ -10,6 +10,7 @@
 #include "euler.hpp"
 #include "placement.hpp"
 #include "router.hpp"
+#include "stage.hpp"
 
 namespace agmat {
 
@@ -35,6 +36,12 @@ struct Request {
     bool spacer = false;
     // Devices grouped by function, whose Euler-path orders the master tries first
     std::vector<std::vector<std::string>> groups;
+    // A cell solved in stages: its devices in groups, side by side in this order. rlimit then holds
+    // for each stage check, top_rlimit for the top level at each width, and stage_checks counts the
+    // stage checks the top level may ask for at one width.
+    std::vector<std::vector<std::string>> stages;
+    std::uint64_t top_rlimit = 0;
+    int stage_checks = 0;
 
     // For tests of the bound only: the master without its counting constraints, and a first width
     // below the bound, each of which it must then refute alone.
@@ -76,5 +83,14 @@ std::vector<std::string> binding_rules(const std::vector<std::string>& core, con
 WidthRecord place_only(const Inputs& in, const Request& request, const Bound& bound, int sites, int slots, int usable);
 
 nlohmann::json solve(const Request& request);
+
+// One stage of a request in stages, settled alone at a window under each seam assignment in turn in
+// one search, and where the last is found, its layout moved to `origin` on the cell's grid (origin
+// modulo 4 is the key's phase). For tests of the seams.
+struct StageRun {
+    std::vector<StageVerdict> verdicts;
+    std::optional<Layout> layout;
+};
+StageRun run_stage(const Request& request, const StageKey& key, const std::vector<StageChoice>& choices, int origin);
 
 }  // namespace agmat

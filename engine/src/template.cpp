@@ -46,6 +46,7 @@ Template Template::load(const std::string& path, const RuleTable& r, Coord gate_
         t.slot_pitch = um(j, "slot_pitch", g);
         t.slot_snap = um(j, "slot_snap", g);
         t.metal2_offset = um(j, "metal2_offset", g);
+        t.ring_contact_pitch = um(j, "ring_contact_pitch", g);
         t.tracks = j.at("tracks").get<int>();
         t.nmos_gate_track = j.at("nmos_gate_track").get<int>();
         t.ring_track = j.at("ring_track").get<int>();
@@ -57,6 +58,7 @@ Template Template::load(const std::string& path, const RuleTable& r, Coord gate_
     t.gate_length = gate_length;
     t.grid = g;
     need(gate_length >= r.nm("Gat.a"), "the gate length is under Gat.a");
+    need(t.ring_contact_pitch <= r.nm("LU.d1"), "ring contact places farther apart than LU.d1");
     need(t.nmos_gate_track < t.ring_track && t.ring_track < t.pmos_gate_track && t.pmos_gate_track < t.tracks,
          "the gate and ring tracks must lie in order inside the row");
 

@@ -17,6 +17,7 @@ struct Template {
     int tracks = 0, nmos_gate_track = 0, ring_track = 0, pmos_gate_track = 0;
     Coord gate_length = 0;
     Coord grid = 0;              // the drawing grid
+    Coord ring_contact_pitch = 0;  // the longest run of the ring's top strip between two contact places
 
     // derived
     Coord height = 0;

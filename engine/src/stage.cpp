@@ -1,0 +1,443 @@
+#include "stage.hpp"
+
+#include <algorithm>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <z3++.h>
+
+#include "families.hpp"
+#include "solve.hpp"
+
+namespace agmat {
+
+StagedCell split_stages(const SizedCell& cell, const std::vector<std::vector<std::string>>& stages, const Template& tmpl) {
+    StagedCell out;
+    std::map<std::string, int> stage_of;
+    std::set<std::string> devices;
+    for (const auto& t : cell.transistors) devices.insert(t.device);
+    for (size_t k = 0; k < stages.size(); ++k) {
+        std::string which = "stage " + std::to_string(k + 1);
+        if (stages[k].empty()) throw std::runtime_error(which + " holds no device");
+        for (const auto& d : stages[k]) {
+            if (!devices.count(d)) throw std::runtime_error(which + " names " + d + ", which is no device of " + cell.name);
+            auto [it, fresh] = stage_of.emplace(d, static_cast<int>(k));
+            if (!fresh) throw std::runtime_error(d + " lies in stage " + std::to_string(it->second + 1) + " and in " + which);
+        }
+    }
+    for (const auto& d : devices)
+        if (!stage_of.count(d)) throw std::runtime_error(d + " lies in no stage");
+
+    int count = static_cast<int>(stages.size());
+    out.members.assign(count, {});
+    for (size_t i = 0; i < cell.transistors.size(); ++i) out.members[stage_of[cell.transistors[i].device]].push_back(static_cast<int>(i));
+    for (int k = 0; k < count; ++k)
+        if (static_cast<int>(out.members[k].size()) > stage_cap)
+            throw std::runtime_error("stage " + std::to_string(k + 1) + " holds " + std::to_string(out.members[k].size()) +
+                                     " fingers after sizing, over the " + std::to_string(stage_cap) + " a stage may hold");
+
+    // The stages that hold a terminal of each net
+    std::map<std::string, std::set<int>> held_in;
+    for (int k = 0; k < count; ++k)
+        for (int i : out.members[k]) {
+            const auto& t = cell.transistors[i];
+            for (const auto& n : {t.drain, t.gate, t.source}) held_in[n].insert(k);
+        }
+    std::vector<std::string> nets = cell.nets();
+    out.crossing.assign(std::max(0, count - 1), {});
+    for (int s = 0; s + 1 < count; ++s)
+        for (const auto& n : nets) {
+            if (n == "VDD" || n == "VSS" || !held_in.count(n)) continue;
+            const auto& in = held_in[n];
+            if (*in.begin() <= s && *in.rbegin() > s) out.crossing[s].push_back(n);
+        }
+    for (const auto& p : cell.ports) {
+        if (p == "VDD" || p == "VSS") continue;
+        const auto& in = held_in[p];
+        out.pin_stages[p] = std::vector<int>(in.begin(), in.end());
+    }
+
+    std::vector<int> tracks;
+    for (int k = 1; k < tmpl.tracks; ++k) tracks.push_back(k);
+    for (int k = 0; k < count; ++k) {
+        SizedCell c;
+        c.name = cell.name + " stage " + std::to_string(k + 1);
+        c.sizing = cell.sizing;
+        c.stacked = cell.stacked;
+        c.ports = {"VDD", "VSS"};
+        StageFrame f;
+        f.seam[0] = k > 0;
+        f.seam[1] = k + 1 < count;
+        if (f.seam[0]) f.crossing[0] = out.crossing[k - 1];
+        if (f.seam[1]) f.crossing[1] = out.crossing[k];
+        f.tracks = tracks;
+        for (const auto& [p, in] : out.pin_stages) {
+            if (!std::count(in.begin(), in.end(), k)) continue;
+            c.ports.push_back(p);
+            if (in.size() > 1) f.optional_pins.push_back(p);
+        }
+        for (const auto& n : nets)
+            if (std::count(f.crossing[0].begin(), f.crossing[0].end(), n) || std::count(f.crossing[1].begin(), f.crossing[1].end(), n))
+                c.seam_nets.push_back(n);
+        for (int i : out.members[k]) c.transistors.push_back(cell.transistors[i]);
+        out.cells.push_back(std::move(c));
+        out.frames.push_back(std::move(f));
+    }
+    return out;
+}
+
+std::vector<ChoiceAtom> exact_atoms(const StageChoice& choice, const StageFrame& frame) {
+    std::vector<ChoiceAtom> out;
+    for (const auto& c : choice.crossings) out.push_back({ChoiceAtom::Cross, c.side, c.track, c.net, true});
+    for (int side = 0; side < 2; ++side)
+        if (frame.seam[side]) out.push_back({ChoiceAtom::Ring, side, 0, "", choice.ring[side]});
+    for (const auto& p : frame.optional_pins)
+        out.push_back({ChoiceAtom::Pin, 0, 0, p, std::count(choice.pins.begin(), choice.pins.end(), p) > 0});
+    return out;
+}
+
+namespace {
+
+std::string choice_text(const StageChoice& c) {
+    std::ostringstream s;
+    std::vector<SeamCrossing> crossings = c.crossings;
+    std::sort(crossings.begin(), crossings.end());
+    bool first = true;
+    for (const auto& x : crossings) {
+        s << (first ? "" : ", ") << x.net << " on track " << x.track << " at the " << (x.side == 0 ? "left" : "right") << " seam";
+        first = false;
+    }
+    for (int side = 0; side < 2; ++side)
+        if (c.ring[side]) {
+            s << (first ? "" : ", ") << "a ring contact at the " << (side == 0 ? "left" : "right") << " seam";
+            first = false;
+        }
+    std::vector<std::string> pins = c.pins;
+    std::sort(pins.begin(), pins.end());
+    for (const auto& p : pins) {
+        s << (first ? "" : ", ") << "pin " << p << " here";
+        first = false;
+    }
+    return first ? "no seam" : s.str();
+}
+
+// The top level's z3 model at one width.
+class TopModel {
+public:
+    TopModel(const StagedCell& staged, const Template& t, const std::vector<int>& least, const std::vector<int>& tracks, int sites, unsigned seed)
+        : staged_(staged), t_(t), tracks_(tracks), solver_(ctx_) {
+        z3::params p(ctx_);
+        p.set("random_seed", seed);
+        solver_.set(p);
+        int count = static_cast<int>(staged.cells.size());
+        slots_ = t.slots_for(sites);
+        edge_ = t.width(sites) - t.slot_x(slots_ - 1);
+        z3::expr total = ctx_.int_val(count - 1);
+        for (int k = 0; k < count; ++k) {
+            width_.push_back(ctx_.int_const(("width " + std::to_string(k + 1)).c_str()));
+            solver_.add(width_[k] >= least[k]);
+            total = total + width_[k];
+        }
+        solver_.add(total == slots_);
+        // Seam k lies on the slot after stage k's own slots; stage k's window starts on seam k - 1.
+        z3::expr at = ctx_.int_val(0);
+        for (int k = 0; k + 1 < count; ++k) {
+            at = at + width_[k];
+            seam_slot_.push_back(at);
+            at = at + 1;
+        }
+        for (int k = 0; k < count; ++k) origin_.push_back(k == 0 ? ctx_.int_val(0) : seam_slot_[k - 1]);
+
+        // A cell no wider than the pitch needs no ring contact, and the staged space then holds none.
+        bool narrow = t.width(sites) <= t.ring_contact_pitch;
+        for (int s = 0; s + 1 < count; ++s) {
+            ring_.push_back(ctx_.bool_const(("ring contact " + std::to_string(s + 1)).c_str()));
+            if (narrow) solver_.add(!ring_.back());
+            std::map<int, std::vector<z3::expr>> on_track;
+            for (const auto& n : staged.crossing[s]) {
+                std::vector<z3::expr> options;
+                for (int track : tracks) {
+                    z3::expr c = ctx_.bool_const(("seam " + std::to_string(s + 1) + " " + n + " " + std::to_string(track)).c_str());
+                    cross_.emplace(std::make_tuple(s, n, track), c);
+                    options.push_back(c);
+                    on_track[track].push_back(c);
+                    if (track == t.ring_track) solver_.add(z3::implies(ring_[s], !c));
+                }
+                solver_.add(exactly_one(ctx_, options));
+            }
+            for (auto& [track, list] : on_track) solver_.add(at_most_one(ctx_, list));
+        }
+
+        // A ring contact place at least every ring_contact_pitch: the cell's sides count as places.
+        struct Place {
+            z3::expr x, present;
+            int seam;
+        };
+        std::vector<Place> places = {{ctx_.int_val(0), ctx_.bool_val(true), -1}};
+        for (int s = 0; s + 1 < count; ++s)
+            places.push_back({ctx_.int_val(static_cast<int>(t.first_slot)) + static_cast<int>(t.slot_pitch) * seam_slot_[s], ring_[s], s});
+        places.push_back({ctx_.int_val(static_cast<int>(t.width(sites))), ctx_.bool_val(true), count});
+        for (size_t i = 0; i < places.size(); ++i)
+            for (size_t j = i + 1; j < places.size(); ++j) {
+                std::vector<z3::expr> between;
+                for (size_t m = i + 1; m < j; ++m) between.push_back(places[m].present);
+                solver_.add(z3::implies(places[i].present && places[j].present && !any_of(ctx_, between),
+                                        places[j].x - places[i].x <= static_cast<int>(t.ring_contact_pitch)));
+            }
+
+        for (const auto& [p, in] : staged.pin_stages) {
+            if (in.size() < 2) continue;
+            std::vector<z3::expr> options;
+            for (int k : in) {
+                z3::expr e = ctx_.bool_const(("pin " + p + " in " + std::to_string(k + 1)).c_str());
+                pin_.emplace(std::make_pair(p, k), e);
+                options.push_back(e);
+            }
+            solver_.add(exactly_one(ctx_, options));
+        }
+    }
+
+    int slots() const { return slots_; }
+    Coord edge() const { return edge_; }
+    z3::solver& solver() { return solver_; }
+    z3::context& ctx() { return ctx_; }
+
+    // The window and choice of stage k as an expression; nullopt where no assignment at this width has that window.
+    std::optional<z3::expr> matches(int k, const StageKey& key, const std::vector<ChoiceAtom>& atoms) {
+        int count = static_cast<int>(staged_.cells.size());
+        if (k == count - 1 && key.edge != edge_) return std::nullopt;
+        std::vector<z3::expr> parts = {width_[k] == key.slots};
+        if (k > 0) parts.push_back(z3::mod(origin_[k], 4) == key.phase);
+        for (const auto& a : atoms) {
+            switch (a.type) {
+            case ChoiceAtom::Cross: {
+                int seam = a.side == 0 ? k - 1 : k;
+                auto it = cross_.find({seam, a.net, a.track});
+                if (it == cross_.end()) throw std::logic_error("a stage's core names a crossing the top level lacks");
+                parts.push_back(a.value ? it->second : !it->second);
+                break;
+            }
+            case ChoiceAtom::Ring: {
+                int seam = a.side == 0 ? k - 1 : k;
+                if (seam < 0 || seam >= static_cast<int>(ring_.size())) throw std::logic_error("a ring contact at a side with no seam");
+                parts.push_back(a.value ? ring_[seam] : !ring_[seam]);
+                break;
+            }
+            case ChoiceAtom::Pin: {
+                auto it = pin_.find({a.net, k});
+                if (it == pin_.end()) throw std::logic_error("a stage's core names a pin the top level does not place there");
+                parts.push_back(a.value ? it->second : !it->second);
+                break;
+            }
+            }
+        }
+        return z3::mk_and(vector_of(ctx_, parts));
+    }
+
+    Assignment read(const z3::model& m) const {
+        int count = static_cast<int>(staged_.cells.size());
+        Assignment a;
+        auto value = [&](const z3::expr& e) { return m.eval(e, true).get_numeral_int(); };
+        auto truth = [&](const z3::expr& e) { return m.eval(e, true).is_true(); };
+        for (size_t s = 0; s < ring_.size(); ++s) a.ring.push_back(truth(ring_[s]));
+        for (int k = 0; k < count; ++k) {
+            StageKey key;
+            key.stage = k;
+            key.slots = value(width_[k]);
+            int origin = value(origin_[k]);
+            key.phase = origin % 4;
+            key.edge = k == count - 1 ? edge_ : 0;
+            StageChoice c;
+            for (int side = 0; side < 2; ++side) {
+                int seam = side == 0 ? k - 1 : k;
+                if (seam < 0 || seam + 1 >= count) continue;
+                for (const auto& n : staged_.crossing[seam])
+                    for (int track : tracks_)
+                        if (truth(cross_.at({seam, n, track}))) c.crossings.push_back({side, track, n});
+                c.ring[side] = a.ring[seam];
+            }
+            for (const auto& [p, in] : staged_.pin_stages)
+                if (in.size() > 1 && pin_.count({p, k}) && truth(pin_.at({p, k}))) c.pins.push_back(p);
+            a.keys.push_back(key);
+            a.choices.push_back(c);
+            a.origin.push_back(origin);
+        }
+        return a;
+    }
+
+    // Assumptions that fix every decision of the top level to this assignment
+    z3::expr_vector fixed(const Assignment& a) {
+        z3::expr_vector out(ctx_);
+        int count = static_cast<int>(staged_.cells.size());
+        for (int k = 0; k < count; ++k) out.push_back(width_[k] == a.keys[k].slots);
+        for (auto& [key, e] : cross_) {
+            auto [seam, net, track] = key;
+            bool on = false;
+            for (const auto& c : a.choices[seam].crossings) on |= c.side == 1 && c.net == net && c.track == track;
+            out.push_back(on ? e : !e);
+        }
+        for (size_t s = 0; s < ring_.size(); ++s) out.push_back(a.ring[s] ? ring_[s] : !ring_[s]);
+        for (auto& [key, e] : pin_) {
+            const auto& pins = a.choices[key.second].pins;
+            out.push_back(std::count(pins.begin(), pins.end(), key.first) ? e : !e);
+        }
+        return out;
+    }
+
+    // A clause that excludes every assignment equal to `a` in its decisions
+    z3::expr differs(const Assignment& a) {
+        z3::expr_vector f = fixed(a);
+        return !z3::mk_and(f);
+    }
+
+private:
+    const StagedCell& staged_;
+    const Template& t_;
+    std::vector<int> tracks_;
+    z3::context ctx_;
+    z3::solver solver_;
+    int slots_ = 0;
+    Coord edge_ = 0;
+    std::vector<z3::expr> width_, seam_slot_, origin_, ring_;
+    std::map<std::tuple<int, std::string, int>, z3::expr> cross_;
+    std::map<std::pair<std::string, int>, z3::expr> pin_;
+};
+
+std::uint64_t rlimit_of(z3::solver& s) {
+    z3::stats st = s.statistics();
+    for (unsigned i = 0; i < st.size(); ++i)
+        if (st.key(i) == "rlimit count") return st.is_uint(i) ? st.uint_value(i) : static_cast<std::uint64_t>(st.double_value(i));
+    return 0;
+}
+
+}  // namespace
+
+std::string choice_key(const StageChoice& choice) { return choice_text(choice); }
+
+TopLevel::TopLevel(const StagedCell& staged, const Template& tmpl, const std::vector<int>& least, StagedSearchLimits limits)
+    : staged_(staged), tmpl_(tmpl), least_(least), limits_(limits) {
+    if (least.size() != staged.cells.size()) throw std::logic_error("a least width for every stage");
+    for (int k = 1; k < tmpl.tracks; ++k) tracks_.push_back(k);
+}
+
+int TopLevel::least_slots() const {
+    int total = static_cast<int>(least_.size()) - 1;
+    for (int w : least_) total += w;
+    return total;
+}
+
+std::string TopLevel::describe(int stage, const StageKey& key, const StageChoice& choice) const {
+    std::ostringstream s;
+    s << "stage " << stage + 1 << " at " << key.slots << " slots, phase " << key.phase << ", under " << choice_text(choice);
+    return s.str();
+}
+
+StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assignment>& found) {
+    found.reset();
+    StagedWidth out;
+    out.sites = sites;
+    TopModel model(staged_, tmpl_, least_, tracks_, sites, limits_.seed);
+    out.slots = model.slots();
+    for (const auto& g : nogoods_) {
+        auto m = model.matches(g.stage, g.key, g.atoms);
+        if (m) model.solver().add(!*m);
+    }
+    Budget budget{limits_.top_rlimit, 0};
+    for (;;) {
+        z3::expr_vector none(model.ctx());
+        std::uint64_t before = rlimit_of(model.solver());
+        z3::check_result r = check(model.solver(), none, budget);
+        out.rlimit += rlimit_of(model.solver()) - before;
+        if (r == z3::unknown) {
+            out.outcome = "exhausted";
+            return out;
+        }
+        if (r == z3::unsat) {
+            out.outcome = out.open.empty() ? "refuted" : "open";
+            return out;
+        }
+        Assignment a = model.read(model.solver().get_model());
+        ++out.assignments;
+        bool all = true;
+        for (size_t k = 0; k < a.keys.size() && all; ++k) {
+            const StageKey& key = a.keys[k];
+            const StageChoice& choice = a.choices[k];
+            auto id = std::make_pair(key, choice_text(choice));
+            auto cached = verdicts_.find(id);
+            StageVerdict v;
+            if (cached != verdicts_.end()) {
+                v = cached->second;
+            } else {
+                if (out.stage_checks >= limits_.stage_checks) {
+                    out.outcome = "exhausted";
+                    return out;
+                }
+                ++out.stage_checks;
+                v = oracle.check(key, choice);
+                verdicts_[id] = v;
+            }
+            if (v.outcome == StageVerdict::Found) continue;
+            all = false;
+            Nogood g{static_cast<int>(k), key,
+                     v.outcome == StageVerdict::Refuted ? v.core : exact_atoms(choice, staged_.frames[k])};
+            if (v.outcome == StageVerdict::Exhausted) out.open.push_back(describe(static_cast<int>(k), key, choice));
+            // An open assignment is blocked for this search only; a refutation holds at every width.
+            auto m = model.matches(g.stage, g.key, g.atoms);
+            if (!m) throw std::logic_error("a stage's window does not match the assignment it came from");
+            model.solver().add(!*m);
+            if (v.outcome == StageVerdict::Refuted) nogoods_.push_back(g);
+        }
+        if (all) {
+            found = a;
+            out.outcome = "found";
+            return out;
+        }
+    }
+}
+
+StagedSearch search_widths(TopLevel& top, StageOracle& oracle, const std::string& cell, int first, int widest) {
+    StagedSearch out;
+    for (int sites = first; sites <= widest && !out.found; ++sites) {
+        out.widths.push_back(top.settle(sites, oracle, out.found));
+        const StagedWidth& r = out.widths.back();
+        if (r.outcome == "exhausted")
+            throw StepError(cell, "width " + std::to_string(sites) + " sites",
+                            "the top level exhausted its limits after " + std::to_string(r.assignments) + " assignments and " +
+                                std::to_string(r.stage_checks) + " stage checks (" + std::to_string(r.rlimit) + " of its rlimit): neither found nor refuted");
+    }
+    if (!out.found) {
+        for (const auto& r : out.widths)
+            if (r.outcome == "open")
+                throw StepError(cell, "width " + std::to_string(r.sites) + " sites", r.open.front() + ": exhausted, neither found nor refuted");
+        throw StepError(cell, "width", "no layout up to " + std::to_string(widest) + " sites: every width from " + std::to_string(first) +
+                                           " sites up was refuted");
+    }
+    // A narrower width that kept an open assignment is not refuted, and the width found would then
+    // depend on the rlimit.
+    int found = out.widths.back().sites;
+    for (const auto& r : out.widths)
+        if (r.sites < found && r.outcome == "open")
+            throw StepError(cell, "width " + std::to_string(r.sites) + " sites",
+                            r.open.front() + ": exhausted, neither found nor refuted, under a narrower total than the " + std::to_string(found) +
+                                " sites found");
+    return out;
+}
+
+std::vector<std::pair<Assignment, bool>> TopLevel::all_assignments(int sites) {
+    TopModel plain(staged_, tmpl_, least_, tracks_, sites, limits_.seed);
+    TopModel judged(staged_, tmpl_, least_, tracks_, sites, limits_.seed);
+    for (const auto& g : nogoods_) {
+        auto m = judged.matches(g.stage, g.key, g.atoms);
+        if (m) judged.solver().add(!*m);
+    }
+    std::vector<std::pair<Assignment, bool>> out;
+    while (plain.solver().check() == z3::sat) {
+        Assignment a = plain.read(plain.solver().get_model());
+        bool admitted = judged.solver().check(judged.fixed(a)) == z3::sat;
+        out.push_back({a, admitted});
+        plain.solver().add(plain.differs(a));
+    }
+    return out;
+}
+
+}  // namespace agmat

@@ -1,0 +1,349 @@
+#include <doctest/doctest.h>
+
+#include <functional>
+
+#include "emit.hpp"
+#include "support.hpp"
+
+using namespace agmat;
+
+namespace {
+
+const std::vector<std::vector<std::string>> buffer_stages = {{"MN1", "MP1"}, {"MN2", "MP2"}};
+const std::vector<std::vector<std::string>> and2_stages = {{"MN1", "MN2", "MP1", "MP2"}, {"MN3", "MP3"}};
+
+// A request for a test cell of tests/cases, in stages where they are given.
+Request staged_request(const std::string& cell, const std::string& netlist, const std::vector<std::vector<std::string>>& stages) {
+    auto j = nlohmann::json::parse(read_text("tests/cases/engine/inv.json"));
+    j["cell"] = cell;
+    j["netlist"] = netlist;
+    j["sizing"]["stack"] = 1.2;
+    j["optimise_rlimit"] = 1000000;  // the widths do not depend on it
+    if (!stages.empty()) {
+        j["stages"] = stages;
+        j["top_rlimit"] = 50000000;
+        j["stage_checks"] = 400;
+    }
+    return Request::from_json(j, cell + ".json");
+}
+
+Request buffer(bool staged) {
+    return staged_request("BUF_STAGED", "tests/cases/staged/BUF_STAGED.spice", staged ? buffer_stages : std::vector<std::vector<std::string>>{});
+}
+
+std::string failure(const std::function<void()>& f) {
+    try {
+        f();
+    } catch (const std::exception& e) {
+        return e.what();
+    }
+    return "";
+}
+
+// A stage oracle whose verdicts a test writes, counting its calls.
+struct Scripted : StageOracle {
+    std::function<StageVerdict(const StageKey&, const StageChoice&)> verdict;
+    int calls = 0;
+    StageVerdict check(const StageKey& key, const StageChoice& choice) override {
+        ++calls;
+        return verdict(key, choice);
+    }
+};
+
+StageVerdict found() { return {StageVerdict::Found, {}, {}, 0}; }
+StageVerdict exhausted() { return {StageVerdict::Exhausted, {}, {}, 0}; }
+StageVerdict refuted(std::vector<ChoiceAtom> core = {}) { return {StageVerdict::Refuted, std::move(core), {}, 0}; }
+
+const SeamCrossing* crossing_of(const StageChoice& c, const std::string& net) {
+    for (const auto& x : c.crossings)
+        if (x.net == net) return &x;
+    return nullptr;
+}
+
+}  // namespace
+
+TEST_CASE("stages that leave a device out, name one twice or name no device of the cell are refused") {
+    Inputs in = prepare(buffer(false));
+    CHECK(failure([&] { split_stages(in.cell, {{"MN1", "MP1"}, {"MN2"}}, in.tmpl); }) == "MP2 lies in no stage");
+    CHECK(failure([&] { split_stages(in.cell, {{"MN1", "MP1", "MN2"}, {"MN2", "MP2"}}, in.tmpl); }) == "MN2 lies in stage 1 and in stage 2");
+    CHECK(failure([&] { split_stages(in.cell, {{"MN1", "MP1"}, {"MN2", "MP9"}}, in.tmpl); }) ==
+          "stage 2 names MP9, which is no device of BUF_STAGED");
+    CHECK(failure([&] { split_stages(in.cell, {{"MN1", "MP1", "MN2", "MP2"}, {}}, in.tmpl); }) == "stage 2 holds no device");
+    CHECK(failure([&] { split_stages(in.cell, buffer_stages, in.tmpl); }).empty());
+}
+
+TEST_CASE("a stage holds at most 8 fingers after sizing, and a larger cell with no stages is refused") {
+    // DFFR_X1 has 26 devices of one finger each.
+    Request r = cell_request("DFFR_X1");
+    Inputs in = prepare(r);
+    REQUIRE(in.cell.transistors.size() == 26);
+    std::vector<std::string> names;
+    for (const auto& t : in.cell.transistors) names.push_back(t.device);
+    auto split = [&](std::vector<size_t> sizes) {
+        std::vector<std::vector<std::string>> stages;
+        size_t at = 0;
+        for (size_t n : sizes) {
+            stages.push_back({names.begin() + at, names.begin() + at + n});
+            at += n;
+        }
+        return failure([&] { split_stages(in.cell, stages, in.tmpl); });
+    };
+    CHECK(split({8, 8, 8, 2}).empty());
+    CHECK(split({9, 8, 8, 1}) == "stage 1 holds 9 fingers after sizing, over the 8 a stage may hold");
+    CHECK(split({2, 8, 7, 9}) == "stage 4 holds 9 fingers after sizing, over the 8 a stage may hold");
+    CHECK(failure([&] { solve(r); }) ==
+          "DFFR_X1: stages: 26 fingers after sizing, over the 8 that one placement may hold: a larger cell declares its stages");
+}
+
+TEST_CASE("a request in stages needs the top level's limits") {
+    auto j = nlohmann::json::parse(read_text("tests/cases/engine/inv.json"));
+    j["stages"] = {{"MN"}, {"MP"}};
+    CHECK(failure([&] { Request::from_json(j, "r.json"); }) == "r.json: a cell in stages needs top_rlimit and stage_checks, both positive counts");
+    j["top_rlimit"] = 1000;
+    j["stage_checks"] = 0;
+    CHECK(failure([&] { Request::from_json(j, "r.json"); }) == "r.json: a cell in stages needs top_rlimit and stage_checks, both positive counts");
+    j["stage_checks"] = 1;
+    CHECK(failure([&] { Request::from_json(j, "r.json"); }).empty());
+}
+
+TEST_CASE("the seams of a chain carry the nets between its stages, and each pin lies in the stage of its terminals") {
+    Request r = staged_request("CHAIN4_STAGED", "tests/cases/staged/CHAIN4_STAGED.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}, {"MN3", "MP3"}, {"MN4", "MP4"}});
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    REQUIRE(s.crossing.size() == 3);
+    CHECK(s.crossing[0] == std::vector<std::string>{"n1"});
+    CHECK(s.crossing[1] == std::vector<std::string>{"n2"});
+    CHECK(s.crossing[2] == std::vector<std::string>{"n3"});
+    CHECK(s.pin_stages.at("A") == std::vector<int>{0});
+    CHECK(s.pin_stages.at("X") == std::vector<int>{3});
+    CHECK(s.frames[0].seam[0] == false);
+    CHECK(s.frames[0].seam[1] == true);
+    CHECK(s.frames[3].seam[1] == false);
+    CHECK(s.cells[1].seam_nets == std::vector<std::string>{"n1", "n2"});
+    CHECK(s.cells[1].ports == std::vector<std::string>{"VDD", "VSS"});
+}
+
+TEST_CASE("the buffer and the AND2 in two stages are never narrower than flat, and each passes the self-check") {
+    // Solving draws the cell and runs the engine's own checks (self-check, pin landings, LU.d1),
+    // and any fault there would throw.
+    struct Case {
+        std::string cell, netlist;
+        std::vector<std::vector<std::string>> stages;
+        int flat, staged;
+    };
+    // The buffer flat shares its VSS and VDD diffusions between the two inverters in 5 slots (6
+    // sites). In stages, each inverter needs its own 3 slots and the seam an empty one, 7 slots and
+    // 7 sites: one site more. The AND2 flat fits 7 slots (7 sites); in stages the NAND2 needs 5, the
+    // inverter 3 and the seam 1, 9 slots and 9 sites: two sites more.
+    for (const Case& c : {Case{"BUF_STAGED", "tests/cases/staged/BUF_STAGED.spice", buffer_stages, 6, 7},
+                          Case{"AND2_STAGED", "tests/cases/staged/AND2_STAGED.spice", and2_stages, 7, 9}}) {
+        CAPTURE(c.cell);
+        nlohmann::json flat = solve(staged_request(c.cell, c.netlist, {}));
+        nlohmann::json staged = solve(staged_request(c.cell, c.netlist, c.stages));
+        CHECK(flat["sites"] == c.flat);
+        CHECK(staged["sites"] == c.staged);
+        CHECK(staged["sites"].get<int>() >= flat["sites"].get<int>());
+        CHECK(staged["summary"]["space"] == "staged");
+        CHECK(staged["summary"]["proved_minimal"] == true);
+        CHECK(staged["summary"]["lower_bound"]["cell"]["sites"] == flat["summary"]["lower_bound"]["sites"]);
+        CHECK(staged["summary"]["lower_bound"]["staged"]["sites"] == c.staged);
+        for (const auto& st : staged["summary"]["stages"]) CHECK(st["rlimit"].get<std::uint64_t>() > 0);
+    }
+}
+
+TEST_CASE("a stage refuted under one seam assignment is found under another, and its core names the crossing it needed (S1)") {
+    // The buffer's second inverter at 3 slots: Y enters on the track of its first slot's diffusion
+    // contact (track 2, over the NMOS) or on the ring's track 5, which is free at that slot.
+    Request r = buffer(true);
+    Inputs in = prepare(r);
+    int origin = 4;
+    Coord edge = in.tmpl.width(in.tmpl.sites_for(origin + 4)) - in.tmpl.slot_x(origin + 3);
+    StageKey key{1, 3, 0, edge};
+    StageChoice low, ring;
+    low.crossings = {{0, 2, "Y"}};
+    ring.crossings = {{0, 5, "Y"}};
+    StageChoice low_with_contact = low;
+    low_with_contact.ring[0] = true;
+    StageRun run = run_stage(r, key, {low, low_with_contact, ring}, origin);
+    REQUIRE(run.verdicts.size() == 3);
+    CHECK(run.verdicts[0].outcome == StageVerdict::Refuted);
+    REQUIRE(run.verdicts[0].core.size() == 1);
+    const ChoiceAtom& a = run.verdicts[0].core[0];
+    CHECK(a.type == ChoiceAtom::Cross);
+    CHECK(a.side == 0);
+    CHECK(a.track == 2);
+    CHECK(a.net == "Y");
+    // Every choice that holds the core is refuted too: here one with a ring contact as well.
+    CHECK(run.verdicts[1].outcome == StageVerdict::Refuted);
+    CHECK(run.verdicts[2].outcome == StageVerdict::Found);
+    CHECK(run.layout.has_value());
+}
+
+TEST_CASE("a stage found at each of the four phases lands its vias and pins on the cell's real Metal2 columns (S2)") {
+    Request r = buffer(true);
+    Inputs in = prepare(r);
+    const Template& t = in.tmpl;
+    StageChoice choice;
+    choice.crossings = {{0, 5, "Y"}};
+    for (int phase = 0; phase < 4; ++phase) {
+        CAPTURE(phase);
+        int origin = 4 + phase;
+        Coord edge = t.width(t.sites_for(origin + 4)) - t.slot_x(origin + 3);
+        StageRun run = run_stage(r, {1, 3, phase, edge}, {choice}, origin);
+        REQUIRE(run.verdicts.back().outcome == StageVerdict::Found);
+        REQUIRE(run.layout.has_value());
+        const Layout& l = *run.layout;
+        int landings = 0, vias = 0;
+        for (size_t e = 0; e < l.graph.elements.size(); ++e) {
+            const Element& x = l.graph.elements[e];
+            if (l.element_net[e] < 0 || (x.kind != Kind::Access && x.kind != Kind::Via)) continue;
+            Coord cx = centre_x(x);
+            CHECK(cx == t.metal2_x(x.column));
+            CHECK((cx - t.metal2_offset) % t.site_width == 0);
+            (x.kind == Kind::Access ? landings : vias) += 1;
+            if (x.kind == Kind::Access) CHECK(l.nets[l.element_net[e]] == "X");
+        }
+        CHECK(landings >= 1);
+        // The stage's slots lie at its origin on the cell's grid.
+        for (const auto& x : l.graph.elements)
+            if (x.kind == Kind::Seam) CHECK(x.slot == origin);
+    }
+}
+
+TEST_CASE("a staged cell wider than 4.8 um takes a ring contact at a seam and meets LU.d1 (S3)") {
+    Request r = staged_request("CHAIN4_STAGED", "tests/cases/staged/CHAIN4_STAGED.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}, {"MN3", "MP3"}, {"MN4", "MP4"}});
+    nlohmann::json out = solve(r);
+    CHECK(out["summary"]["width_um"].get<double>() > 4.8);
+    const auto& rings = out["summary"]["ring_contacts_um"];
+    REQUIRE(rings.size() >= 1);
+    // Every run of the ring's top strip between contact places, the sides among them, is at most 4.8 um.
+    std::vector<double> places = {0};
+    for (const auto& x : rings) places.push_back(x.get<double>());
+    places.push_back(out["summary"]["width_um"].get<double>());
+    std::sort(places.begin(), places.end());
+    for (size_t i = 1; i < places.size(); ++i) CHECK(places[i] - places[i - 1] <= 4.8 + 1e-9);
+    // The drawing holds a contact on the ring's strip at each place.
+    int on_ring = 0;
+    for (const auto& s : out["shapes"])
+        if (s["layer"] == "Cont" && s["rect"][1].get<int>() >= 1950 && s["rect"][3].get<int>() <= 2250) ++on_ring;
+    CHECK(on_ring == static_cast<int>(rings.size()));
+}
+
+TEST_CASE("the engine's LU.d1 check passes the ring's top strip just within reach of the tap contacts and fails it just beyond") {
+    RuleTable rules = RuleTable::load(rules_path);
+    Template t = plain_template(rules);
+    auto faults_at = [&](int sites, std::vector<Coord> ring_contacts) {
+        Drawing d;
+        d.width = t.width(sites);
+        d.height = t.height;
+        draw_template(d, t, true);
+        for (Coord x : ring_contacts)
+            d.shapes.push_back({Layer::Cont, centred(x, t.track_y(t.ring_track), t.contact_half, t.contact_half), "VSS"});
+        return tie_faults(d, t, rules);
+    };
+    // Through a side: 2.10 um up the side and 0.24 um to the first tap contact, so the middle of the
+    // strip is in reach up to 7.32 um. 15 sites are 7.20 um, 16 sites 7.68 um.
+    CHECK(faults_at(15, {}).empty());
+    auto beyond = faults_at(16, {});
+    REQUIRE(beyond.size() == 1);
+    CHECK(beyond[0] == "LU.d1: the ring's top strip at x = 3.84 lies 6.18 um from its nearest contact, over 6");
+    CHECK(faults_at(16, {t.width(16) / 2}).empty());
+    // Contacts on the strip alone, 12 um apart, leave its middle 6 um away; 12.02 um leaves 6.01.
+    CHECK(faults_at(40, {t.width(40) / 2 - 6000, t.width(40) / 2 + 6000, 240, t.width(40) - 240}).empty());
+    CHECK(faults_at(40, {t.width(40) / 2 - 6010, t.width(40) / 2 + 6010, 240, t.width(40) - 240}).size() == 1);
+    // A drawing with no contact at all cannot be judged in reach.
+    Drawing empty;
+    empty.width = t.width(4);
+    empty.height = t.height;
+    CHECK(tie_faults(empty, t, rules) == std::vector<std::string>{"LU.d1: the ring's top strip has no contact within reach"});
+}
+
+TEST_CASE("an exhausted stage under a losing assignment leaves the build to the assignment that is found (S4)") {
+    Request r = staged_request("TWO_INVERTERS", "tests/cases/engine/two_inverters.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}});
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    REQUIRE(s.crossing[0].empty());
+    // At 7 sites the only assignment is 3 + 1 + 3 slots; at 8 sites 4 + 3 and 3 + 4. The second stage
+    // at 3 slots is refuted at 7 sites, and at 8 sites the first stage at 4 slots is exhausted.
+    Scripted oracle;
+    oracle.verdict = [](const StageKey& k, const StageChoice&) {
+        if (k.stage == 1 && k.slots == 3) return refuted();
+        if (k.stage == 0 && k.slots == 4) return exhausted();
+        return found();
+    };
+    TopLevel top(s, in.tmpl, {3, 3}, {50000000, 100, 0});
+    StagedSearch search = search_widths(top, oracle, "TWO_INVERTERS", 7, 9);
+    REQUIRE(search.widths.size() == 2);
+    CHECK(search.widths[0].outcome == "refuted");
+    CHECK(search.widths[1].outcome == "found");
+    REQUIRE(search.found.has_value());
+    CHECK(search.found->keys[0].slots == 3);
+    CHECK(search.found->keys[1].slots == 4);
+    // The exhausted assignment is open at the width found, which does not fail the build.
+    CHECK(search.widths[1].open.size() <= 1);
+}
+
+TEST_CASE("an exhausted stage under the only assignment of a narrower width fails the build, naming the stage and assignment (S4)") {
+    Request r = staged_request("TWO_INVERTERS", "tests/cases/engine/two_inverters.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}});
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    Scripted oracle;
+    oracle.verdict = [](const StageKey& k, const StageChoice&) { return k.stage == 0 && k.slots == 3 ? exhausted() : found(); };
+    TopLevel top(s, in.tmpl, {3, 3}, {50000000, 100, 0});
+    CHECK(failure([&] { search_widths(top, oracle, "TWO_INVERTERS", 7, 9); }) ==
+          "TWO_INVERTERS: width 7 sites: stage 1 at 3 slots, phase 0, under no seam: exhausted, neither found nor refuted, under a narrower "
+          "total than the 8 sites found");
+    // With nothing found at all, the open width is named as well.
+    Scripted stuck;
+    stuck.verdict = [](const StageKey&, const StageChoice&) { return exhausted(); };
+    TopLevel again(s, in.tmpl, {3, 3}, {50000000, 100, 0});
+    CHECK(failure([&] { search_widths(again, stuck, "TWO_INVERTERS", 7, 7); }) ==
+          "TWO_INVERTERS: width 7 sites: stage 1 at 3 slots, phase 0, under no seam: exhausted, neither found nor refuted");
+    // A top level over its count of stage checks is exhausted, never a refutation.
+    Scripted refuting;
+    refuting.verdict = [](const StageKey&, const StageChoice&) { return refuted(); };
+    TopLevel capped(s, in.tmpl, {3, 3}, {50000000, 1, 0});
+    CHECK(failure([&] { search_widths(capped, refuting, "TWO_INVERTERS", 8, 8); }).find("TWO_INVERTERS: width 8 sites: the top level exhausted") == 0);
+}
+
+TEST_CASE("every assignment the top level excludes at a width has a stage that is refuted under it") {
+    // The buffer in two stages, with verdicts that depend on Y's track and the stages' widths: the
+    // first stage is refuted at 4 slots (a core of its window alone), the second is refuted unless Y
+    // crosses on track 5 (a core of that crossing), and the rest is found.
+    Request r = buffer(true);
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    auto truth = [](const StageKey& k, const StageChoice& c) {
+        const SeamCrossing* y = crossing_of(c, "Y");
+        REQUIRE(y != nullptr);
+        if (k.stage == 0 && k.slots == 4) return refuted();
+        if (k.stage == 1 && y->track != 5) return refuted({{ChoiceAtom::Cross, 0, y->track, "Y", true}});
+        return found();
+    };
+    Scripted oracle;
+    oracle.verdict = truth;
+    TopLevel top(s, in.tmpl, {3, 3}, {50000000, 400, 0});
+    // At 8 sites the stages take 4 + 3 or 3 + 4 slots, at 9 sites 3 to 6 each; what was refuted at 8
+    // sites holds at 9 where the window is the same.
+    for (int sites : {8, 9}) {
+        CAPTURE(sites);
+        std::optional<Assignment> found_here;
+        StagedWidth w = top.settle(sites, oracle, found_here);
+        CHECK(w.outcome == "found");
+        REQUIRE(found_here.has_value());
+        for (size_t k = 0; k < found_here->keys.size(); ++k) CHECK(truth(found_here->keys[k], found_here->choices[k]).outcome == StageVerdict::Found);
+        int excluded = 0, admitted = 0;
+        for (const auto& [a, in_space] : top.all_assignments(sites)) {
+            if (in_space) {
+                ++admitted;
+                continue;
+            }
+            ++excluded;
+            bool some_refuted = false;
+            for (size_t k = 0; k < a.keys.size(); ++k) some_refuted |= truth(a.keys[k], a.choices[k]).outcome == StageVerdict::Refuted;
+            CHECK(some_refuted);
+        }
+        CHECK(excluded > 0);
+        CHECK(admitted > 0);
+    }
+}
