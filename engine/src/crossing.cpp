@@ -94,6 +94,14 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
         }
         return any_of(ctx, gates);
     };
+    // A gate of net n at this slot of the row
+    auto gate_of = [&](int n, int row, int slot) {
+        std::vector<z3::expr> here;
+        const auto& members = placement.members(row);
+        for (size_t m = 0; m < members.size(); ++m)
+            if (placement.net(cell.transistors[members[m]].gate) == n) here.push_back(placement.gate_at(row, static_cast<int>(m), slot));
+        return any_of(ctx, here);
+    };
     // A terminal of net n at this slot, in either row
     auto terminal = [&](int n, int slot) {
         std::vector<z3::expr> here;
@@ -148,7 +156,15 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
                     if (!carries) continue;
                     std::vector<z3::expr> closed;
                     for (int i : g.blocked_by[l]) closed.push_back(elsewhere(obstacles[i], n));
-                    open.push_back(!any_of(ctx, closed));
+                    z3::expr free = !any_of(ctx, closed);
+                    // The router draws a bridge on a net only where both its stubs carry it, so
+                    // both ends must hold a gate of that net.
+                    for (int e : g.tracks.links[l])
+                        if (g.tracks.poly && el[e].kind == Kind::PolyBridge) {
+                            int row = static_cast<int>(el[e].row);
+                            free = free && gate_of(n, row, el[e].slot) && gate_of(n, row, el[e].slot2);
+                        }
+                    open.push_back(free);
                 }
                 if (open.empty()) continue;
                 z3::expr take = ctx.bool_const(("cross " + std::to_string(s) + " " + placement.nets()[n] + " " + std::to_string(k)).c_str());

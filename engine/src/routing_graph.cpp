@@ -87,22 +87,25 @@ std::vector<TrackCrossing> line_crossings(const RoutingGraph& graph, const Templ
     const auto& el = graph.elements;
     Coord line = (tmpl.slot_x(s) + tmpl.slot_x(s + 1)) / 2;
     auto left = [&](int v) { return centre_x(el[v]) < line; };
-    std::map<int, TrackCrossing> tracks;
+    std::map<std::pair<int, bool>, TrackCrossing> tracks;  // (track, poly)
     std::vector<TrackCrossing> out;
     for (const auto& link : graph.links) {
         if (el[link.a].kind == Kind::Rail || el[link.b].kind == Kind::Rail || left(link.a) == left(link.b)) continue;
         std::vector<int> elements = {link.a, link.b};
         if (link.element >= 0) elements.push_back(link.element);
         int track = el[link.a].track;
+        bool poly = link.element >= 0 && el[link.element].kind == Kind::PolyBridge;
         if (track < 0 || track != el[link.b].track) {
-            out.push_back({s, -1, {elements}, true});  // a link's own elements carry one net
+            out.push_back({s, -1, poly, {elements}, true});  // a link's own elements carry one net
             continue;
         }
-        tracks[track].line = s;
-        tracks[track].track = track;
-        tracks[track].links.push_back(elements);
+        TrackCrossing& t = tracks[{track, poly}];
+        t.line = s;
+        t.track = track;
+        t.poly = poly;
+        t.links.push_back(elements);
     }
-    for (auto& [track, t] : tracks) {
+    for (auto& [key, t] : tracks) {
         t.exclusive = true;
         for (size_t i = 0; i < t.links.size() && t.exclusive; ++i)
             for (size_t j = i; j < t.links.size() && t.exclusive; ++j) t.exclusive = links_collide(t.links[i], t.links[j], collide);

@@ -99,10 +99,12 @@ std::vector<std::set<int>> collisions(const RoutingGraph& graph);
 
 // The links across the line between slots s and s + 1, rails aside, by track. Every link has its
 // two ends and its wire, if any, in `links`. A link whose ends lie on two tracks stands alone (track
-// -1). A track is exclusive where every two of its links share an element or collide, so that it
-// carries one net at most; a link alone always is.
+// -1). The poly bridges of a gate row lie on the Metal1 track of its gate contacts, and are kept as a
+// track of their own. A track is exclusive where every two of its links share an element or collide,
+// so that it carries one net at most; a link alone always is.
 struct TrackCrossing {
     int line = 0, track = -1;
+    bool poly = false;
     std::vector<std::vector<int>> links;
     bool exclusive = false;
 };

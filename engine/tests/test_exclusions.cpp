@@ -82,11 +82,16 @@ void check_cases(Rules which, const std::vector<Case>& cases) {
 // has pairs of gates of one net side by side, joined by poly, so either pad of a pair may be left out
 // and neither is an obstacle to the other nets. At 8 sites two of its placements route with each
 // pair's pad on its outer gate, and rules that took every pad as fixed would exclude them.
+// NOR2_PAR's PMOS row holds the two gates of B, and at 7 sites a diffusion always lies between
+// them. The rules exclude four of its placements there, because the poly bridges of track 6 are a
+// track of their own and each is open only between two gates of one net. Rules that counted that
+// poly and the Metal1 of track 6 as one track, and opened a bridge beside a diffusion, excluded none.
 TEST_CASE("the crossing rules exclude only placements that the router refutes") {
     check_cases(Rules::Crossing, {{cell_request("AOI21_TEXTBOOK", "tests/cases/engine/aoi21_textbook.spice"), 7, true},
                                   {cell_request("AOI21_X1"), 7, false},
                                   {cell_request("NAND2_X1"), 6, false},
-                                  {cell_request("NOR2_LONG", "tests/cases/engine/nor2_long.spice"), 8, false}});
+                                  {cell_request("NOR2_LONG", "tests/cases/engine/nor2_long.spice"), 8, false},
+                                  {cell_request("NOR2_PAR", "tests/cases/engine/nor2_par.spice"), 7, true}});
 }
 
 // The counting constraints rest on the lower bound. At the stack of three's bound they exclude the
