@@ -20,10 +20,12 @@ ENGINE_INPUTS := engine/engine.toml engine/rules/sg13g2.json engine/template/agm
 KIT_TOPOLOGIES := KIT_INV_1 KIT_INV_4 KIT_NAND2_1
 
 # Test cells solved in stages, from tests/cases/staged, each with its stages left to right
-STAGED := BUF_STAGED AND2_STAGED CHAIN4_STAGED
+STAGED := BUF_STAGED AND2_STAGED CHAIN6_STAGED
 STAGES_BUF_STAGED := MN1 MP1;MN2 MP2
 STAGES_AND2_STAGED := MN1 MN2 MP1 MP2;MN3 MP3
-STAGES_CHAIN4_STAGED := MN1 MP1;MN2 MP2;MN3 MP3;MN4 MP4
+STAGES_CHAIN6_STAGED := MN1 MP1;MN2 MP2;MN3 MP3;MN4 MP4;MN5 MP5;MN6 MP6
+# The cap: a first stage of 8 fingers with seam terminals, measured by make bench only
+STAGES_CAP8_STAGED := MN1 MN2 MP1 MP2 MN3 MN4 MP3 MP4;MN5 MN6 MP5 MP6
 
 .PHONY: all venv engine cells schematics views test test-engine test-enumerator test-python test-kit test-staged bench signoff clean
 all: engine schematics cells
@@ -89,7 +91,7 @@ test-staged: $(STAGED:%=build/staged/%.gds)
 	@start=$$(date +%s); signoff run signoff/staged_cells.toml --only drc,lvs,lef,abutment && echo "time: staged cells $$(( $$(date +%s) - start )) s"
 
 bench: engine
-	$(PYTHON) engine/bench.py $(CELLS)
+	$(PYTHON) engine/bench.py $(CELLS) $(foreach c,$(STAGED) CAP8_STAGED,"$(c)=tests/cases/staged/$(c).spice@$(STAGES_$(c))")
 
 clean:
 	rm -rf build

@@ -9,7 +9,8 @@ one joint model (`Joint model review`). The fourth read the engine's present des
 master beside a router, with the measurements that led to it (`Engine redesign review`). The
 cases that came up while building AOI21_X1 and the enumerator follow (`Findings while building
 AOI21_X1`), then those of DFFR_X1 (`Findings while building DFFR_X1`), and then those of
-trying the PCell as a new user would and of a draw of mutants (`Inputs and mutants`). Each table
+trying the PCell as a new user would and of a draw of mutants (`Inputs and mutants`). The review of
+staged solving, with the cases found while building it, comes last (`Staged solving`). Each table
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet names the test that will come with that part, and its
 status says so.
@@ -590,3 +591,130 @@ sg13g2 technology, and from a random draw of 8 single-line mutants of engine/src
      - None needed in the product.
      - The doctest "no routing shape comes within half a spacing of a side edge", on a template whose
        Metal2 columns lie 0.02 µm further left (``tests/cases/engine/near_edge.json``).
+
+Staged solving
+==============
+
+One fresh reviewer read the requirements, the plan for cells of more than 8 devices and the engine
+trial's second part, and worked DFFR_X1 through them in six stages. Rows S1 to S5 are that review's
+cases, fixed in the plan before the staged engine was built. The rows after them came up while
+building it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Seam terminals built into a stage's router model are no assumptions, so a stage refuted with
+       its crossing on one track gives a nogood over rule families only, and the top level takes it
+       as refuted under every assignment, including one where it routes.
+     - high
+     - Each crossing, ring contact and shared pin is a literal of the stage's model, assumed by its
+       master and router, and the shrink pass drops only placement literals; the top level's nogood
+       is built from the literals in the core.
+     - The doctest "a stage refuted under one seam assignment is found under another, and its core
+       names the crossing it needed (S1)": the buffer's second inverter is refuted with Y on track 2,
+       with that crossing alone in its core, refuted again with a ring contact added, and found with
+       Y on track 5.
+   * - S2
+     - A stage solved alone sees phase 0 against the Metal2 columns, but lands at another phase once
+       its left neighbour's width is known, which moves its vias and pins off the real columns.
+     - high
+     - Stage widths count in slots on the cell's grid, and each stage is solved at the phase where it
+       lands; the engine checks every pin's landing on the assembled cell before the LEF is written.
+     - The doctest "a stage found at each of the four phases lands its vias and pins on the cell's
+       real Metal2 columns (S2)"; ``make test-staged``, signoff lef and drc on three staged cells.
+   * - S3
+     - Each stage is narrower than 4.8 µm, so none places a ring contact, and an assembled cell wider
+       than that has top-strip Activ more than 6 µm from a contact (LU.d1).
+     - high
+     - The top level reserves ring contacts at seams, no more than 4.8 µm apart with the cell's sides,
+       and takes track 5 out of those seams' choices; the engine checks LU.d1 on the assembled cell.
+     - The doctests "a staged cell wider than 7.32 um takes a ring contact at a seam and meets LU.d1
+       (S3)" and "the engine's LU.d1 check passes the ring's top strip just within reach of the tap
+       contacts and fails it just beyond"; ``make test-staged``, where CHAIN6_STAGED (9.12 µm)
+       passes signoff drc and abutment. Signoff drc can't show the fault itself: see S12.
+   * - S4
+     - With a stage exhausted under the assignment tried first, the build fails at a width that
+       another assignment settles, so whether a cell builds depends on z3's order. The cap of 8 is
+       unmeasured.
+     - medium
+     - An exhausted stage leaves its assignment open and blocked; the build fails only where a
+       narrower width keeps an open assignment, naming the stage and the assignment.
+     - The doctests "an exhausted stage under a losing assignment leaves the build to the assignment
+       that is found (S4)" and "an exhausted stage under the only assignment of a narrower width
+       fails the build, naming the stage and assignment (S4)"; the fault ``stage_unknown``
+       (``tests/faults/stage_rlimit_one.patch``); the cap measured on CAP8_STAGED by ``make bench``.
+   * - S5
+     - Under the Wp/Wn swap every NMOS folds, so two of DFFR_X1's stages would reach 9 fingers and the
+       fault would fail in the engine, not in the skew row.
+     - medium
+     - The cap counts placed fingers after sizing, and a stage list over it is refused by name.
+       DFFR_X1's stages are chosen to stay within it over the sizing study's range and under the swap.
+     - The doctest "a stage holds at most 8 fingers after sizing, and a larger cell with no stages is
+       refused" (8 accepted, 9 refused). DFFR_X1's stages come with that cell, and the sweep over
+       them with the sizing study: pending ``library:cell:DFFR_X1`` and ``library:fault:swap_wp_wn``.
+   * - S6
+     - A flip per stage, as the plan has it, adds no layout: a stage's free space holds the mirror
+       image of each of its layouts, at the window where it lands.
+     - low
+     - The top level has no flips, which halves its assignments without narrowing the staged space.
+     - None needed: the statement is about the space's definition, in doc/spec.rst, section Cells in
+       stages.
+   * - S7
+     - With only the chosen tracks assumed, a stage could also take a second track of a crossing net,
+       or a ring contact the top level did not reserve, both drawn past the seam line where the
+       neighbour does not expect them.
+     - high
+     - Each crossing net takes at most one track at a seam in the stage's model, so the one assumed
+       excludes the rest, and a ring contact is assumed present or absent.
+     - ``make test-staged``: the three staged cells pass signoff drc and abutment, and each draw the
+       engine's own spacing check.
+   * - S8
+     - Both stages beside a seam drew its ring contact, and the engine's own check found the two
+       Conts on one spot (Cnt.b). The contact's Metal1, joined to VSS only through the ring's Activ,
+       also counted as a second piece of VSS.
+     - medium
+     - The assembled cell takes a seam's crossings and ring contact from the stage on its left; the
+       engine's connectivity check joins a Cont to the tap Activ under it.
+     - ``make test-staged`` (CHAIN6_STAGED).
+   * - S9
+     - A ring contact's Metal1 must meet M1.d alone. A strip along track 5 would reach the
+       neighbouring slots' track-5 nodes, and one across the tracks would come within M1.b of the
+       seam's track 4 and 6 terminals.
+     - low
+     - A 0.30 µm square, which keeps 0.19 µm from the terminals on tracks 4 and 6; the stages beside
+       it keep their track-5 Metal1 clear of it, from the conflicts the routing graph derives.
+     - ``make test-staged``, signoff drc on CHAIN6_STAGED.
+   * - S10
+     - The plan lets a net cross a seam on the poly of tracks 4 and 6 as well. The routing graph has
+       poly only as gate stubs, pads and bridges between neighbouring gates, and a gate never lies
+       beside the empty seam slot, so no poly reaches a seam.
+     - low
+     - None in this step: the staged space crosses seams on Metal1 only, and doc/spec.rst says so.
+       Poly along a gate-contact row over the seam slot would need a poly wire element.
+     - Pending ``library:engine:seam_poly``.
+   * - S11
+     - In a cell no wider than 4.8 µm a ring contact at each seam is optional, which doubles the
+       assignments of each seam without a layout that needs it.
+     - low
+     - Such a cell has no ring contact, and the staged space says so.
+     - The doctest "every assignment the top level excludes at a width has a stage that is refuted
+       under it" counts assignments of the buffer at 8 and 9 sites with none.
+   * - S12
+     - The kit's LU.d1 grows a region from every Cont in steps of 0.21 µm, each cut back to Activ.
+       A gate contact on track 4 lies 0.19 µm below the ring's strip, so its first step lands on the
+       strip and it counts as a tie contact. CHAIN6_STAGED with its ring contact and all but one
+       tap contact taken out of a scratch copy passed signoff drc, LU.d1 with 0 errors, while the
+       strip's far end lies 8.9 µm from the one contact left.
+     - medium
+     - The engine's own LU.d1 check measures from contacts on the tie Activ only and stands in for
+       the kit's rule. The deck is the kit's and is not changed.
+     - The doctest "the engine's LU.d1 check passes the ring's top strip just within reach of the tap
+       contacts and fails it just beyond"; pending ``library:drc:lu_d1``.
+

@@ -178,14 +178,20 @@ changes only the order of the search.
 
 Before the router sees a placement, the master applies crossing rules read from
 the routing graph. A net with terminals on both sides of the line between two
-neighbouring slots must cross that line on Metal1 (or poly), because Metal2 runs
+neighbouring slots must cross that line on Metal1 or poly, because Metal2 runs
 only along its columns. Each net takes a track of the line, and two nets
 never take one track, or tracks of neighbouring lines, whose links all collide.
-A track is closed to a net where a diffusion contact, a gate or the only pad of a
-gate, all fixed by the placement on another net, collides with every link there.
-A routed answer meets these rules, so they only exclude placements that the
-router would refute. At AOI21_X1's bound they exclude 4 of its 56 placements,
-and at NAND2_X1's none.
+The poly bridges of the gate-contact rows (tracks 4 and 6) are a track of their
+own beside the Metal1 of those tracks, and a bridge is open to a net only where
+the placement puts a gate of that net on both of its slots, as the router
+needs. A track is closed to a net where a diffusion contact, a gate or the only
+pad of a gate, all fixed by the placement on another net, collides with every
+link there. A routed answer meets these rules, so they only exclude placements
+that the router would refute. At AOI21_X1's bound they exclude 4 of its 56
+placements, and at NAND2_X1's none. The test input
+``tests/cases/engine/nor2_par.spice``, with two PMOS gates of one net, has 4
+of its 80 placements at 7 sites excluded by the bridge rule alone, and each is
+refuted by the router.
 
 A gate reaches its net only through its own pad or a poly bridge to the gate
 beside it. Where the routing graph has no pads for three gates side by side
@@ -235,6 +241,97 @@ refuted that topology's 7 sites and ran out of rlimit at 8 sites after 74
 placements, 73 of them refuted. The router's refutations there name M1.b, M2.b,
 M2.d, Cnt.b, Gat.b, Act.b, pin access and connectivity. Their cores are not
 minimised, so they single out no one template resource.
+
+Cells in stages
+===============
+
+A cell of more than 8 placed fingers (after sizing and folding) is solved in
+stages, which the cell declares in ``cells/sizing.toml`` as ``stages``, an
+ordered list of device groups. ``pcell/draw.py`` takes them as
+``-rd stages="MN1 MP1;MN2 MP2"`` and the PCell as its ``stages`` parameter.
+Each device lies in exactly one stage and no stage holds more than 8
+fingers; a list that breaks either, or names a device the cell does not
+have, is refused with the stage and the device named, and a larger cell
+without stages is refused too. A smaller cell may declare stages as well.
+
+The staged space is this. The stages lie side by side in their order on the
+cell's own slots. Between two neighbours lies a seam: one empty slot, so no
+diffusion island crosses it. A net with terminals on both sides of a seam
+crosses it on exactly one Metal1 track (1 to 11), the same track in both
+stages, and a net with no terminal inside a stage passes through it from
+seam to seam. Each stage is placed and routed in any placement of its own
+free space. A pin whose net has terminals in several stages lands in one of
+them. A stage's free space holds the mirror image of each of its layouts, so
+a flipped stage adds no layout, and the top level has no flips.
+
+The engine solves each stage with the same master and router as a cell, in a
+window of the cell's grid: its own slots and the seam slot on each side that
+has a neighbour. At a seam slot the window has one Metal1 terminal per track
+and no other shape but the ring contact below. Every other routing shape keeps
+half a spacing inside the seam line, as it does inside a cell's side, so two
+stages never meet except on a crossing. Slots (0.36 µm) and Metal2 columns
+(0.48 µm) meet in four phases, so a stage is solved at the phase at which it
+lands (its first slot modulo 4), and two windows of one stage with the same
+width and phase hold the same layouts moved by whole columns. The last stage
+also keeps the room to the cell's right side.
+
+A seam assignment gives each crossing net its track, says whether the seam
+holds a ring contact, and says in which stage each shared pin lands. Each of
+these is a literal of the stage's z3 model, assumed by its master and router
+in every check and never built into the model, so one search per window
+serves every assignment. A router's nogood names the literals its core
+needed, and the pass that shrinks a nogood drops only placement literals. A
+stage refuted under an assignment therefore gives the top level a nogood over
+its window and exactly those literals. A stage that runs out of its rlimit
+leaves its assignment open: that assignment is blocked and the search goes
+on.
+
+The top level is a z3 master over the stages' widths, the seam tracks, the
+ring contacts and the pins' stages. At a width in sites, the stages' slots and
+seams fill the cell's slots exactly, and each stage's window and phase follow
+from the widths before it. The first width at which an assignment has every
+stage found is the cell's width. A narrower width is refuted when every one of
+its assignments has a refuted stage. A narrower width that kept an open
+assignment fails the build, naming the cell, the width, the stage and the
+assignment, as does a top level that runs out of its own rlimit
+(``top_rlimit``) or of stage checks (``stage_checks``) at a width. Each stage
+check has ``stage_rlimit``, all in ``engine/engine.toml``.
+
+The ring's top strip is tie Activ, and LU.d1 allows 6 µm of it beyond a
+contact. Where the cell is wider than 4.8 µm, the top level reserves ring
+contacts at seams so that no run of the strip between two contact places, the
+cell's sides among them, is longer than 4.8 µm. A ring contact is a Cont on
+the strip at the seam slot with a 0.30 µm square of Metal1 over it, which
+meets M1.d alone, so that seam offers no crossing on track 5, and the two
+stages beside it keep their Metal1 clear of the square. A cell no wider than
+4.8 µm has no ring contact. A cell solved whole, which has no seam, has none
+either. Before the LEF is written the engine checks LU.d1 on the whole drawing,
+measured along the tie Activ to a contact on the strip or through a ring side
+to the tap contacts under VSS, together with its own spacing check and every
+pin's landing.
+
+The lower bound of the staged space is the sum of the stages' own lower bounds
+and the seams. The summary gives it beside the cell's own bound, each stage's
+window, phase, assignment, checks and rlimit, the top level's rlimit at each
+width, and the ring contacts.
+
+=============  ======  ======  =========  ==========================================
+Test cell      Flat    Staged  Stages     Why the staged cell is wider
+=============  ======  ======  =========  ==========================================
+BUF_STAGED     6       7       2          the seam slot, and the two inverters no
+                                          longer share their supply diffusion
+AND2_STAGED    7       9       2          the NAND2 takes 5 slots and the inverter
+                                          3, with the seam 9, against 7 flat
+CHAIN6_STAGED          19      6          9.12 µm wide, with a ring contact at the
+                                          third seam, at 4.46 µm
+=============  ======  ======  =========  ==========================================
+
+These widths, in sites, come from the doctest "the buffer and the AND2 in two
+stages are never narrower than flat, and each passes the self-check" and from
+``make test-staged``, which draws the three cells of ``tests/cases/staged`` and
+passes them through signoff's drc, lvs, lef and abutment checks. Each staged
+width is proved at the staged space's lower bound. The proof covers the staged
+space only: flat, the same cells are narrower.
 
 Pins
 ====

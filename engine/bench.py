@@ -1,8 +1,10 @@
-"""python3 engine/bench.py CELL ...
+"""python3 engine/bench.py CELL ... [NAME=NETLIST@STAGES ...]
 
 Solves each cell afresh (no cache) on one core and prints its lower bound, its width and how the
 width was proved, the rlimit of each step, the placements tried and refuted, and the time. A
-benchmark to hold the engine to, not a timed test.
+benchmark to hold the engine to, not a timed test. NAME=NETLIST@STAGES solves a netlist in stages
+at the library's base sizing and stack factor 1.2, with stages as "MN1 MP1;MN2 MP2", and prints the
+rlimit of each stage and of the top level.
 """
 
 import json
@@ -17,8 +19,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pcell"))
 import request as engine  # noqa: E402
 
 
+def request_for(cell):
+    if "=" not in cell:
+        return engine.library_request(cell)
+    name, rest = cell.split("=", 1)
+    netlist, _, stages = rest.partition("@")
+    if not stages:
+        raise SystemExit(f"bench: {cell}: no stages after @")
+    return engine.request(engine.ROOT / netlist, name, stack=1.2, stages=[stage.split() for stage in stages.split(";")])
+
+
 def solve(cell):
-    req = engine.library_request(cell)
+    req = request_for(cell)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "request.json"
         path.write_text(json.dumps(req))
@@ -49,9 +61,13 @@ def main(cells):
           f"{'tried':>5} {'refuted':>7} {'seconds':>8}  proof")
     for cell in cells:
         summary, error, seconds = solve(cell)
+        cell = cell.split("=")[0]
         if summary is None:
             print(f"{cell:10} failed after {seconds:.2f} s: {error}")
             failed = True
+            continue
+        if summary["space"] == "staged":
+            print_staged(cell, summary, seconds)
             continue
         spent = summary["spent"]
         found = next(w for w in summary["widths"] if w["outcome"] == "found")
@@ -66,6 +82,19 @@ def main(cells):
                                for o in summary["optimise"]["objectives"])
         print(f"{'':10} optimise: {objectives}")
     return 1 if failed else 0
+
+
+def print_staged(cell, summary, seconds):
+    bound = summary["lower_bound"]
+    print(f"{cell:10} staged  {bound['staged']['sites']:>5} {summary['sites']:>5}  top {summary['spent']['top']}, "
+          f"optimise {summary['spent']['optimise']}, {seconds:.2f} s; the cell's own bound {bound['cell']['sites']} sites; "
+          f"{'proved' if summary['proved_minimal'] else 'not proved'} in the staged space")
+    for width in summary["widths"]:
+        print(f"{'':10} {'':7} {'':>5} {width['sites']:>5}  {width['outcome']}: {width['assignments']} assignments, "
+              f"{width['stage_checks']} stage checks, top {width['top_rlimit']}")
+    for k, stage in enumerate(summary["stages"], 1):
+        print(f"{'':10} stage {k}: {stage['fingers']} fingers, {stage['slots']} slots at phase {stage['phase']}, "
+              f"{stage['checks']} checks, {stage['rlimit']} rlimit ({' '.join(stage['devices'])})")
 
 
 if __name__ == "__main__":

@@ -87,6 +87,7 @@ def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", gr
         "max_sites": int(engine.get("max_sites", 0)),
         "groups": groups,
         "stages": stages,
+        "stage_rlimit": int(engine["stage_rlimit"]),
         "top_rlimit": int(engine["top_rlimit"]),
         "stage_checks": int(engine["stage_checks"]),
     }
@@ -146,8 +147,8 @@ def cache_key(req, root=ROOT):
     """A hash of the sized netlist, the sizing, the agmat binary, the rule table and the template."""
     digest = hashlib.sha256()
     digest.update(run("schematic", req, root).encode())
-    keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups", "stages", "top_rlimit",
-            "stage_checks")
+    keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups", "stages", "stage_rlimit",
+            "top_rlimit", "stage_checks")
     digest.update(json.dumps({key: req[key] for key in keys}, sort_keys=True).encode())
     for part in (binary(root), root / req["rules"], root / req["template"]):
         digest.update(Path(part).read_bytes())

@@ -137,3 +137,23 @@ def test_a_request_for_any_netlist_needs_no_entry_in_sizing_toml(project):
     assert ".subckt STACK2 A B Y VDD VSS" in engine.run("schematic", req, project)
     with pytest.raises(engine.EngineError, match=r"\[cell.INV_X1\]"):
         engine.library_request("INV_X1", root=project)
+
+
+def test_stages_come_from_sizing_toml_and_change_the_cache_key(project):
+    sizing = project / "cells/sizing.toml"
+    sizing.write_text(sizing.read_text().replace('[cell.NAND2_X1]\n', '[cell.NAND2_X1]\nstages = [["MN1", "MP1"], ["MN2", "MP2"]]\n', 1))
+    req = engine.library_request("NAND2_X1", root=project)
+    assert req["stages"] == [["MN1", "MP1"], ["MN2", "MP2"]]
+    assert req["stage_rlimit"] > 0 and req["top_rlimit"] > 0 and req["stage_checks"] > 0
+    key = engine.cache_key(req, project)
+    assert engine.cache_key({**req, "stages": [["MN1", "MP1", "MN2"], ["MP2"]]}, project) != key
+    assert engine.cache_key({**req, "stages": []}, project) != key
+
+
+def test_stages_that_are_no_lists_of_device_names_are_refused(project):
+    sizing = project / "cells/sizing.toml"
+    sizing.write_text(sizing.read_text().replace('[cell.NAND2_X1]\n', '[cell.NAND2_X1]\nstages = ["MN1 MP1"]\n', 1))
+    with pytest.raises(engine.EngineError, match=r"\[cell.NAND2_X1\] stages must be lists of device names"):
+        engine.library_request("NAND2_X1", root=project)
+    with pytest.raises(engine.EngineError, match="stages must be lists of device names"):
+        engine.request(ROOT / "cells/INV_X1.spice", stages=[["MN"], []])

@@ -292,7 +292,7 @@ public:
 
     StageVerdict check(const StageKey& key, const StageChoice& choice) override {
         WidthSearch& search = search_for(key);
-        search.run(request_.rlimit, &choice);
+        search.run(request_.stage_rlimit, &choice);
         const WidthRecord& r = search.record;
         StageVerdict v;
         v.rlimit = r.place_rlimit + r.route_rlimit - spent_before_;
@@ -319,7 +319,7 @@ public:
         if (it == found_.end()) throw std::logic_error("a stage placed under a choice it was not found under");
         WidthSearch& search = search_for(key);
         std::optional<z3::expr> nogood;
-        Budget again{request_.rlimit, 0};
+        Budget again{request_.stage_rlimit, 0};
         if (search.router().route(it->second, again, nogood) != Router::Outcome::Routed)
             throw StepError(in_.cell.name, "stage " + std::to_string(key.stage + 1), "a found placement did not route again under its assignment");
         optimised = search.router().optimise(it->second, budget);
@@ -476,7 +476,7 @@ nlohmann::json solve_staged(const Request& request, const Inputs& in) {
         {"stages", stages},
         {"ring_contacts_um", rings},
         {"spent", {{"top", top_spent}, {"optimise", optimise_spent}}},
-        {"limits", {{"stage", request.rlimit}, {"top", request.top_rlimit}, {"stage_checks", request.stage_checks}, {"shrink", request.shrink_rlimit},
+        {"limits", {{"stage", request.stage_rlimit}, {"top", request.top_rlimit}, {"stage_checks", request.stage_checks}, {"shrink", request.shrink_rlimit},
                     {"optimise", request.optimise_rlimit}}},
         {"rows", rows_json(cell, layout)},
         {"seed", request.seed},
@@ -538,6 +538,7 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
         r.spacer = j.value("spacer", false);
         r.groups = j.value("groups", std::vector<std::vector<std::string>>{});
         r.stages = j.value("stages", std::vector<std::vector<std::string>>{});
+        r.stage_rlimit = j.value("stage_rlimit", std::uint64_t{0});
         r.top_rlimit = j.value("top_rlimit", std::uint64_t{0});
         r.stage_checks = j.value("stage_checks", 0);
     } catch (const nlohmann::json::exception& e) {
@@ -547,8 +548,8 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
     }
     if (r.rlimit == 0 || r.optimise_rlimit == 0)
         throw std::runtime_error(origin + ": rlimit and optimise_rlimit must be positive counts");
-    if (!r.stages.empty() && (r.top_rlimit == 0 || r.stage_checks <= 0))
-        throw std::runtime_error(origin + ": a cell in stages needs top_rlimit and stage_checks, both positive counts");
+    if (!r.stages.empty() && (r.stage_rlimit == 0 || r.top_rlimit == 0 || r.stage_checks <= 0))
+        throw std::runtime_error(origin + ": a cell in stages needs stage_rlimit, top_rlimit and stage_checks, all positive counts");
     return r;
 }
 

@@ -36,11 +36,11 @@ struct Request {
     bool spacer = false;
     // Devices grouped by function, whose Euler-path orders the master tries first
     std::vector<std::vector<std::string>> groups;
-    // A cell solved in stages: its devices in groups, side by side in this order. rlimit then holds
+    // A cell solved in stages: its devices in groups, side by side in this order. stage_rlimit holds
     // for each stage check, top_rlimit for the top level at each width, and stage_checks counts the
     // stage checks the top level may ask for at one width.
     std::vector<std::vector<std::string>> stages;
-    std::uint64_t top_rlimit = 0;
+    std::uint64_t stage_rlimit = 0, top_rlimit = 0;
     int stage_checks = 0;
 
     // For tests of the bound only: the master without its counting constraints, and a first width

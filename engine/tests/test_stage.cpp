@@ -21,6 +21,7 @@ Request staged_request(const std::string& cell, const std::string& netlist, cons
     j["optimise_rlimit"] = 1000000;  // the widths do not depend on it
     if (!stages.empty()) {
         j["stages"] = stages;
+        j["stage_rlimit"] = 200000000;
         j["top_rlimit"] = 50000000;
         j["stage_checks"] = 400;
     }
@@ -98,27 +99,32 @@ TEST_CASE("a stage holds at most 8 fingers after sizing, and a larger cell with 
 TEST_CASE("a request in stages needs the top level's limits") {
     auto j = nlohmann::json::parse(read_text("tests/cases/engine/inv.json"));
     j["stages"] = {{"MN"}, {"MP"}};
-    CHECK(failure([&] { Request::from_json(j, "r.json"); }) == "r.json: a cell in stages needs top_rlimit and stage_checks, both positive counts");
+    const std::string needs = "r.json: a cell in stages needs stage_rlimit, top_rlimit and stage_checks, all positive counts";
+    CHECK(failure([&] { Request::from_json(j, "r.json"); }) == needs);
+    j["stage_rlimit"] = 1000;
     j["top_rlimit"] = 1000;
     j["stage_checks"] = 0;
-    CHECK(failure([&] { Request::from_json(j, "r.json"); }) == "r.json: a cell in stages needs top_rlimit and stage_checks, both positive counts");
+    CHECK(failure([&] { Request::from_json(j, "r.json"); }) == needs);
     j["stage_checks"] = 1;
     CHECK(failure([&] { Request::from_json(j, "r.json"); }).empty());
+    j["stage_rlimit"] = 0;
+    CHECK(failure([&] { Request::from_json(j, "r.json"); }) == needs);
 }
 
 TEST_CASE("the seams of a chain carry the nets between its stages, and each pin lies in the stage of its terminals") {
-    Request r = staged_request("CHAIN4_STAGED", "tests/cases/staged/CHAIN4_STAGED.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}, {"MN3", "MP3"}, {"MN4", "MP4"}});
+    Request r = staged_request("CHAIN6_STAGED", "tests/cases/staged/CHAIN6_STAGED.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}, {"MN3", "MP3"}, {"MN4", "MP4"}, {"MN5", "MP5"}, {"MN6", "MP6"}});
     Inputs in = prepare(r);
     StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
-    REQUIRE(s.crossing.size() == 3);
+    REQUIRE(s.crossing.size() == 5);
     CHECK(s.crossing[0] == std::vector<std::string>{"n1"});
     CHECK(s.crossing[1] == std::vector<std::string>{"n2"});
     CHECK(s.crossing[2] == std::vector<std::string>{"n3"});
+    CHECK(s.crossing[4] == std::vector<std::string>{"n5"});
     CHECK(s.pin_stages.at("A") == std::vector<int>{0});
-    CHECK(s.pin_stages.at("X") == std::vector<int>{3});
+    CHECK(s.pin_stages.at("X") == std::vector<int>{5});
     CHECK(s.frames[0].seam[0] == false);
     CHECK(s.frames[0].seam[1] == true);
-    CHECK(s.frames[3].seam[1] == false);
+    CHECK(s.frames[5].seam[1] == false);
     CHECK(s.cells[1].seam_nets == std::vector<std::string>{"n1", "n2"});
     CHECK(s.cells[1].ports == std::vector<std::string>{"VDD", "VSS"});
 }
@@ -210,10 +216,11 @@ TEST_CASE("a stage found at each of the four phases lands its vias and pins on t
     }
 }
 
-TEST_CASE("a staged cell wider than 4.8 um takes a ring contact at a seam and meets LU.d1 (S3)") {
-    Request r = staged_request("CHAIN4_STAGED", "tests/cases/staged/CHAIN4_STAGED.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}, {"MN3", "MP3"}, {"MN4", "MP4"}});
+TEST_CASE("a staged cell wider than 7.32 um takes a ring contact at a seam and meets LU.d1 (S3)") {
+    Request r = staged_request("CHAIN6_STAGED", "tests/cases/staged/CHAIN6_STAGED.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}, {"MN3", "MP3"}, {"MN4", "MP4"}, {"MN5", "MP5"}, {"MN6", "MP6"}});
     nlohmann::json out = solve(r);
-    CHECK(out["summary"]["width_um"].get<double>() > 4.8);
+    // Without a contact on the strip its middle would lie more than 6 um from the tap contacts.
+    CHECK(out["summary"]["width_um"].get<double>() > 7.32);
     const auto& rings = out["summary"]["ring_contacts_um"];
     REQUIRE(rings.size() >= 1);
     // Every run of the ring's top strip between contact places, the sides among them, is at most 4.8 um.
@@ -346,4 +353,29 @@ TEST_CASE("every assignment the top level excludes at a width has a stage that i
         CHECK(excluded > 0);
         CHECK(admitted > 0);
     }
+}
+
+TEST_CASE("the cap: a stage of 8 fingers with seam terminals is found, and its rlimit is given") {
+    // The two input NAND2s of CAP8_STAGED, 8 fingers, with Y1 and Y2 leaving at the right seam on
+    // tracks 5 and 8 and four pins of their own, from the staged lower bound up.
+    Request r = staged_request("CAP8_STAGED", "tests/cases/staged/CAP8_STAGED.spice",
+                               {{"MN1", "MN2", "MP1", "MP2", "MN3", "MN4", "MP3", "MP4"}, {"MN5", "MN6", "MP5", "MP6"}});
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    REQUIRE(s.members[0].size() == 8);
+    REQUIRE(s.crossing[0] == std::vector<std::string>{"Y1", "Y2"});
+    int least = lower_bound(s.cells[0], in.tmpl).slots;
+    StageChoice choice;
+    choice.crossings = {{1, 5, "Y1"}, {1, 8, "Y2"}};
+    std::optional<int> found_at;
+    for (int slots = least; slots <= least + 2 && !found_at; ++slots) {
+        StageRun run = run_stage(r, {0, slots, 0, 0}, {choice}, 0);
+        const StageVerdict& v = run.verdicts.back();
+        MESSAGE("the first stage of CAP8_STAGED at " << slots << " slots: "
+                << (v.outcome == StageVerdict::Found ? "found" : v.outcome == StageVerdict::Refuted ? "refuted" : "exhausted") << " in "
+                << v.rlimit << " of rlimit");
+        REQUIRE(v.outcome != StageVerdict::Exhausted);
+        if (v.outcome == StageVerdict::Found) found_at = slots;
+    }
+    CHECK(found_at.has_value());
 }

@@ -42,12 +42,15 @@ cell = layout.create_cell("AgmatCell", "AGMAT", {"netlist": "my_nand2.spice", "d
 | drive, ratio, stack | drive, Wp/Wn ratio and stack factor | 1, 1.75, 1 |
 | space | placement space that the width proof covers, `free` or `aligned` | `free` |
 | groups | guide groups, each a string of device names | none |
+| stages | stages, left to right, each a string of device names | none: the cell is solved whole |
 
 A netlist that can't be drawn (a second `.subckt`, an unknown device, an output with no pull-up, a net with one terminal) ends the call with a message that names the netlist and the line or net at fault, and the cell is left empty. The same call from the command line also writes the LEF and the LVS reference:
 
 ```
 klayout -zz -r pcell/draw.py -rd netlist=my_nand2.spice -rd ratio=1.5 -rd out=my_nand2.gds -rd lef=my_nand2.lef -rd schematic=my_nand2.cdl
 ```
+
+A cell of more than 8 transistor fingers after sizing must be given in stages of at most 8 fingers each, which are placed side by side and joined at seams; on the command line they are `-rd stages="MN1 MP1;MN2 MP2"`, and in `cells/sizing.toml` a list `stages` of device lists. The width is then proved for that staged space only, which doc/spec.rst, section Cells in stages, describes. `make test-staged` draws three test cells of `tests/cases/staged` in stages and runs signoff's drc, lvs, lef and abutment on them.
 
 `make test-kit` draws the PDK's own inv_1, inv_4 and nand2_1 topologies (tests/fixtures) this way at drive 1 and Wp/Wn 1.5 and runs signoff's drc, lvs, lef and abutment on them. The widths below are those that it prints.
 
