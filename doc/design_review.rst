@@ -649,7 +649,7 @@ building it.
      - The doctests "an exhausted stage under a losing assignment leaves the build to the assignment
        that is found (S4)" and "an exhausted stage under the only assignment of a narrower width
        fails the build, naming the stage and assignment (S4)"; the fault ``stage_unknown``
-       (``tests/faults/stage_rlimit_one.patch``); the cap measured on CAP8_STAGED by ``make bench``.
+       (``tests/faults/stage_rlimit_one.patch``); for the cap, S13.
    * - S5
      - Under the Wp/Wn swap every NMOS folds, so two of DFFR_X1's stages would reach 9 fingers and the
        fault would fail in the engine, not in the skew row.
@@ -711,10 +711,20 @@ building it.
        A gate contact on track 4 lies 0.19 µm below the ring's strip, so its first step lands on the
        strip and it counts as a tie contact. CHAIN6_STAGED with its ring contact and all but one
        tap contact taken out of a scratch copy passed signoff drc, LU.d1 with 0 errors, while the
-       strip's far end lies 8.9 µm from the one contact left.
+       strip's far end lies 11 µm along the tie from the one contact left.
      - medium
      - The engine's own LU.d1 check measures from contacts on the tie Activ only and stands in for
        the kit's rule. The deck is the kit's and is not changed.
      - The doctest "the engine's LU.d1 check passes the ring's top strip just within reach of the tap
        contacts and fails it just beyond"; pending ``library:drc:lu_d1``.
+   * - S13
+     - The cap measured: CAP8_STAGED's first stage, two NAND2s in 8 fingers with Y1 and Y2 leaving at
+       the right seam on tracks 5 and 8 and four pins, is exhausted at its bound of 9 slots after the
+       stage rlimit of 200 M (74 s on one core).
+     - high
+     - None in this step. A stage of 8 fingers with several pins and crossings is beyond the router
+       within the stage rlimit, so DFFR_X1's stages must be smaller, as the engine trial's stages of
+       4 devices were, until the cap is met.
+     - The doctest "the cap: a stage of 8 fingers with seam terminals is found, and its rlimit is
+       given", a listed miss (doctest's may_fail); pending ``library:engine:stage_cap``.
 

@@ -310,6 +310,12 @@ measured along the tie Activ to a contact on the strip or through a ring side
 to the tap contacts under VSS, together with its own spacing check and every
 pin's landing.
 
+The cap of 8 fingers is not met yet. The doctest "the cap: a stage of 8
+fingers with seam terminals is found, and its rlimit is given" solves the first
+stage of ``tests/cases/staged/CAP8_STAGED.spice``, two NAND2s with two seam
+crossings and four pins, and it is exhausted at its bound of 9 slots within
+the stage rlimit of 200 M. The case stays in as a listed miss.
+
 The lower bound of the staged space is the sum of the stages' own lower bounds
 and the seams. The summary gives it beside the cell's own bound, each stage's
 window, phase, assignment, checks and rlimit, the top level's rlimit at each
