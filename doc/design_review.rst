@@ -595,9 +595,10 @@ sg13g2 technology, and from a random draw of 8 single-line mutants of engine/src
 Staged solving
 ==============
 
-One fresh reviewer read the requirements, the plan for cells of more than 8 devices and the engine
-trial's second part, and worked DFFR_X1 through them in six stages. Rows S1 to S5 are that review's
-cases, fixed in the plan before the staged engine was built. The rows after them came up while
+One fresh reviewer read the requirements, the design for cells of more than 8 devices and the
+measurements of "Engine formulation trial", section Second trial, and worked DFFR_X1 through them in
+six stages. Rows S1 to S5 are that review's
+cases, fixed in the design before the staged engine was built. The rows after them came up while
 building it.
 
 .. list-table::
@@ -660,7 +661,7 @@ building it.
        refused" (8 accepted, 9 refused). DFFR_X1's stages come with that cell, and the sweep over
        them with the sizing study: pending ``library:cell:DFFR_X1`` and ``library:fault:swap_wp_wn``.
    * - S6
-     - A flip per stage, as the plan has it, adds no layout: a stage's free space holds the mirror
+     - A flip per stage, as the design had it, adds no layout: a stage's free space holds the mirror
        image of each of its layouts, at the window where it lands.
      - low
      - The top level has no flips, which halves its assignments without narrowing the staged space.
@@ -692,7 +693,7 @@ building it.
        it keep their track-5 Metal1 clear of it, from the conflicts the routing graph derives.
      - ``make test-staged``, signoff drc on CHAIN6_STAGED.
    * - S10
-     - The plan lets a net cross a seam on the poly of tracks 4 and 6 as well. The routing graph has
+     - The design lets a net cross a seam on the poly of tracks 4 and 6 as well. The routing graph has
        poly only as gate stubs, pads and bridges between neighbouring gates, and a gate never lies
        beside the empty seam slot, so no poly reaches a seam.
      - low
@@ -720,7 +721,8 @@ building it.
    * - S13
      - The cap measured: CAP8_STAGED's first stage, two NAND2s in 8 fingers with Y1 and Y2 leaving at
        the right seam on tracks 5 and 8 and four pins, is exhausted at its bound of 9 slots after the
-       stage rlimit of 200 M (74 s on one core).
+       stage rlimit of 200 M (74 s on one core). In a scratch run of the same test from 10 slots,
+       10, 11 and 12 slots were each exhausted at 200 M as well.
      - high
      - None in this step. A stage of 8 fingers with several pins and crossings is beyond the router
        within the stage rlimit, so DFFR_X1's stages must be smaller, as the engine trial's stages of

@@ -379,3 +379,19 @@ TEST_CASE("the cap: a stage of 8 fingers with seam terminals is found, and its r
     }
     CHECK(found_at.has_value());
 }
+
+TEST_CASE("a pin whose net has terminals in two stages crosses the seam and lands in one of them") {
+    Request r = staged_request("BUF_TAPPED", "tests/cases/engine/buf_tapped.spice", buffer_stages);
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    CHECK(s.pin_stages.at("Y") == std::vector<int>{0, 1});
+    CHECK(s.frames[0].optional_pins == std::vector<std::string>{"Y"});
+    CHECK(s.frames[1].optional_pins == std::vector<std::string>{"Y"});
+    nlohmann::json out = solve(r);
+    int here = 0;
+    for (const auto& st : out["summary"]["stages"]) here += st["assignment"].get<std::string>().find("pin Y here") != std::string::npos;
+    CHECK(here == 1);
+    int labels = 0;
+    for (const auto& l : out["labels"]) labels += l["text"] == "Y";
+    CHECK(labels == 1);
+}
