@@ -359,16 +359,15 @@ private:
     std::vector<std::uint64_t> spent_;
     std::vector<int> checks_;
     std::uint64_t spent_before_ = 0;
-    std::vector<std::unique_ptr<Window>> windows_;
 
+    // A stage's search is built once per key and kept, with all it has learned, for every assignment.
     WidthSearch& search_for(const StageKey& key) {
         auto it = searches_.find(key);
         if (it == searches_.end()) {
-            windows_.push_back(std::make_unique<Window>(window(key)));
-            const Window* w = windows_.back().get();
+            Window w = window(key);
             Request plain = request_;
             plain.space = Space::Free;
-            Frame frame{0, w->slots, w->slots, &staged_.frames[key.stage], w};
+            Frame frame{0, w.slots, w.slots, &staged_.frames[key.stage], &w};
             it = searches_.emplace(key, std::make_unique<WidthSearch>(staged_.cells[key.stage], in_.rules, in_.tmpl, plain, bounds_[key.stage],
                                                                      std::vector<GuideOrder>{}, frame, true)).first;
         }

@@ -125,7 +125,7 @@ std::string choice_text(const StageChoice& c) {
 class TopModel {
 public:
     TopModel(const StagedCell& staged, const Template& t, const std::vector<int>& least, const std::vector<int>& tracks, int sites, unsigned seed)
-        : staged_(staged), t_(t), tracks_(tracks), solver_(ctx_) {
+        : staged_(staged), tracks_(tracks), solver_(ctx_) {
         z3::params p(ctx_);
         p.set("random_seed", seed);
         solver_.set(p);
@@ -292,7 +292,6 @@ public:
 
 private:
     const StagedCell& staged_;
-    const Template& t_;
     std::vector<int> tracks_;
     z3::context ctx_;
     z3::solver solver_;
@@ -302,13 +301,6 @@ private:
     std::map<std::tuple<int, std::string, int>, z3::expr> cross_;
     std::map<std::pair<std::string, int>, z3::expr> pin_;
 };
-
-std::uint64_t rlimit_of(z3::solver& s) {
-    z3::stats st = s.statistics();
-    for (unsigned i = 0; i < st.size(); ++i)
-        if (st.key(i) == "rlimit count") return st.is_uint(i) ? st.uint_value(i) : static_cast<std::uint64_t>(st.double_value(i));
-    return 0;
-}
 
 }  // namespace
 
@@ -345,9 +337,8 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
     Budget budget{limits_.top_rlimit, 0};
     for (;;) {
         z3::expr_vector none(model.ctx());
-        std::uint64_t before = rlimit_of(model.solver());
         z3::check_result r = check(model.solver(), none, budget);
-        out.rlimit += rlimit_of(model.solver()) - before;
+        out.rlimit = budget.spent;
         if (r == z3::unknown) {
             out.outcome = "exhausted";
             return out;
