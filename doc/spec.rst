@@ -195,6 +195,17 @@ added only to a row that has a transistor with a shareable net on each side,
 because no other row can put three gates side by side. Like the crossing rules
 it only excludes placements that the router would refute.
 
+The router checks each placement with every element closed to the nets that
+can't reach it. A net reaches an element from one of its terminals (a rail, a
+gate, a diffusion contact, or any landing of a signal port) through elements
+open to that net. An element that the placement draws, and every element in
+conflict with it, is open to the drawn element's net alone. A routed answer
+loses only wires that reach no terminal when the closed nets are dropped, so
+the pruning refutes no placement that the router would route without it. The
+unsat core of a pruned check is a nogood only where it needed no pruning or
+its own gate slots and flips prune alike. Otherwise the nogood is the whole
+placement.
+
 A cell may also list its devices in groups by function in
 ``cells/sizing.toml``. The guide then orders the search. It takes, in each
 group, the common gate orders of both rows whose runs share diffusions (Euler

@@ -51,6 +51,7 @@ public:
     int slots() const { return slots_; }
     const std::vector<int>& members(int row) const { return members_[row]; }
     z3::expr gate_at(int row, int member, int slot) const { return gate_at_[row][member][slot]; }
+    z3::expr flip(int row, int member) const { return flip_[row][member]; }
     z3::expr any_gate(int row, int slot) const;
     z3::expr contacted(int row, int slot) const { return contacted_[row][slot]; }
     // That slot's diffusion carries net n, and its contact is of width class w.

@@ -7,13 +7,16 @@ namespace agmat {
 
 Router::Router(z3::context& ctx, Families& families, const SizedCell& cell, const RuleTable& rules, RoutingGraph graph,
                const Placement& placement, unsigned seed, std::uint64_t shrink_rlimit)
-    : ctx_(ctx), families_(families), cell_(cell), graph_(std::move(graph)), placement_(placement), shrink_rlimit_(shrink_rlimit),
-      solver_(ctx) {
+    : ctx_(ctx), families_(families), cell_(cell), graph_(std::move(graph)), placement_(placement), seed_(seed), shrink_rlimit_(shrink_rlimit) {
     if (placement.slots() != graph_.slots) throw std::logic_error("the router's graph and placement differ in slots");
     m1_area_ = rules.nm2("M1.d");
-    solver_.set(solver_params(ctx_, seed));
-    for (const auto& r : placement.rules()) solver_.add(r);
-    build();
+    const auto& el = graph_.elements;
+    for (int e = 0; e < static_cast<int>(el.size()); ++e) {
+        allowed_.push_back(allowed_nets(el[e], cell_, placement_));
+        if (el[e].kind == Kind::GateStub) stub_[{static_cast<int>(el[e].row), el[e].slot}] = e;
+        if (el[e].kind == Kind::DiffContact) contact_[{static_cast<int>(el[e].row), el[e].slot, el[e].offset}] = e;
+        if (el[e].kind == Kind::Rail) rails_[el[e].fixed_net == "VDD"] = e;
+    }
 }
 
 std::vector<int> allowed_nets(const Element& e, const SizedCell& cell, const Placement& placement) {
@@ -42,23 +45,187 @@ std::vector<int> allowed_nets(const Element& e, const SizedCell& cell, const Pla
     return {out.begin(), out.end()};
 }
 
+Router::Partial Router::partial(const Held& held, const std::vector<z3::expr>& literals) const {
+    auto holds = [&](const z3::expr& l) {
+        return std::any_of(literals.begin(), literals.end(), [&](const z3::expr& k) { return z3::eq(k, l); });
+    };
+    Partial part;
+    for (int row = 0; row < 2; ++row) {
+        const auto& members = placement_.members(row);
+        for (size_t m = 0; m < members.size(); ++m) {
+            const Transistor& tr = cell_.transistors[members[m]];
+            int k = static_cast<int>(m), s = held.slot[row][m];
+            bool flipped = held.flipped[row][m];
+            part.slot[row].push_back(holds(placement_.gate_at(row, k, s)) ? s : -1);
+            bool known = tr.drain == tr.source || holds(flipped ? placement_.flip(row, k) : !placement_.flip(row, k));
+            part.flip[row].push_back(known ? flipped : -1);
+        }
+    }
+    return part;
+}
+
+// An element is closed to a net where no placement that agrees with `part` lets it carry that net:
+// a gate stub to any but the gates that may lie in its slot, a diffusion contact to any but the
+// sides of the gates that may lie beside it, and an element in conflict with one that the placement
+// draws (a rail, a held gate's stub, the contact at the end of an island) to any but that one's net.
+std::vector<std::vector<bool>> Router::open_nets(const Partial& part) const {
+    const auto& el = graph_.elements;
+    int count = static_cast<int>(el.size()), slots = placement_.slots();
+    int nets = static_cast<int>(placement_.nets().size());
+
+    // the devices that may lie in each slot, and the one held there
+    std::vector<std::vector<int>> may[2];
+    std::vector<int> held_at[2];
+    for (int row = 0; row < 2; ++row) {
+        held_at[row].assign(slots, -1);
+        std::vector<int> open;
+        for (size_t m = 0; m < part.slot[row].size(); ++m) {
+            if (part.slot[row][m] >= 0) held_at[row][part.slot[row][m]] = static_cast<int>(m);
+            else open.push_back(static_cast<int>(m));
+        }
+        may[row].assign(slots, {});
+        for (int s = 0; s < slots; ++s) {
+            if (held_at[row][s] >= 0) may[row][s] = {held_at[row][s]};
+            else if (s >= 1 && s + 1 < slots) may[row][s] = open;
+        }
+    }
+    auto device = [&](int row, int m) -> const Transistor& { return cell_.transistors[placement_.members(row)[m]]; };
+    auto side_nets = [&](int row, int m, bool right) {
+        const Transistor& tr = device(row, m);
+        int flip = part.flip[row][m];
+        if (flip < 0) return std::vector<int>{placement_.net(tr.drain), placement_.net(tr.source)};
+        return std::vector<int>{placement_.net(right != (flip == 1) ? tr.drain : tr.source)};
+    };
+    auto in_slot = [&](int row, int s) -> const std::vector<int>& {
+        static const std::vector<int> none;
+        return s >= 0 && s < slots ? may[row][s] : none;
+    };
+    auto held_in = [&](int row, int s) { return s >= 0 && s < slots ? held_at[row][s] : -1; };
+    auto held_width = [&](int row, int s) -> Coord { return held_in(row, s) >= 0 ? device(row, held_in(row, s)).w : 0; };
+
+    std::vector<std::vector<bool>> open(count, std::vector<bool>(nets, false));
+    std::vector<std::vector<int>> drawn(count);  // the nets of an element that every such placement draws
+    for (int e = 0; e < count; ++e) {
+        const Element& x = el[e];
+        int row = static_cast<int>(x.row);
+        std::set<int> on;
+        switch (x.kind) {
+        case Kind::Rail:
+            on.insert(placement_.net(x.fixed_net));
+            drawn[e] = {placement_.net(x.fixed_net)};
+            break;
+        case Kind::GateStub:
+            for (int m : in_slot(row, x.slot)) on.insert(placement_.net(device(row, m).gate));
+            if (held_at[row][x.slot] >= 0) drawn[e] = {on.begin(), on.end()};
+            break;
+        case Kind::GateContact:
+            if (!in_slot(row, x.slot).empty()) on.insert(allowed_[e].begin(), allowed_[e].end());
+            break;
+        case Kind::PolyBridge:
+            if (!in_slot(row, x.slot).empty() && !in_slot(row, x.slot2).empty()) on.insert(allowed_[e].begin(), allowed_[e].end());
+            break;
+        case Kind::DiffContact: {
+            // Its width class is that of a gate beside it, and no narrower than any.
+            int c = x.slot;
+            Coord w = x.offset;
+            if (held_at[row][c] >= 0 || held_width(row, c - 1) > w || held_width(row, c + 1) > w) break;
+            bool exact = false;
+            for (int side : {-1, 1})
+                for (int m : in_slot(row, c + side)) {
+                    if (device(row, m).w > w) continue;
+                    exact |= device(row, m).w == w;
+                    for (int n : side_nets(row, m, side < 0)) on.insert(n);
+                }
+            if (!exact) on.clear();
+            // A gate with no gate possible on its other side or at the contact's slot ends an island here.
+            if (!on.empty() && in_slot(row, c).empty())
+                for (int side : {-1, 1})
+                    if (held_in(row, c + side) >= 0 && in_slot(row, c - side).empty() && held_width(row, c + side) == w)
+                        drawn[e] = side_nets(row, held_in(row, c + side), side < 0);
+            break;
+        }
+        default: on.insert(allowed_[e].begin(), allowed_[e].end());
+        }
+        for (int n : allowed_[e])
+            if (on.count(n)) open[e][n] = true;
+    }
+
+    for (const auto& c : graph_.conflicts)
+        for (auto [a, b] : {std::pair<int, int>{c.a, c.b}, std::pair<int, int>{c.b, c.a}}) {
+            if (drawn[b].empty()) continue;
+            for (int n = 0; n < nets; ++n)
+                if (!c.same_net_ok || std::find(drawn[b].begin(), drawn[b].end(), n) == drawn[b].end()) open[a][n] = false;
+        }
+    return open;
+}
+
+std::map<int, std::vector<int>> Router::terminals(const Partial& part) const {
+    auto open = open_nets(part);
+    std::map<int, std::vector<int>> out;
+    for (size_t e = 0; e < open.size(); ++e) {
+        Kind k = graph_.elements[e].kind;
+        if (!is_terminal(k) && k != Kind::Access) continue;
+        for (size_t n = 0; n < open[e].size(); ++n)
+            if (open[e][n]) out[static_cast<int>(n)].push_back(static_cast<int>(e));
+    }
+    return out;
+}
+
+Router::Nets Router::reach(const Partial& part, const std::map<int, std::vector<int>>& terminals) const {
+    auto open = open_nets(part);
+    int count = static_cast<int>(open.size());
+    std::vector<std::vector<bool>> reached(count, std::vector<bool>(placement_.nets().size(), false));
+    for (const auto& [n, from] : terminals) {
+        std::vector<int> stack;
+        for (int t : from)
+            if (open[t][n] && !reached[t][n]) {
+                reached[t][n] = true;
+                stack.push_back(t);
+            }
+        while (!stack.empty()) {
+            int x = stack.back();
+            stack.pop_back();
+            for (int l : graph_.incident[x]) {
+                const Link& link = graph_.links[l];
+                int y = link.a == x ? link.b : link.a;
+                if (!open[y][n] || (link.element >= 0 && !open[link.element][n])) continue;
+                if (link.element >= 0) reached[link.element][n] = true;
+                if (!reached[y][n]) {
+                    reached[y][n] = true;
+                    stack.push_back(y);
+                }
+            }
+        }
+    }
+    Nets out(count);
+    for (int e = 0; e < count; ++e)
+        for (size_t n = 0; n < reached[e].size(); ++n)
+            if (reached[e][n]) out[e].push_back(static_cast<int>(n));
+    return out;
+}
+
+Router::Nets Router::pruned(const Partial& part) const { return pruning_ ? reach(part, terminals(part)) : allowed_; }
+
 void Router::build() {
     const auto& el = graph_.elements;
-    const auto& nets = placement_.nets();
+    const auto& names = placement_.nets();
     int count = static_cast<int>(el.size());
+    solver_ = std::make_unique<z3::solver>(ctx_);
+    solver_->set(solver_params(ctx_, seed_));
+    paths_.clear();
+    prunings_.clear();
+    for (const auto& r : placement_.rules()) solver_->add(r);
     uses_.assign(count, {});
+    used_.clear();
     for (int e = 0; e < count; ++e) {
         std::vector<z3::expr> all;
-        for (int n : allowed_nets(el[e], cell_, placement_)) {
-            z3::expr u = el[e].kind == Kind::Rail ? ctx_.bool_val(true) : ctx_.bool_const(("use " + std::to_string(e) + " " + nets[n]).c_str());
+        for (int n : allowed_[e]) {
+            z3::expr u = el[e].kind == Kind::Rail ? ctx_.bool_val(true) : ctx_.bool_const(("use " + std::to_string(e) + " " + names[n]).c_str());
             uses_[e].emplace(n, u);
             all.push_back(u);
         }
         used_.push_back(any_of(ctx_, all));
         if (el[e].kind != Kind::Rail) require("placement", at_most_one(ctx_, all));
-        if (el[e].kind == Kind::GateStub) stub_[{static_cast<int>(el[e].row), el[e].slot}] = e;
-        if (el[e].kind == Kind::DiffContact) contact_[{static_cast<int>(el[e].row), el[e].slot, el[e].offset}] = e;
-        if (el[e].kind == Kind::Rail) rails_[el[e].fixed_net == "VDD"] = e;
     }
 
     // Placement decides the elements of gates and diffusion contacts, and their nets.
@@ -167,8 +334,19 @@ void Router::build() {
     for (int e = 0; e < count; ++e) {
         Kind k = el[e].kind;
         if (k == Kind::Rail || k == Kind::GateStub || k == Kind::DiffContact) continue;
-        for (auto& [n, u] : uses_[e]) solver_.set_initial_value(u, false);
+        for (auto& [n, u] : uses_[e]) solver_->set_initial_value(u, false);
     }
+}
+
+z3::expr Router::pruning(const Nets& nets) {
+    auto it = prunings_.find(nets);
+    if (it != prunings_.end()) return it->second;
+    z3::expr p = ctx_.bool_const(("prune " + std::to_string(stats_.prunings++)).c_str());
+    for (size_t e = 0; e < nets.size(); ++e)
+        for (auto& [n, u] : uses_[e])
+            if (!std::binary_search(nets[e].begin(), nets[e].end(), n)) solver_->add(z3::implies(p, !u));
+    prunings_.emplace(nets, p);
+    return p;
 }
 
 std::optional<z3::expr> Router::link_on(int l, int n, int from) const {
@@ -432,14 +610,14 @@ z3::check_result Router::solve(const std::vector<z3::expr>& held, Budget& budget
     for (;;) {
         z3::expr_vector assumptions = families_.all();
         for (const auto& l : held) assumptions.push_back(l);
-        z3::check_result r = check(solver_, assumptions, budget);
+        z3::check_result r = check(*solver_, assumptions, budget);
         if (r != z3::sat) return r;
-        z3::model m = solver_.get_model();
+        z3::model m = solver_->get_model();
         std::vector<int> nets = answer_nets(m);
         if (join_pieces(nets)) continue;
         auto cuts = area_cuts(nets);
         if (!cuts.empty()) {
-            for (const auto& c : cuts) solver_.add(c);
+            for (const auto& c : cuts) solver_->add(c);
             stats_.cuts += static_cast<int>(cuts.size());
             continue;
         }
@@ -450,39 +628,60 @@ z3::check_result Router::solve(const std::vector<z3::expr>& held, Budget& budget
 
 Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3::expr>& nogood) {
     nogood.reset();
+    model_.reset();
+    if (!solver_) build();
     add_paths(held);
-    z3::check_result r = solve(held.literals, budget);
+    Nets reach = pruned(partial(held, held.literals));
+    z3::expr pruned_for_held = pruning(reach);
+    std::vector<z3::expr> assumed = held.literals;
+    assumed.push_back(pruned_for_held);
+    z3::check_result r = solve(assumed, budget);
     if (r == z3::sat) return Outcome::Routed;
     if (r == z3::unknown) return Outcome::Exhausted;
 
-    // Split the core into held literals and families, then drop each held literal that the rest
-    // refutes without, each trial under its own small rlimit. A shrink rlimit of 0 keeps the core.
-    auto split = [&](const z3::expr_vector& core, std::vector<z3::expr>& kept, std::vector<z3::expr>& given) {
+    // Split the core into held literals and families. Where the core needed the pruning, its
+    // literals cover every placement that agrees with them only if they alone prune alike, and
+    // otherwise the nogood keeps every literal that the check was pruned for.
+    std::vector<z3::expr> kept, given;
+    auto take = [&](const std::vector<z3::expr>& checked, const z3::expr& pruning_literal, const Nets& nets) {
+        z3::expr_vector core = solver_->unsat_core();
         kept.clear();
         given.clear();
+        bool needed = false;
         for (const auto& l : held.literals)
             for (unsigned i = 0; i < core.size(); ++i)
                 if (z3::eq(core[i], l)) kept.push_back(l);
-        for (unsigned i = 0; i < core.size(); ++i)
+        for (unsigned i = 0; i < core.size(); ++i) {
             if (!families_.name_of(core[i]).empty()) given.push_back(core[i]);
+            needed |= z3::eq(core[i], pruning_literal);
+        }
+        if (needed && pruned(partial(held, kept)) != nets) kept = checked;
     };
-    std::vector<z3::expr> kept, given;
-    split(solver_.unsat_core(), kept, given);
+    take(held.literals, pruned_for_held, reach);
+
+    // Drop each held literal that the rest refutes without, each trial under the pruning of the rest
+    // and its own small rlimit. A shrink rlimit of 0 keeps the nogood as it is.
     for (const auto& candidate : std::vector<z3::expr>(kept)) {
         if (shrink_rlimit_ == 0 || budget.left() == 0) break;
         auto it = std::find_if(kept.begin(), kept.end(), [&](const z3::expr& e) { return z3::eq(e, candidate); });
         if (it == kept.end()) continue;
-        z3::expr_vector trial = families_.all();
+        std::vector<z3::expr> trial;
         for (const auto& l : kept)
             if (!z3::eq(l, candidate)) trial.push_back(l);
+        Nets nets = pruned(partial(held, trial));
+        z3::expr literal = pruning(nets);
+        z3::expr_vector assumptions = families_.all();
+        for (const auto& l : trial) assumptions.push_back(l);
+        assumptions.push_back(literal);
         ++stats_.shrink_checks;
-        if (check(solver_, trial, budget, shrink_rlimit_) == z3::unsat) split(solver_.unsat_core(), kept, given);
+        if (check(*solver_, assumptions, budget, shrink_rlimit_) == z3::unsat) take(trial, literal, nets);
     }
+
     std::vector<z3::expr> options;
     for (const auto& l : kept) options.push_back(!l);
     for (const auto& g : given) options.push_back(!g);
     nogood = any_of(ctx_, options);
-    solver_.add(*nogood);
+    solver_->add(*nogood);
     ++stats_.nogoods;
     return Outcome::Unroutable;
 }
@@ -529,7 +728,10 @@ Optimised Router::optimise(const Held& held, Budget& budget) {
         // Descend until a lower value is refuted or the rlimit runs out.
         while (o.value > 0) {
             z3::expr tighter = ctx_.bool_const(("tighter " + std::to_string(step++)).c_str());
-            solver_.add(z3::implies(tighter, at_most(*t, o.value - 1)));
+            solver_->add(z3::implies(tighter, at_most(*t, o.value - 1)));
+            // No pruning is assumed. It would leave the least values as they are but change the
+            // answers, and the M1.b witness of the design review (INV_X1 under a relaxed M1.b)
+            // rests on these.
             std::vector<z3::expr> assume = held.literals;
             assume.insert(assume.end(), fixed.begin(), fixed.end());
             assume.push_back(tighter);
@@ -537,7 +739,7 @@ Optimised Router::optimise(const Held& held, Budget& budget) {
             if (r == z3::unknown) break;
             if (r == z3::unsat) {
                 o.least = true;
-                z3::expr_vector core = solver_.unsat_core();
+                z3::expr_vector core = solver_->unsat_core();
                 for (unsigned i = 0; i < core.size(); ++i) {
                     std::string name = families_.name_of(core[i]);
                     if (!name.empty() && std::find(out.core.begin(), out.core.end(), name) == out.core.end()) out.core.push_back(name);
@@ -550,7 +752,7 @@ Optimised Router::optimise(const Held& held, Budget& budget) {
         if (o.value == 0) o.least = true;
         model_ = std::make_unique<z3::model>(kept);
         z3::expr hold = ctx_.bool_const(("hold " + t->name).c_str());
-        solver_.add(z3::implies(hold, at_most(*t, o.value)));
+        solver_->add(z3::implies(hold, at_most(*t, o.value)));
         fixed.push_back(hold);
         out.objectives.push_back(o);
     }

@@ -17,7 +17,7 @@
 namespace agmat {
 
 struct RouteStats {
-    int nogoods = 0, paths = 0, cuts = 0, shrink_checks = 0;
+    int nogoods = 0, paths = 0, cuts = 0, shrink_checks = 0, prunings = 0;
 };
 
 struct Objective {
@@ -34,8 +34,9 @@ struct Optimised {
 // The nets that an element of the routing graph may carry in this cell, as indices of the placement's nets.
 std::vector<int> allowed_nets(const Element& e, const SizedCell& cell, const Placement& placement);
 
-// Routes one held placement at a time in a solver that keeps what it learns across placements:
-// flow paths, cuts and nogoods all hold for every placement.
+// Routes one held placement at a time in a solver that keeps what it learns across placements. Each
+// check closes every net that can't reach an element under the placement held, by a literal of its
+// own, so flow paths, cuts and nogoods still hold for every placement.
 class Router {
 public:
     enum class Outcome { Routed, Unroutable, Exhausted };
@@ -44,8 +45,9 @@ public:
            const Placement& placement, unsigned seed, std::uint64_t shrink_rlimit);
 
     // An unroutable placement leaves a nogood over its gate slots and flips, added here and returned
-    // in `nogood` for the master. It is the unsat core's, shrunk by a deletion pass where the shrink
-    // rlimit is not 0.
+    // in `nogood` for the master. It is the unsat core's where the core needed no pruning or its own
+    // literals prune alike, else the whole placement's, and is shrunk by a deletion pass where the
+    // shrink rlimit is not 0.
     Outcome route(const Held& held, Budget& budget, std::optional<z3::expr>& nogood);
     // Metal2, then vias, then wire length, each made least in turn with the placement held.
     Optimised optimise(const Held& held, Budget& budget);
@@ -53,27 +55,55 @@ public:
     const RouteStats& stats() const { return stats_; }
     const RoutingGraph& graph() const { return graph_; }
 
+    // For tests only: every element keeps each net that its kind allows, whatever the placement.
+    void set_pruning(bool on) { pruning_ = on; }
+
 private:
+    // A placement held in whole or in part: each device's gate slot and flip, -1 where left open
+    struct Partial {
+        std::vector<int> slot[2], flip[2];
+    };
+    using Nets = std::vector<std::vector<int>>;  // [element] -> nets, ascending
+
     z3::context& ctx_;
     Families& families_;
     const SizedCell& cell_;
     RoutingGraph graph_;
     const Placement& placement_;
+    unsigned seed_ = 0;
     std::uint64_t shrink_rlimit_ = 0;
-    z3::solver solver_;
+    bool pruning_ = true;
     std::int64_t m1_area_ = 0;
 
-    std::vector<std::map<int, z3::expr>> uses_;  // [element][net]
-    std::vector<z3::expr> used_;
     std::map<std::pair<int, int>, int> stub_;               // (row, slot)
     std::map<std::tuple<int, int, Coord>, int> contact_;   // (row, slot, width class)
     int rails_[2] = {-1, -1};
-    std::set<std::tuple<int, int, int>> paths_;            // (net, from, to); to is -1 for any landing
+    Nets allowed_;
+
+    std::unique_ptr<z3::solver> solver_;
+    std::vector<std::map<int, z3::expr>> uses_;  // [element][net]
+    std::vector<z3::expr> used_;
+    std::map<Nets, z3::expr> prunings_;
+    std::set<std::tuple<int, int, int>> paths_;  // (net, from, to); to is -1 for any landing
     std::unique_ptr<z3::model> model_;
     RouteStats stats_;
 
-    void require(const std::string& family, const z3::expr& e) { solver_.add(families_.guard(family, e)); }
+    void require(const std::string& family, const z3::expr& e) { solver_->add(families_.guard(family, e)); }
+
+    Partial partial(const Held& held, const std::vector<z3::expr>& literals) const;
+    // The nets that each element may carry under a placement, by its kind and what the placement fixes
+    std::vector<std::vector<bool>> open_nets(const Partial& part) const;
+    // The terminals of each net under a placement: rails, gates, diffusion contacts and, for a
+    // signal port, every landing.
+    std::map<int, std::vector<int>> terminals(const Partial& part) const;
+    // The nets that can reach each element from one of their terminals, through elements open to
+    // them. More terminals only widen it.
+    Nets reach(const Partial& part, const std::map<int, std::vector<int>>& terminals) const;
+    Nets pruned(const Partial& part) const;
+
     void build();
+    // A literal that closes every net outside `nets`, one per pruning
+    z3::expr pruning(const Nets& nets);
     std::optional<z3::expr> link_on(int link, int n, int from) const;
     std::vector<int> answer_nets(const z3::model& m) const;
 
