@@ -203,8 +203,10 @@ conflict with it, is open to the drawn element's net alone. A routed answer
 loses only wires that reach no terminal when the closed nets are dropped, so
 the pruning refutes no placement that the router would route without it. The
 unsat core of a pruned check is a nogood only where it needed no pruning or
-its own gate slots and flips prune alike. Otherwise the nogood is the whole
-placement.
+its own gate slots and flips prune alike. Otherwise those gate slots and flips
+are checked once more with every net open, under as much rlimit as the pruned
+check spent, and the nogood is that check's core, or the whole placement where
+the check does not refute them.
 
 A cell may also list its devices in groups by function in
 ``cells/sizing.toml``. The guide then orders the search. It takes, in each

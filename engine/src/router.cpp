@@ -635,6 +635,7 @@ Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3
     z3::expr pruned_for_held = pruning(reach);
     std::vector<z3::expr> assumed = held.literals;
     assumed.push_back(pruned_for_held);
+    std::uint64_t before = budget.spent;
     z3::check_result r = solve(assumed, budget);
     if (r == z3::sat) return Outcome::Routed;
     if (r == z3::unknown) return Outcome::Exhausted;
@@ -642,22 +643,33 @@ Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3
     // Split the core into held literals and families. Where the core needed the pruning, its
     // literals cover every placement that agrees with them only if they alone prune alike, and
     // otherwise the nogood keeps every literal that the check was pruned for.
-    std::vector<z3::expr> kept, given;
-    auto take = [&](const std::vector<z3::expr>& checked, const z3::expr& pruning_literal, const Nets& nets) {
-        z3::expr_vector core = solver_->unsat_core();
+    std::vector<z3::expr> kept, given, core;
+    auto take = [&](const std::vector<z3::expr>& checked, const z3::expr* pruning_literal, const Nets& nets) {
+        z3::expr_vector unsat = solver_->unsat_core();
         kept.clear();
         given.clear();
         bool needed = false;
         for (const auto& l : held.literals)
-            for (unsigned i = 0; i < core.size(); ++i)
-                if (z3::eq(core[i], l)) kept.push_back(l);
-        for (unsigned i = 0; i < core.size(); ++i) {
-            if (!families_.name_of(core[i]).empty()) given.push_back(core[i]);
-            needed |= z3::eq(core[i], pruning_literal);
+            for (unsigned i = 0; i < unsat.size(); ++i)
+                if (z3::eq(unsat[i], l)) kept.push_back(l);
+        for (unsigned i = 0; i < unsat.size(); ++i) {
+            if (!families_.name_of(unsat[i]).empty()) given.push_back(unsat[i]);
+            if (pruning_literal) needed |= z3::eq(unsat[i], *pruning_literal);
         }
+        core = kept;
         if (needed && pruned(partial(held, kept)) != nets) kept = checked;
     };
-    take(held.literals, pruned_for_held, reach);
+    take(held.literals, &pruned_for_held, reach);
+
+    // A core that can't keep its pruning is checked once more with every net open, under as much
+    // rlimit as the pruned check spent, since the solver has learnt most of that refutation. An
+    // unpruned core holds for every placement.
+    if (core.size() < kept.size()) {
+        std::vector<z3::expr> trial = core;
+        z3::expr_vector assumptions = families_.all();
+        for (const auto& l : trial) assumptions.push_back(l);
+        if (check(*solver_, assumptions, budget, budget.spent - before) == z3::unsat) take(trial, nullptr, allowed_);
+    }
 
     // Drop each held literal that the rest refutes without, each trial under the pruning of the rest
     // and its own small rlimit. A shrink rlimit of 0 keeps the nogood as it is.
@@ -674,7 +686,7 @@ Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3
         for (const auto& l : trial) assumptions.push_back(l);
         assumptions.push_back(literal);
         ++stats_.shrink_checks;
-        if (check(*solver_, assumptions, budget, shrink_rlimit_) == z3::unsat) take(trial, literal, nets);
+        if (check(*solver_, assumptions, budget, shrink_rlimit_) == z3::unsat) take(trial, &literal, nets);
     }
 
     std::vector<z3::expr> options;

@@ -46,8 +46,8 @@ public:
 
     // An unroutable placement leaves a nogood over its gate slots and flips, added here and returned
     // in `nogood` for the master. It is the unsat core's where the core needed no pruning or its own
-    // literals prune alike, else the whole placement's, and is shrunk by a deletion pass where the
-    // shrink rlimit is not 0.
+    // literals prune alike, else the core of a second check of those literals with every net open,
+    // else the whole placement's. A deletion pass shrinks it where the shrink rlimit is not 0.
     Outcome route(const Held& held, Budget& budget, std::optional<z3::expr>& nogood);
     // Metal2, then vias, then wire length, each made least in turn with the placement held.
     Optimised optimise(const Held& held, Budget& budget);
