@@ -47,3 +47,58 @@ TEST_CASE("a nogood learned under one held placement refutes no placement that a
     CHECK_FALSE(a.empty());
     CHECK(a.size() < candidates.size());
 }
+
+// A pruned check rests on the flips as well as the gate slots, so a core that leaves out a flip may
+// cover placements that route. Each placement that a nogood excludes here must be refuted by a
+// router that keeps every net of each element's kind. Of NAND2_X1's first eight placements at 6
+// sites, four are refuted, one of them has gate slots that route with other flips, and one nogood
+// covers a second placement.
+TEST_CASE("a nogood from a check pruned for its placement excludes only placements that the unpruned router refutes") {
+    Request request = cell_request("NAND2_X1");
+    Inputs in = prepare(request);
+    Bound bound = lower_bound(in.cell, in.tmpl);
+    auto all = placements(in, bound, bound.sites, 100000);
+    int slots = in.tmpl.slots_for(bound.sites);
+    RoutingGraph graph = build_routing_graph(in.cell, in.tmpl, in.rules, bound.sites);
+
+    z3::context ctx;
+    Families families(ctx);
+    Placement placement(ctx, families, in.cell, in.tmpl, slots, slots);
+    Router router(ctx, families, in.cell, in.rules, graph, placement, 0, request.shrink_rlimit);
+    auto unpruned = [&](const Held& held, Budget& budget) {
+        Router full(ctx, families, in.cell, in.rules, graph, placement, 0, 0);
+        full.set_pruning(false);
+        std::optional<z3::expr> nogood;
+        Router::Outcome o = full.route(held, budget, nogood);
+        REQUIRE(o != Router::Outcome::Exhausted);
+        return o;
+    };
+
+    Budget budget{request.rlimit, 0}, again{request.rlimit, 0};
+    int refuted = 0, excluded = 0, flips_routed = 0;
+    for (size_t i = 0; i < 8 && i < all.size(); ++i) {
+        std::optional<z3::expr> nogood;
+        Router::Outcome o = router.route(placement.hold(all[i].slot, all[i].flipped), budget, nogood);
+        REQUIRE(o != Router::Outcome::Exhausted);
+        if (o != Router::Outcome::Unroutable) continue;
+        ++refuted;
+        z3::solver excludes(ctx);
+        excludes.add(*nogood);
+        for (const auto& c : all) {
+            Held held = placement.hold(c.slot, c.flipped);
+            z3::expr_vector assumptions = families.all();
+            for (const auto& l : held.literals) assumptions.push_back(l);
+            if (excludes.check(assumptions) == z3::unsat) {
+                ++excluded;
+                CHECK(unpruned(held, again) == Router::Outcome::Unroutable);
+            } else if (c.slot[0] == all[i].slot[0] && c.slot[1] == all[i].slot[1]) {
+                flips_routed += unpruned(held, again) == Router::Outcome::Routed;
+            }
+        }
+    }
+    MESSAGE(all.size() << " placements, " << refuted << " of the first eight refuted in rlimit " << budget.spent << ", their nogoods exclude "
+                       << excluded << ", " << flips_routed << " placements route with their slots; rlimit " << again.spent << " unpruned");
+    CHECK(refuted > 0);
+    CHECK(excluded > refuted);
+    CHECK(flips_routed > 0);
+}
