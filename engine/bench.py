@@ -62,6 +62,9 @@ def main(cells):
             if width["sites"] != summary["sites"] and "place_rlimit" in width:
                 print(f"{'':10} {'':7} {'':>5} {width['sites']:>5}  {width['place_rlimit']:>10} {width['route_rlimit']:>11} "
                       f"{'':>10} {'':>11} {width['placements']:>5} {width['refuted']:>7} {width['seconds']:>8.2f}  {width['outcome']}")
+        proof = sum(w.get("seconds", 0) for w in summary["widths"] if w["sites"] < summary["sites"])
+        print(f"{'':10} seconds: place {found['place_seconds']:.2f}, route {found['route_seconds']:.2f}, proof {proof:.2f}, "
+              f"optimise {summary['optimise']['seconds']:.2f}")
         objectives = ", ".join(f"{o['name']} {o['value']}{'' if o['least'] else ' (not proved least)'}"
                                for o in summary["optimise"]["objectives"])
         print(f"{'':10} optimise: {objectives}")

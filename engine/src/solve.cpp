@@ -84,8 +84,10 @@ public:
             if (ordered) assumptions.push_back(orders_[next_order_]);
             else if (guide_) assumptions.push_back(*guide_);
             record.orders_tried = static_cast<int>(std::min(next_order_ + 1, orders_.size()));
+            auto placing = std::chrono::steady_clock::now();
             z3::check_result r = check(master_, assumptions, budget);
             record.place_rlimit += budget.spent - before;
+            record.place_seconds += since(placing);
             if (r == z3::unsat && ordered) {
                 ++next_order_;
                 continue;
@@ -111,8 +113,10 @@ public:
             }
             std::optional<z3::expr> nogood;
             before = budget.spent;
+            auto routing = std::chrono::steady_clock::now();
             Router::Outcome o = router_->route(held, budget, nogood);
             record.route_rlimit += budget.spent - before;
+            record.route_seconds += since(routing);
             if (o == Router::Outcome::Routed) {
                 record.outcome = "found";
                 break;
@@ -152,7 +156,8 @@ nlohmann::json record_json(const WidthRecord& r) {
     if (r.outcome == "under the bound" && r.core.empty()) return j;
     j.update({{"slots", r.slots}, {"place_rlimit", r.place_rlimit}, {"route_rlimit", r.route_rlimit}, {"placements", r.placements},
               {"refuted", r.refuted}, {"orders_tried", r.orders_tried}, {"paths", r.paths}, {"cuts", r.cuts}, {"shrink_checks", r.shrink_checks},
-              {"seconds", std::round(r.seconds * 1000) / 1000}, {"core", r.core}});
+              {"seconds", std::round(r.seconds * 1000) / 1000}, {"place_seconds", std::round(r.place_seconds * 1000) / 1000},
+              {"route_seconds", std::round(r.route_seconds * 1000) / 1000}, {"core", r.core}});
     return j;
 }
 

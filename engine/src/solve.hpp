@@ -61,7 +61,7 @@ struct WidthRecord {
     std::uint64_t place_rlimit = 0, route_rlimit = 0;
     int placements = 0, refuted = 0, paths = 0, cuts = 0, shrink_checks = 0;
     int orders_tried = 0;  // guide orders used up or in use, the found placement's among them
-    double seconds = 0;
+    double seconds = 0, place_seconds = 0, route_seconds = 0;
     std::vector<std::string> core;  // families of a refutation
 };
 

@@ -19,7 +19,7 @@ make test   # runs the engine tests, the enumerator, the Python tests and make t
 
 The sign-off is `signoff`, a command that this project needs on the PATH and does not contain. `make test` ends with `signoff run signoff/agmat.toml` and prints `signoff/pending`, the list of items that are not built or not met yet. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the best verdict is `SIGNOFF OPEN`, and no release is cut.
 
-Other targets: `make schematics` writes the LVS references, `make test-kit` signs off the drawings of the PDK's topologies, `make cells` draws the GDS and LEF, `make views` copies the LEF just built over the committed `views/lef`, `make test-enumerator` runs the brute-force enumerator (`build/engine/agmat-enumerate`, no solver code) up to each small cell's width, and `make bench` prints, for each cell, the lower bound, the width and how it was proved, the rlimit of placement, routing, proof and optimisation, the placements tried and refuted, and the time on one core.
+Other targets: `make schematics` writes the LVS references, `make test-kit` signs off the drawings of the PDK's topologies, `make cells` draws the GDS and LEF, `make views` copies the LEF just built over the committed `views/lef`, `make test-enumerator` runs the brute-force enumerator (`build/engine/agmat-enumerate`, no solver code) up to each small cell's width, and `make bench` prints, for each cell, the lower bound, the width and how it was proved, the rlimit of placement, routing, proof and optimisation, the placements tried and refuted, and the time on one core, in all and for each step.
 
 ## Drawing a cell from your own netlist
 
