@@ -23,6 +23,8 @@ def settings(root=ROOT):
 
 
 SPACES = ("free", "aligned")
+STEPS = ("place", "route", "optimise")
+BACKENDS = ("smt", "sat")
 
 
 def sizing_of(cell, sizing):
@@ -44,6 +46,17 @@ def groups_of(cell, sizing):
     if not isinstance(value, list) or not all(isinstance(g, list) and g and all(isinstance(d, str) for d in g) for g in value):
         raise EngineError(f"cells/sizing.toml: [cell.{cell}] groups must be lists of device names")
     return value
+
+
+def solvers(engine):
+    """The z3 core of each step, from `solver` in engine/engine.toml; smt where none is given."""
+    given = engine.get("solver", {})
+    for step, core in given.items():
+        if step not in STEPS:
+            raise EngineError(f"engine/engine.toml: solver has no step '{step}', only {', '.join(STEPS)}")
+        if core not in BACKENDS:
+            raise EngineError(f"engine/engine.toml: solver {step} must be \"smt\" or \"sat\", not {core!r}")
+    return {step: given.get(step, "smt") for step in STEPS}
 
 
 def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", groups=(), root=ROOT):
@@ -75,6 +88,7 @@ def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", gr
         "seed": int(engine["seed"]),
         "max_sites": int(engine.get("max_sites", 0)),
         "groups": groups,
+        "solver": solvers(engine),
     }
 
 
@@ -132,7 +146,7 @@ def cache_key(req, root=ROOT):
     """A hash of the sized netlist, the sizing, the agmat binary, the rule table and the template."""
     digest = hashlib.sha256()
     digest.update(run("schematic", req, root).encode())
-    keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups")
+    keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups", "solver")
     digest.update(json.dumps({key: req[key] for key in keys}, sort_keys=True).encode())
     for part in (binary(root), root / req["rules"], root / req["template"]):
         digest.update(Path(part).read_bytes())

@@ -69,6 +69,23 @@ def test_groups_that_are_no_lists_of_device_names_are_refused(project):
     assert engine.library_request("NAND2_X1", root=project)["groups"] == []
 
 
+def test_a_step_on_an_unknown_solver_is_refused(project):
+    path = project / "engine/engine.toml"
+    text = path.read_text()
+    path.write_text(text.replace('route = "smt"', 'route = "maxsat"', 1))
+    with pytest.raises(engine.EngineError, match=r"solver route must be \"smt\" or \"sat\", not 'maxsat'"):
+        engine.library_request("INV_X1", root=project)
+    path.write_text(text.replace('route = "smt"', 'routing = "smt"', 1))
+    with pytest.raises(engine.EngineError, match=r"solver has no step 'routing'"):
+        engine.library_request("INV_X1", root=project)
+
+
+def test_cache_key_follows_the_solver(project):
+    req = engine.library_request("INV_X1", root=project)
+    key = engine.cache_key(req, project)
+    assert engine.cache_key({**req, "solver": {**req["solver"], "route": "sat"}}, project) != key
+
+
 def test_cache_key_follows_the_groups(project):
     req = engine.library_request("DFFR_X1", root=project)
     key = engine.cache_key(req, project)
@@ -85,6 +102,14 @@ def run_agmat(project, req):
     path = project / "request.json"
     path.write_text(json.dumps(req))
     return subprocess.run([str(project / "build/engine/agmat"), "solve", str(path)], cwd=project, capture_output=True, text=True)
+
+
+def test_the_engine_refuses_a_step_on_an_unknown_solver(project):
+    req = engine.library_request("INV_X1", root=project)
+    req["solver"]["optimise"] = "lp"
+    done = run_agmat(project, req)
+    assert done.returncode == 1
+    assert "unknown solver 'lp' for the optimise step" in done.stderr
 
 
 def test_an_unsatisfiable_solve_exits_non_zero_naming_the_cell(project):

@@ -1,6 +1,7 @@
 #include "families.hpp"
 
 #include <algorithm>
+#include <stdexcept>
 
 namespace agmat {
 
@@ -61,6 +62,27 @@ z3::params solver_params(z3::context& ctx, unsigned seed) {
     p.set("random_seed", seed);
     p.set("relevancy", 0u);
     return p;
+}
+
+const char* backend_name(Backend backend) { return backend == Backend::Smt ? "smt" : "sat"; }
+
+Backend backend_from_name(const std::string& name, const std::string& step) {
+    if (name == "smt") return Backend::Smt;
+    if (name == "sat") return Backend::Sat;
+    throw std::runtime_error("unknown solver '" + name + "' for the " + step + " step: a step runs on smt or sat");
+}
+
+z3::solver new_solver(z3::context& ctx, Backend backend, unsigned seed) {
+    if (backend == Backend::Smt) {
+        z3::solver s(ctx);
+        s.set(solver_params(ctx, seed));
+        return s;
+    }
+    z3::solver s(ctx, "QF_FD");
+    z3::params p(ctx);
+    p.set("random_seed", seed);
+    s.set(p);
+    return s;
 }
 
 z3::check_result check(z3::solver& solver, const z3::expr_vector& assumptions, Budget& budget, std::uint64_t cap) {

@@ -39,6 +39,13 @@ struct Budget {
 // engine tests spent about the same rlimit in 30 s instead of 50 s.
 z3::params solver_params(z3::context& ctx, unsigned seed);
 
+// z3's SMT core, or its SAT core (logic QF_FD), which keeps assumptions, unsat cores and the rlimit.
+// The SAT core has no relevancy to turn off and counts its own resource units.
+enum class Backend { Smt, Sat };
+const char* backend_name(Backend backend);
+Backend backend_from_name(const std::string& name, const std::string& step);
+z3::solver new_solver(z3::context& ctx, Backend backend, unsigned seed);
+
 // One check that spends at most what is left of the budget, and at most `cap` where cap is not 0.
 // Nothing left is unknown without a check, because an rlimit of 0 means no limit to z3.
 z3::check_result check(z3::solver& solver, const z3::expr_vector& assumptions, Budget& budget, std::uint64_t cap = 0);

@@ -206,12 +206,12 @@ Router::Nets Router::reach(const Partial& part, const std::map<int, std::vector<
 
 Router::Nets Router::pruned(const Partial& part) const { return pruning_ ? reach(part, terminals(part)) : allowed_; }
 
-void Router::build() {
+void Router::build(Backend backend) {
     const auto& el = graph_.elements;
     const auto& names = placement_.nets();
     int count = static_cast<int>(el.size());
-    solver_ = std::make_unique<z3::solver>(ctx_);
-    solver_->set(solver_params(ctx_, seed_));
+    solver_ = std::make_unique<z3::solver>(new_solver(ctx_, backend, seed_));
+    backend_ = backend;
     paths_.clear();
     prunings_.clear();
     for (const auto& r : placement_.rules()) solver_->add(r);
@@ -629,7 +629,7 @@ z3::check_result Router::solve(const std::vector<z3::expr>& held, Budget& budget
 Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3::expr>& nogood) {
     nogood.reset();
     model_.reset();
-    if (!solver_) build();
+    if (!solver_ || backend_ != route_backend_) build(route_backend_);
     add_paths(held);
     Nets reach = pruned(partial(held, held.literals));
     z3::expr pruned_for_held = pruning(reach);
@@ -700,6 +700,10 @@ Router::Outcome Router::route(const Held& held, Budget& budget, std::optional<z3
 
 Optimised Router::optimise(const Held& held, Budget& budget) {
     if (!model_) throw std::logic_error("optimise before a routed answer");
+    if (optimise_backend_ != backend_) {
+        build(optimise_backend_);
+        add_paths(held);
+    }
     const auto& el = graph_.elements;
     struct Terms {
         std::string name;

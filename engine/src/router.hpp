@@ -55,6 +55,11 @@ public:
     const RouteStats& stats() const { return stats_; }
     const RoutingGraph& graph() const { return graph_; }
 
+    // The z3 core of the route and optimise steps, set before the first route
+    void set_backends(Backend route, Backend optimise) {
+        route_backend_ = route;
+        optimise_backend_ = optimise;
+    }
     // For tests only: every element keeps each net that its kind allows, whatever the placement.
     void set_pruning(bool on) { pruning_ = on; }
 
@@ -72,6 +77,7 @@ private:
     const Placement& placement_;
     unsigned seed_ = 0;
     std::uint64_t shrink_rlimit_ = 0;
+    Backend route_backend_ = Backend::Smt, optimise_backend_ = Backend::Smt;
     bool pruning_ = true;
     std::int64_t m1_area_ = 0;
 
@@ -81,6 +87,7 @@ private:
     Nets allowed_;
 
     std::unique_ptr<z3::solver> solver_;
+    Backend backend_ = Backend::Smt;
     std::vector<std::map<int, z3::expr>> uses_;  // [element][net]
     std::vector<z3::expr> used_;
     std::map<Nets, z3::expr> prunings_;
@@ -101,7 +108,7 @@ private:
     Nets reach(const Partial& part, const std::map<int, std::vector<int>>& terminals) const;
     Nets pruned(const Partial& part) const;
 
-    void build();
+    void build(Backend backend);
     // A literal that closes every net outside `nets`, one per pruning
     z3::expr pruning(const Nets& nets);
     std::optional<z3::expr> link_on(int link, int n, int from) const;

@@ -4,6 +4,7 @@
 
 #include <chrono>
 #include <cmath>
+#include <map>
 #include <memory>
 #include <set>
 
@@ -36,11 +37,10 @@ class WidthSearch {
 public:
     WidthSearch(const Inputs& in, const Request& request, const Bound& bound, const std::vector<GuideOrder>& orders, int sites, int slots,
                 int usable, bool route)
-        : families_(ctx_), master_(ctx_) {
+        : families_(ctx_), master_(new_solver(ctx_, request.place, request.seed)) {
         record.sites = sites;
         record.slots = usable;
         placement_ = std::make_unique<Placement>(ctx_, families_, in.cell, in.tmpl, slots, usable);
-        master_.set(solver_params(ctx_, request.seed));
         for (const auto& r : placement_->rules()) master_.add(r);
         if (request.counting)
             for (const auto& r : placement_->counting(bound)) master_.add(r);
@@ -70,6 +70,7 @@ public:
             }
             router_ = std::make_unique<Router>(ctx_, families_, in.cell, in.rules, std::move(graph), *placement_, request.seed,
                                                request.shrink_rlimit);
+            router_->set_backends(request.route, request.optimise);
         }
     }
 
@@ -214,6 +215,16 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
         r.max_sites = j.value("max_sites", 0);
         r.spacer = j.value("spacer", false);
         r.groups = j.value("groups", std::vector<std::vector<std::string>>{});
+        if (j.contains("solver")) {
+            if (!j.at("solver").is_object()) throw std::runtime_error("solver must name a core for each of place, route and optimise");
+            std::map<std::string, Backend*> steps = {{"place", &r.place}, {"route", &r.route}, {"optimise", &r.optimise}};
+            for (const auto& item : j.at("solver").items()) {
+                auto it = steps.find(item.key());
+                if (it == steps.end())
+                    throw std::runtime_error("unknown step '" + item.key() + "' in solver: the steps are place, route and optimise");
+                *it->second = backend_from_name(item.value().get<std::string>(), item.key());
+            }
+        }
     } catch (const nlohmann::json::exception& e) {
         throw std::runtime_error(origin + ": " + e.what());
     } catch (const std::runtime_error& e) {
@@ -380,6 +391,7 @@ nlohmann::json solve(const Request& request) {
                       {"rlimit", optimise_budget.spent}, {"seconds", std::round(optimise_seconds * 1000) / 1000}}},
         {"spent", {{"place", kept->record.place_rlimit}, {"route", kept->record.route_rlimit}, {"proof", proof}, {"optimise", optimise_budget.spent}}},
         {"limits", {{"width", request.rlimit}, {"shrink", request.shrink_rlimit}, {"optimise", request.optimise_rlimit}}},
+        {"solver", {{"place", backend_name(request.place)}, {"route", backend_name(request.route)}, {"optimise", backend_name(request.optimise)}}},
         {"rows", rows},
         {"seed", request.seed},
     };

@@ -31,6 +31,7 @@ struct Request {
     Space space = Space::Free;
     std::uint64_t rlimit = 0, shrink_rlimit = 0, optimise_rlimit = 0;
     unsigned seed = 0;
+    Backend place = Backend::Smt, route = Backend::Smt, optimise = Backend::Smt;
     int max_sites = 0;  // widest width tried; 0 lets the engine take the bound plus a margin
     bool spacer = false;
     // Devices grouped by function, whose Euler-path orders the master tries first

@@ -107,6 +107,31 @@ TEST_CASE("an unknown placement space is refused") {
     CHECK_THROWS_WITH_AS(Request::from_json(j, "inv.json"), doctest::Contains("space"), std::runtime_error);
 }
 
+TEST_CASE("a step on an unknown z3 core, or an unknown step, is refused") {
+    auto j = nlohmann::json::parse(read_text("tests/cases/engine/inv.json"));
+    j["solver"] = {{"place", "smt"}, {"route", "maxsat"}};
+    CHECK_THROWS_WITH_AS(Request::from_json(j, "inv.json"), doctest::Contains("unknown solver 'maxsat' for the route step"), std::runtime_error);
+    j["solver"] = {{"placement", "sat"}};
+    CHECK_THROWS_WITH_AS(Request::from_json(j, "inv.json"), doctest::Contains("unknown step 'placement' in solver"), std::runtime_error);
+    j["solver"] = "sat";
+    CHECK_THROWS_WITH_AS(Request::from_json(j, "inv.json"), doctest::Contains("solver must name a core"), std::runtime_error);
+}
+
+// The SAT core keeps assumptions, unsat cores and the rlimit, so every step can run on it.
+TEST_CASE("INV_X1 is four sites wide with every step on the SAT core") {
+    auto j = nlohmann::json::parse(read_text("tests/cases/engine/inv.json"));
+    j["solver"] = {{"place", "sat"}, {"route", "sat"}, {"optimise", "sat"}};
+    Request r = Request::from_json(j, "inv.json");
+    CHECK(r.place == Backend::Sat);
+    CHECK(r.route == Backend::Sat);
+    CHECK(r.optimise == Backend::Sat);
+    nlohmann::json summary = solve(r)["summary"];
+    CHECK(summary["sites"] == 4);
+    CHECK(summary["proved_minimal"] == true);
+    CHECK(summary["solver"] == nlohmann::json{{"place", "sat"}, {"route", "sat"}, {"optimise", "sat"}});
+    CHECK(summary["optimise"]["objectives"][2]["least"] == true);
+}
+
 TEST_CASE("a netlist whose subckt is another cell is refused") {
     Request r = inverter_request();
     r.cell = "NAND2_X1";
