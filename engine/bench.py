@@ -1,8 +1,9 @@
-"""python3 engine/bench.py CELL ...
+"""python3 engine/bench.py [STEP=CORE ...] CELL ...
 
 Solves each cell afresh (no cache) on one core and prints its lower bound, its width and how the
 width was proved, the rlimit of each step, the placements tried and refuted, and the time. A
-benchmark to hold the engine to, not a timed test.
+benchmark to hold the engine to, not a timed test. STEP=CORE runs a step (place, route or optimise)
+on z3's smt or sat core in place of the one in engine/engine.toml.
 """
 
 import json
@@ -17,8 +18,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pcell"))
 import request as engine  # noqa: E402
 
 
-def solve(cell):
+def solve(cell, solvers):
     req = engine.library_request(cell)
+    req["solver"].update(solvers)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "request.json"
         path.write_text(json.dumps(req))
@@ -40,15 +42,19 @@ def proof_status(summary):
     return "proved (" + ", ".join(settled) + " below)"
 
 
-def main(cells):
+def main(args):
+    solvers = dict(a.split("=", 1) for a in args if "=" in a)
+    cells = [a for a in args if "=" not in a]
     if not cells:
         print(__doc__.strip(), file=sys.stderr)
         return 2
+    if solvers:
+        print("solver: " + ", ".join(f"{step} {core}" for step, core in solvers.items()))
     failed = False
     print(f"{'cell':10} {'space':7} {'bound':>5} {'width':>5}  {'place':>10} {'route':>11} {'proof':>10} {'optimise':>11} "
           f"{'tried':>5} {'refuted':>7} {'seconds':>8}  proof")
     for cell in cells:
-        summary, error, seconds = solve(cell)
+        summary, error, seconds = solve(cell, solvers)
         if summary is None:
             print(f"{cell:10} failed after {seconds:.2f} s: {error}")
             failed = True
