@@ -1,10 +1,11 @@
-"""python3 engine/bench.py CELL ... [NAME=NETLIST@STAGES ...]
+"""python3 engine/bench.py [STEP=CORE ...] CELL ... [NAME=NETLIST@STAGES ...]
 
 Solves each cell afresh (no cache) on one core and prints its lower bound, its width and how the
 width was proved, the rlimit of each step, the placements tried and refuted, and the time. A
-benchmark to hold the engine to, not a timed test. NAME=NETLIST@STAGES solves a netlist in stages
-at the library's base sizing and stack factor 1.2, with stages as "MN1 MP1;MN2 MP2", and prints the
-rlimit of each stage and of the top level.
+benchmark to hold the engine to, not a timed test. STEP=CORE runs a step (place, route or optimise)
+on z3's smt or sat core in place of the one in engine/engine.toml. NAME=NETLIST@STAGES solves a
+netlist in stages at the library's base sizing and stack factor 1.2, with stages as
+"MN1 MP1;MN2 MP2", and prints the rlimit of each stage and of the top level.
 """
 
 import json
@@ -29,8 +30,9 @@ def request_for(cell):
     return engine.request(engine.ROOT / netlist, name, stack=1.2, stages=[stage.split() for stage in stages.split(";")])
 
 
-def solve(cell):
+def solve(cell, solvers):
     req = request_for(cell)
+    req["solver"].update(solvers)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "request.json"
         path.write_text(json.dumps(req))
@@ -52,15 +54,20 @@ def proof_status(summary):
     return "proved (" + ", ".join(settled) + " below)"
 
 
-def main(cells):
+def main(args):
+    steps = [a for a in args if a.split("=", 1)[0] in engine.STEPS]
+    solvers = dict(a.split("=", 1) for a in steps)
+    cells = [a for a in args if a not in steps]
     if not cells:
         print(__doc__.strip(), file=sys.stderr)
         return 2
+    if solvers:
+        print("solver: " + ", ".join(f"{step} {core}" for step, core in solvers.items()))
     failed = False
     print(f"{'cell':10} {'space':7} {'bound':>5} {'width':>5}  {'place':>10} {'route':>11} {'proof':>10} {'optimise':>11} "
           f"{'tried':>5} {'refuted':>7} {'seconds':>8}  proof")
     for cell in cells:
-        summary, error, seconds = solve(cell)
+        summary, error, seconds = solve(cell, solvers)
         cell = cell.split("=")[0]
         if summary is None:
             print(f"{cell:10} failed after {seconds:.2f} s: {error}")
@@ -78,6 +85,9 @@ def main(cells):
             if width["sites"] != summary["sites"] and "place_rlimit" in width:
                 print(f"{'':10} {'':7} {'':>5} {width['sites']:>5}  {width['place_rlimit']:>10} {width['route_rlimit']:>11} "
                       f"{'':>10} {'':>11} {width['placements']:>5} {width['refuted']:>7} {width['seconds']:>8.2f}  {width['outcome']}")
+        proof = sum(w.get("seconds", 0) for w in summary["widths"] if w["sites"] < summary["sites"])
+        print(f"{'':10} seconds: place {found['place_seconds']:.2f}, route {found['route_seconds']:.2f}, proof {proof:.2f}, "
+              f"optimise {summary['optimise']['seconds']:.2f}")
         objectives = ", ".join(f"{o['name']} {o['value']}{'' if o['least'] else ' (not proved least)'}"
                                for o in summary["optimise"]["objectives"])
         print(f"{'':10} optimise: {objectives}")

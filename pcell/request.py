@@ -23,6 +23,8 @@ def settings(root=ROOT):
 
 
 SPACES = ("free", "aligned")
+STEPS = ("place", "route", "optimise")
+BACKENDS = ("smt", "sat")
 
 
 def sizing_of(cell, sizing):
@@ -51,6 +53,17 @@ def stages_of(cell, sizing):
     if not isinstance(value, list) or not all(isinstance(g, list) and g and all(isinstance(d, str) for d in g) for g in value):
         raise EngineError(f"cells/sizing.toml: [cell.{cell}] stages must be lists of device names")
     return value
+
+
+def solvers(engine):
+    """The z3 core of each step, from `solver` in engine/engine.toml; smt where none is given."""
+    given = engine.get("solver", {})
+    for step, core in given.items():
+        if step not in STEPS:
+            raise EngineError(f"engine/engine.toml: solver has no step '{step}', only {', '.join(STEPS)}")
+        if core not in BACKENDS:
+            raise EngineError(f"engine/engine.toml: solver {step} must be \"smt\" or \"sat\", not {core!r}")
+    return {step: given.get(step, "smt") for step in STEPS}
 
 
 def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", groups=(), root=ROOT, stages=()):
@@ -90,6 +103,7 @@ def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", gr
         "stage_rlimit": int(engine["stage_rlimit"]),
         "top_rlimit": int(engine["top_rlimit"]),
         "stage_checks": int(engine["stage_checks"]),
+        "solver": solvers(engine),
     }
 
 
@@ -148,7 +162,7 @@ def cache_key(req, root=ROOT):
     digest = hashlib.sha256()
     digest.update(run("schematic", req, root).encode())
     keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups", "stages", "stage_rlimit",
-            "top_rlimit", "stage_checks")
+            "top_rlimit", "stage_checks", "solver")
     digest.update(json.dumps({key: req[key] for key in keys}, sort_keys=True).encode())
     for part in (binary(root), root / req["rules"], root / req["template"]):
         digest.update(Path(part).read_bytes())

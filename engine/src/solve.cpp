@@ -5,6 +5,7 @@
 
 #include <chrono>
 #include <cmath>
+#include <map>
 #include <memory>
 #include <set>
 
@@ -45,11 +46,10 @@ class WidthSearch {
 public:
     WidthSearch(const SizedCell& cell, const RuleTable& rules, const Template& tmpl, const Request& request, const Bound& bound,
                 const std::vector<GuideOrder>& orders, const Frame& frame, bool route)
-        : families_(ctx_), master_(ctx_) {
+        : families_(ctx_), master_(new_solver(ctx_, request.place, request.seed)) {
         record.sites = frame.sites;
         record.slots = frame.usable;
         placement_ = std::make_unique<Placement>(ctx_, families_, cell, tmpl, frame.slots, frame.usable, frame.stage);
-        master_.set(solver_params(ctx_, request.seed));
         for (const auto& r : placement_->rules()) master_.add(r);
         if (request.counting)
             for (const auto& r : placement_->counting(bound)) master_.add(r);
@@ -79,6 +79,7 @@ public:
             }
             router_ = std::make_unique<Router>(ctx_, families_, cell, rules, std::move(graph), *placement_, request.seed,
                                                request.shrink_rlimit);
+            router_->set_backends(request.route, request.optimise);
         }
     }
 
@@ -100,8 +101,10 @@ public:
             if (ordered) assumptions.push_back(orders_[next_order_]);
             else if (guide_) assumptions.push_back(*guide_);
             record.orders_tried = static_cast<int>(std::min(next_order_ + 1, orders_.size()));
+            auto placing = std::chrono::steady_clock::now();
             z3::check_result r = check(master_, assumptions, budget);
             record.place_rlimit += budget.spent - before;
+            record.place_seconds += since(placing);
             if (r == z3::unsat && ordered) {
                 ++next_order_;
                 continue;
@@ -133,8 +136,10 @@ public:
             }
             std::optional<z3::expr> nogood;
             before = budget.spent;
+            auto routing = std::chrono::steady_clock::now();
             Router::Outcome o = router_->route(held, budget, nogood);
             record.route_rlimit += budget.spent - before;
+            record.route_seconds += since(routing);
             if (o == Router::Outcome::Routed) {
                 record.outcome = "found";
                 break;
@@ -201,7 +206,8 @@ nlohmann::json record_json(const WidthRecord& r) {
     if (r.outcome == "under the bound" && r.core.empty()) return j;
     j.update({{"slots", r.slots}, {"place_rlimit", r.place_rlimit}, {"route_rlimit", r.route_rlimit}, {"placements", r.placements},
               {"refuted", r.refuted}, {"orders_tried", r.orders_tried}, {"paths", r.paths}, {"cuts", r.cuts}, {"shrink_checks", r.shrink_checks},
-              {"seconds", std::round(r.seconds * 1000) / 1000}, {"core", r.core}});
+              {"seconds", std::round(r.seconds * 1000) / 1000}, {"place_seconds", std::round(r.place_seconds * 1000) / 1000},
+              {"route_seconds", std::round(r.route_seconds * 1000) / 1000}, {"core", r.core}});
     return j;
 }
 
@@ -540,6 +546,16 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
         r.stage_rlimit = j.value("stage_rlimit", std::uint64_t{0});
         r.top_rlimit = j.value("top_rlimit", std::uint64_t{0});
         r.stage_checks = j.value("stage_checks", 0);
+        if (j.contains("solver")) {
+            if (!j.at("solver").is_object()) throw std::runtime_error("solver must name a core for each of place, route and optimise");
+            std::map<std::string, Backend*> steps = {{"place", &r.place}, {"route", &r.route}, {"optimise", &r.optimise}};
+            for (const auto& item : j.at("solver").items()) {
+                auto it = steps.find(item.key());
+                if (it == steps.end())
+                    throw std::runtime_error("unknown step '" + item.key() + "' in solver: the steps are place, route and optimise");
+                *it->second = backend_from_name(item.value().get<std::string>(), item.key());
+            }
+        }
     } catch (const nlohmann::json::exception& e) {
         throw std::runtime_error(origin + ": " + e.what());
     } catch (const std::runtime_error& e) {
@@ -681,6 +697,7 @@ nlohmann::json solve(const Request& request) {
                       {"rlimit", optimise_budget.spent}, {"seconds", std::round(optimise_seconds * 1000) / 1000}}},
         {"spent", {{"place", kept->record.place_rlimit}, {"route", kept->record.route_rlimit}, {"proof", proof}, {"optimise", optimise_budget.spent}}},
         {"limits", {{"width", request.rlimit}, {"shrink", request.shrink_rlimit}, {"optimise", request.optimise_rlimit}}},
+        {"solver", {{"place", backend_name(request.place)}, {"route", backend_name(request.route)}, {"optimise", backend_name(request.optimise)}}},
         {"rows", rows},
         {"seed", request.seed},
     };

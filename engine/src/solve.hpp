@@ -32,6 +32,7 @@ struct Request {
     Space space = Space::Free;
     std::uint64_t rlimit = 0, shrink_rlimit = 0, optimise_rlimit = 0;
     unsigned seed = 0;
+    Backend place = Backend::Smt, route = Backend::Smt, optimise = Backend::Smt;
     int max_sites = 0;  // widest width tried; 0 lets the engine take the bound plus a margin
     bool spacer = false;
     // Devices grouped by function, whose Euler-path orders the master tries first
@@ -68,7 +69,7 @@ struct WidthRecord {
     std::uint64_t place_rlimit = 0, route_rlimit = 0;
     int placements = 0, refuted = 0, paths = 0, cuts = 0, shrink_checks = 0;
     int orders_tried = 0;  // guide orders used up or in use, the found placement's among them
-    double seconds = 0;
+    double seconds = 0, place_seconds = 0, route_seconds = 0;
     std::vector<std::string> core;  // families of a refutation
 };
 
