@@ -24,8 +24,6 @@ STAGED := BUF_STAGED AND2_STAGED CHAIN6_STAGED
 STAGES_BUF_STAGED := MN1 MP1;MN2 MP2
 STAGES_AND2_STAGED := MN1 MN2 MP1 MP2;MN3 MP3
 STAGES_CHAIN6_STAGED := MN1 MP1;MN2 MP2;MN3 MP3;MN4 MP4;MN5 MP5;MN6 MP6
-# The cap: a first stage of 8 fingers with seam terminals, measured by make bench only
-STAGES_CAP8_STAGED := MN1 MN2 MP1 MP2 MN3 MN4 MP3 MP4;MN5 MN6 MP5 MP6
 
 .PHONY: all venv engine cells schematics views test test-engine test-enumerator test-python test-kit test-staged bench signoff clean
 all: engine schematics cells
@@ -91,7 +89,7 @@ test-staged: $(STAGED:%=build/staged/%.gds)
 	@start=$$(date +%s); signoff run signoff/staged_cells.toml --only drc,lvs,lef,abutment && echo "time: staged cells $$(( $$(date +%s) - start )) s"
 
 bench: engine
-	$(PYTHON) engine/bench.py $(CELLS) $(foreach c,$(STAGED) CAP8_STAGED,"$(c)=tests/cases/staged/$(c).spice@$(STAGES_$(c))")
+	$(PYTHON) engine/bench.py $(CELLS) $(foreach c,$(STAGED),"$(c)=tests/cases/staged/$(c).spice@$(STAGES_$(c))")
 
 clean:
 	rm -rf build
