@@ -295,9 +295,11 @@ in every check and never built into the model, so one search per window
 serves every assignment. A router's nogood names the literals its core
 needed, and the pass that shrinks a nogood drops only placement literals. A
 stage refuted under an assignment therefore gives the top level a nogood over
-its window and exactly those literals. A stage that runs out of its rlimit
-leaves its assignment open: that assignment is blocked and the search goes
-on.
+its window and exactly those literals. The router's pruning counts each seam
+terminal as a terminal of every net that may cross there, whatever the
+assignment, and keeps a ring contact open to VSS, so it depends on the
+placement alone. A stage that runs out of its rlimit leaves its assignment
+open: that assignment is blocked and the search goes on.
 
 The top level is a z3 master over the stages' widths, the seam tracks, the
 ring contacts and the pins' stages. At a width in sites, the stages' slots and

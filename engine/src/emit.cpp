@@ -277,7 +277,7 @@ std::vector<std::string> tie_faults(const Drawing& d, const Template& t, const R
     std::vector<Coord> on_strip, under_vss;
     for (const auto& s : d.shapes) {
         if (s.layer != Layer::Cont || s.purpose != "drawing") continue;
-        Coord x = (s.rect.x1 + s.rect.x2) / 2, y = (s.rect.y1 + s.rect.y2) / 2;
+        Coord x = (s.rect.x1 + s.rect.x2) / 2;
         if (s.rect.y1 >= t.ring_bottom && s.rect.y2 <= t.ring_top) on_strip.push_back(x);
         if (s.rect.y1 >= -t.tap_half && s.rect.y2 <= t.tap_half) under_vss.push_back(x);
     }
