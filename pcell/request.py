@@ -41,17 +41,11 @@ def space_of(cell, sizing):
     return value
 
 
-def groups_of(cell, sizing):
-    value = sizing_of(cell, sizing).get("groups", [])
+def device_lists_of(cell, sizing, key):
+    """A cell's `groups` or `stages` in cells/sizing.toml: lists of device names, none by default."""
+    value = sizing_of(cell, sizing).get(key, [])
     if not isinstance(value, list) or not all(isinstance(g, list) and g and all(isinstance(d, str) for d in g) for g in value):
-        raise EngineError(f"cells/sizing.toml: [cell.{cell}] groups must be lists of device names")
-    return value
-
-
-def stages_of(cell, sizing):
-    value = sizing_of(cell, sizing).get("stages", [])
-    if not isinstance(value, list) or not all(isinstance(g, list) and g and all(isinstance(d, str) for d in g) for g in value):
-        raise EngineError(f"cells/sizing.toml: [cell.{cell}] stages must be lists of device names")
+        raise EngineError(f"cells/sizing.toml: [cell.{cell}] {key} must be lists of device names")
     return value
 
 
@@ -113,7 +107,8 @@ def library_parameters(cell, root=ROOT):
     given = sizing_of(cell, sizing)
     return {"netlist": str(root / "cells" / f"{cell}.spice"), "cell_name": cell, "drive": float(given["drive"]),
             "ratio": float(given["ratio"]), "stack": float(given["stack"]), "space": space_of(cell, sizing),
-            "groups": [" ".join(g) for g in groups_of(cell, sizing)], "stages": [" ".join(g) for g in stages_of(cell, sizing)]}
+            "groups": [" ".join(g) for g in device_lists_of(cell, sizing, "groups")],
+            "stages": [" ".join(g) for g in device_lists_of(cell, sizing, "stages")]}
 
 
 def parameter_request(parameters, root=ROOT):

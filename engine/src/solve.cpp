@@ -388,7 +388,7 @@ nlohmann::json staged_width_json(const StagedWidth& w) {
             {"stage_checks", w.stage_checks}, {"top_rlimit", w.rlimit}, {"open", w.open}};
 }
 
-nlohmann::json solve_staged(const Request& request, const Inputs& in) {
+nlohmann::json solve_staged(const Request& request, const Inputs& in, const Bound& flat) {
     const SizedCell& cell = in.cell;
     const Template& t = in.tmpl;
     StagedCell staged;
@@ -467,7 +467,6 @@ nlohmann::json solve_staged(const Request& request, const Inputs& in) {
     nlohmann::json rings = nlohmann::json::array();
     for (size_t s = 0; s < found->ring.size(); ++s)
         if (found->ring[s]) rings.push_back(t.slot_x(found->origin[s + 1]) / 1000.0);
-    Bound flat = lower_bound(cell, t);
     int staged_slots = top.least_slots();
     out["summary"] = {
         {"engine", "top-level master over stages, each a placement master and router"},
@@ -607,7 +606,7 @@ nlohmann::json solve(const Request& request) {
     z3::set_param("sat.random_seed", static_cast<int>(request.seed));
     z3::set_param("parallel.enable", false);
 
-    if (!request.stages.empty()) return solve_staged(request, in);
+    if (!request.stages.empty()) return solve_staged(request, in, bound);
     if (static_cast<int>(cell.transistors.size()) > stage_cap)
         throw StepError(cell.name, "stages", std::to_string(cell.transistors.size()) + " fingers after sizing, over the " + std::to_string(stage_cap) +
                                                  " that one placement may hold: a larger cell declares its stages");
