@@ -59,7 +59,7 @@ views: cells
 test: test-engine test-enumerator test-python test-kit test-staged signoff
 
 test-engine: engine
-	@start=$$(date +%s); $(MAKE) -C engine test Z3_DIR=$(Z3_DIR) && echo "time: engine tests $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) -C engine -j2 test Z3_DIR=$(Z3_DIR) && echo "time: engine tests $$(( $$(date +%s) - start )) s"
 
 # The brute-force enumerator confirms the width of each cell of six transistors or fewer.
 ENUMERATED := INV_X1 NAND2_X1 AOI21_X1 STACK3=tests/cases/engine/stack3.spice

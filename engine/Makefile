@@ -44,8 +44,15 @@ $(BUILD)/agmat-enumerate: $(BUILD)/enumerator/enumerate.o $(ENUMERATOR_OBJECTS)
 $(BUILD)/engine_tests: $(OBJECTS) $(TEST_OBJECTS)
 	$(CXX) $(CXXFLAGS) $^ $(LIBS) -o $@
 
+# The doctests run in two halves side by side, one core each, every test file in one half only;
+# each half's report is printed once both have ended, and either failing fails the target.
+HALF := *test_stage.cpp,*test_placement.cpp
+TESTS_RUN := $(BUILD:../%=%)
 test: $(BUILD)/engine_tests $(BUILD)/agmat
-	cd .. && $(BUILD:../%=%)/engine_tests
+	cd .. && { $(TESTS_RUN)/engine_tests -sf='$(HALF)' > $(TESTS_RUN)/tests/half1.txt 2>&1 & first=$$!; \
+	  $(TESTS_RUN)/engine_tests -sfe='$(HALF)' > $(TESTS_RUN)/tests/half2.txt 2>&1; second=$$?; \
+	  wait $$first; first=$$?; cat $(TESTS_RUN)/tests/half1.txt $(TESTS_RUN)/tests/half2.txt; \
+	  test $$first -eq 0 && test $$second -eq 0; }
 
 clean:
 	rm -rf $(BUILD)
