@@ -4,6 +4,7 @@
 * 1 and the slave's clocked NAND at 1, so Q is low whatever CLK does.
 * Nets: cn = !CLK, c = !cn; master mA, mb = !(mA & RESET_B); slave sA, sb = !sA; Q = !sA.
 .subckt DFFR_X1 D CLK RESET_B Q VDD VSS
+*.PININFO D:I CLK:I RESET_B:I Q:O VDD:B VSS:B
 * clock buffers
 MNC1 cn CLK VSS VSS nmos w=1
 MPC1 cn CLK VDD VDD pmos w=1

@@ -542,9 +542,16 @@ sg13g2 technology, and from a random draw of 8 single-line mutants of engine/src
        channel path from every such port to both rails, which refuses TIE (HI reaches only VDD and LO
        only VSS) and the data inputs of a transmission-gate MUX2 (no rail at all).
      - medium
-     - None in this step, because none of these cells is drawn. Their ports need directions given
-       with the topology, as the PDK's CDL gives them in ``*.PININFO``.
-     - Pending ``library:case:port_directions``.
+     - The engine reads each port's direction from the ``*.PININFO`` lines inside the ``.subckt``,
+       as the PDK's CDL gives them, and the LEF takes it (I as INPUT, O as OUTPUT, B as INOUT). Every
+       library cell declares its ports, DFFR_X1's D as I. A netlist without ``*.PININFO`` keeps the
+       directions taken from the drains and sources. The topology check of H2 does not read the
+       directions yet, so TIE and the MUX2 would still be refused.
+     - The doctests "port directions come from \*.PININFO, and a wrong or missing one is refused with
+       the line named" and "a port on a pass device's diffusion only is written INPUT where
+       \*.PININFO says so, flat and in stages, and OUTPUT without it", on
+       ``tests/cases/engine/pass_gate.spice``. TIE and the MUX2 stay pending
+       (``library:case:port_directions``).
    * - H5
      - Mutant: in the crossing rules a gate's pad was taken as fixed wherever the row holds a gate of
        its net (``gates_of[row][g] >= 1`` for ``== 1``). It survived, because no test input had two

@@ -371,6 +371,18 @@ Metal2 and half of it inside the cell. A Metal1 span of three slots holds such a
 point at every slot phase against the Metal2 columns, and a span of two at only
 two phases of four. VDD and VSS are the rails.
 
+A pin's LEF direction is the one that the topology gives in ``*.PININFO`` lines
+inside its ``.subckt``, as the PDK's CDL writes them (``*.PININFO D:I CLK:I
+RESET_B:I Q:O VDD:B VSS:B``). I is written INPUT, O OUTPUT and B INOUT, and
+several lines add up. Every library cell declares its ports this way, because
+an input can reach diffusions only, as DFFR_X1's D does at the master's
+transmission gate. A topology without ``*.PININFO`` gets OUTPUT for a signal
+port on a drain or source and INPUT for any other. The engine refuses, naming
+the netlist and line, a name that is not a port, a port given twice, a letter
+other than I, O or B, a rail that is not B, and a signal port left out where
+``*.PININFO`` is given. The sized schematic keeps the line, which SPICE and LVS
+read as a comment.
+
 ===========  ========================================================
 Layer        Content
 ===========  ========================================================

@@ -26,15 +26,17 @@ def test_every_lef_says_it_is_generated_and_has_its_site():
 
 
 def schematic_nets(path):
-    """The ports of a schematic's subcircuit and the nets on a drain or source of its devices."""
-    ports, diffusion = [], set()
+    """The ports of a schematic's subcircuit, the nets on a drain or source of its devices, and its *.PININFO directions."""
+    ports, diffusion, given = [], set(), {}
     for line in path.read_text().splitlines():
         words = line.split()
         if words and words[0] == ".subckt":
             ports = words[2:]
+        elif words and words[0].upper() == "*.PININFO":
+            given.update(word.rsplit(":", 1) for word in words[1:])
         elif words and words[0].upper().startswith("X"):
             diffusion.update((words[1], words[3]))
-    return ports, diffusion
+    return ports, diffusion, given
 
 
 def test_every_pin_direction_follows_the_schematic():
@@ -43,12 +45,14 @@ def test_every_pin_direction_follows_the_schematic():
         lefs = [path for path in sorted((ROOT / folder).glob("*.lef")) if (ROOT / "build/schematic" / f"{path.stem}.spice").is_file()]
         assert lefs, folder
         for path in lefs:
-            ports, diffusion = schematic_nets(ROOT / "build/schematic" / f"{path.stem}.spice")
+            ports, diffusion, given = schematic_nets(ROOT / "build/schematic" / f"{path.stem}.spice")
             directions = dict(re.findall(r"^  PIN (\S+)\n    DIRECTION (\S+) ;", path.read_text(), re.M))
             assert sorted(directions) == sorted(ports), f"{folder}/{path.name}"
             for port in ports:
                 if port in ("VDD", "VSS"):
                     expected = "INOUT"
+                elif port in given:
+                    expected = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}[given[port]]
                 else:
                     expected = "OUTPUT" if port in diffusion else "INPUT"
                 assert directions[port] == expected, f"{folder}/{path.name}: pin {port}"

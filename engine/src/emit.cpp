@@ -138,7 +138,10 @@ Drawing draw(const SizedCell& cell, const Template& t, const Layout& layout) {
             pin.direction = "INOUT";
             pin.use = port == "VDD" ? "POWER" : "GROUND";
         } else {
-            pin.direction = drives.count(port) ? "OUTPUT" : "INPUT";
+            // As *.PININFO gives it, else an output wherever a drain or source meets the port
+            auto given = cell.directions.find(port);
+            if (given == cell.directions.end()) pin.direction = drives.count(port) ? "OUTPUT" : "INPUT";
+            else pin.direction = given->second == 'I' ? "INPUT" : given->second == 'O' ? "OUTPUT" : "INOUT";
             pin.use = "SIGNAL";
             pin.gate_area = gate_area[port];
             pin.diff_area = diff_area[port];

@@ -201,25 +201,47 @@ void check_gate(const Topology& t) {
     }
 }
 
+// One *.PININFO line: PORT:DIRECTION for ports of the .subckt
+void read_directions(const std::vector<std::string>& w, Topology& t, int line) {
+    for (size_t i = 1; i < w.size(); ++i) {
+        auto colon = w[i].rfind(':');
+        if (colon == std::string::npos) fail(t.origin, line, "'" + w[i] + "' in *.PININFO is not PORT:DIRECTION");
+        std::string port = w[i].substr(0, colon), direction = w[i].substr(colon + 1);
+        if (std::find(t.ports.begin(), t.ports.end(), port) == t.ports.end())
+            fail(t.origin, line, "*.PININFO names " + port + ", which is not a port of " + t.name);
+        if (direction != "I" && direction != "O" && direction != "B")
+            fail(t.origin, line, "*.PININFO gives " + port + " the direction '" + direction + "', and a direction is I, O or B");
+        if ((port == "VDD" || port == "VSS") && direction != "B")
+            fail(t.origin, line, "*.PININFO gives the rail " + port + " the direction " + direction + ", and a rail is B");
+        if (!t.directions.emplace(port, direction[0]).second) fail(t.origin, line, "*.PININFO gives port " + port + " a second direction");
+    }
+}
+
 }  // namespace
 
 Topology parse_topology(const std::string& text, const std::string& origin) {
-    // Join continuation lines first, keeping the first line's number for messages.
+    // Join continuation lines first, keeping the first line's number for messages. A *.PININFO line
+    // is kept too, but SPICE reads it as a comment, so a continuation extends the statement before it.
     std::vector<std::pair<int, std::string>> lines;
     std::istringstream in(text);
     std::string raw;
-    int number_of_line = 0;
+    int number_of_line = 0, statement = -1;
     while (std::getline(in, raw)) {
         ++number_of_line;
         if (!raw.empty() && raw.back() == '\r') raw.pop_back();
         std::string trimmed = raw.substr(0, raw.find(';'));
         size_t first = trimmed.find_first_not_of(" \t");
-        if (first == std::string::npos || trimmed[first] == '*') continue;
+        if (first == std::string::npos) continue;
         trimmed = trimmed.substr(first);
+        if (trimmed[0] == '*') {
+            if (lower(words(trimmed)[0]) == "*.pininfo") lines.emplace_back(number_of_line, trimmed);
+            continue;
+        }
         if (trimmed[0] == '+') {
-            if (lines.empty()) fail(origin, number_of_line, "a continuation line with nothing to continue");
-            lines.back().second += " " + trimmed.substr(1);
+            if (statement < 0) fail(origin, number_of_line, "a continuation line with nothing to continue");
+            lines[statement].second += " " + trimmed.substr(1);
         } else {
+            statement = static_cast<int>(lines.size());
             lines.emplace_back(number_of_line, trimmed);
         }
     }
@@ -227,17 +249,24 @@ Topology parse_topology(const std::string& text, const std::string& origin) {
     Topology topology;
     topology.origin = origin;
     Format format = Format::None;
-    bool inside = false, ended = false;
+    bool inside = false, ended = false, directed = false;
+    int subckt_line = 0;
     std::set<std::string> names;
     for (const auto& [line, content] : lines) {
         auto w = words(content);
         std::string head = lower(w[0]);
+        if (head == "*.pininfo") {
+            if (inside) read_directions(w, topology, line);
+            directed |= inside;
+            continue;
+        }
         if (head == ".end" && !inside) break;
         if (head == ".subckt") {
             if (w.size() < 2) fail(origin, line, ".subckt has no name");
             if (inside || !topology.name.empty())
                 fail(origin, line, "a second .subckt (" + w[1] + "): a netlist holds exactly one cell, and this one holds " + topology.name);
             topology.name = w[1];
+            subckt_line = line;
             for (size_t i = 2; i < w.size(); ++i) {
                 if (w[i].find('=') != std::string::npos) fail(origin, line, "parameters on the .subckt line are not read");
                 topology.ports.push_back(w[i]);
@@ -263,6 +292,10 @@ Topology parse_topology(const std::string& text, const std::string& origin) {
     for (const char* rail : {"VDD", "VSS"})
         if (std::find(topology.ports.begin(), topology.ports.end(), rail) == topology.ports.end())
             throw std::runtime_error(origin + ": .subckt " + topology.name + " has no port " + rail);
+    if (directed)
+        for (const auto& port : topology.ports)
+            if (port != "VDD" && port != "VSS" && !topology.directions.count(port))
+                fail(origin, subckt_line, "port " + port + " of " + topology.name + " has no direction in *.PININFO");
     for (const auto& d : topology.devices) {
         std::string supply = d.type == Row::N ? "VSS" : "VDD";
         if (d.bulk != supply)
@@ -327,6 +360,7 @@ SizedCell size_cell(const Topology& topology, const Sizing& sizing, const Templa
     SizedCell cell;
     cell.name = topology.name;
     cell.ports = topology.ports;
+    cell.directions = topology.directions;
     cell.sizing = sizing;
 
     // A device sits in a series stack where one of its diffusions is a net that only diffusions of its own kind reach.
@@ -384,6 +418,12 @@ std::string schematic_text(const SizedCell& cell) {
     out << ".subckt " << cell.name;
     for (const auto& p : cell.ports) out << " " << p;
     out << "\n";
+    if (!cell.directions.empty()) {
+        out << "*.PININFO";
+        for (const auto& p : cell.ports)
+            if (cell.directions.count(p)) out << " " << p << ":" << cell.directions.at(p);
+        out << "\n";
+    }
     for (const auto& t : cell.transistors) {
         out << (t.name[0] == 'X' || t.name[0] == 'x' ? "" : "X") << t.name << " " << t.drain << " " << t.gate << " " << t.source << " " << cell.supply(t.type) << " "
             << (t.type == Row::N ? cell.sizing.nmos_model : cell.sizing.pmos_model) << " w=" << um(t.w)

@@ -24,12 +24,14 @@ struct Topology {
     std::string name, origin;
     std::vector<std::string> ports;
     std::vector<Device> devices;
+    std::map<std::string, char> directions;  // port: I, O or B from *.PININFO; empty where none is given
 };
 
 // A topology: one .subckt of MOS devices, either nmos and pmos with widths in units of the base
 // width, or the PDK's sg13_lv_nmos and sg13_lv_pmos with w, l, m and ng in SI units. In the PDK's
 // format the narrowest finger of each device type is one unit. A netlist from which no gate can be
-// drawn is refused with the net or row at fault.
+// drawn is refused with the net or row at fault. Port directions come from *.PININFO lines inside the
+// .subckt, as a CDL gives them (A:I Y:O VDD:B VSS:B); a netlist with none leaves them to the LEF writer.
 Topology parse_topology(const std::string& text, const std::string& origin);
 Topology read_topology(const std::string& path);
 
@@ -51,6 +53,7 @@ struct Transistor {
 struct SizedCell {
     std::string name;
     std::vector<std::string> ports;
+    std::map<std::string, char> directions;  // as the topology gives them
     std::vector<Transistor> transistors;
     Sizing sizing;
     std::set<std::string> stacked;  // devices widened by the stack factor

@@ -65,6 +65,7 @@ StagedCell split_stages(const SizedCell& cell, const std::vector<std::vector<std
         c.sizing = cell.sizing;
         c.stacked = cell.stacked;
         c.ports = {"VDD", "VSS"};
+        c.directions = cell.directions;
         StageFrame f;
         f.seam[0] = k > 0;
         f.seam[1] = k + 1 < count;

@@ -108,6 +108,31 @@ TEST_CASE("a netlist from which no gate can be drawn is refused with the net or 
     CHECK(read_topology("cells/FILL.spice").devices.empty());
 }
 
+TEST_CASE("port directions come from *.PININFO, and a wrong or missing one is refused with the line named") {
+    const std::string given = "*.PININFO D:I EN:I A:I Y:O VDD:B VSS:B";
+    auto with = [&](const std::string& lines) {
+        std::string text = read_text("tests/cases/engine/pass_gate.spice");
+        text.replace(text.find(given), given.size(), lines);
+        return parse_topology(text, "pass_gate.spice");
+    };
+
+    // Several lines add up, and the keyword is read in either case.
+    CHECK(with("*.pininfo D:I EN:I\n*.PININFO A:I Y:O VDD:B VSS:B").directions ==
+          std::map<std::string, char>{{"D", 'I'}, {"EN", 'I'}, {"A", 'I'}, {"Y", 'O'}, {"VDD", 'B'}, {"VSS", 'B'}});
+    CHECK(read_topology("tests/cases/engine/pass_gate_inferred.spice").directions.empty());
+
+    CHECK_THROWS_WITH_AS(with(given + " Z:I"), doctest::Contains("pass_gate.spice:4: *.PININFO names Z, which is not a port of PASS_GATE"),
+                         std::runtime_error);
+    CHECK_THROWS_WITH_AS(with(given + "\n*.PININFO D:O"), doctest::Contains("pass_gate.spice:5: *.PININFO gives port D a second direction"),
+                         std::runtime_error);
+    CHECK_THROWS_WITH_AS(with("*.PININFO D:X EN:I A:I Y:O VDD:B VSS:B"),
+                         doctest::Contains("pass_gate.spice:4: *.PININFO gives D the direction 'X', and a direction is I, O or B"), std::runtime_error);
+    CHECK_THROWS_WITH_AS(with("*.PININFO D:I EN:I A:I Y:O VDD:I VSS:B"),
+                         doctest::Contains("pass_gate.spice:4: *.PININFO gives the rail VDD the direction I, and a rail is B"), std::runtime_error);
+    CHECK_THROWS_WITH_AS(with("*.PININFO D:I A:I Y:O VDD:B VSS:B"),
+                         doctest::Contains("pass_gate.spice:3: port EN of PASS_GATE has no direction in *.PININFO"), std::runtime_error);
+}
+
 TEST_CASE("the sizing step applies drive, ratio and stack factor, and folds what its band can't hold") {
     RuleTable rules = RuleTable::load(rules_path);
     Template t = plain_template(rules);
@@ -142,7 +167,7 @@ TEST_CASE("the schematic is the sized netlist in the kit's device names") {
     RuleTable rules = RuleTable::load(rules_path);
     auto in = prepare(inverter_request());
     std::string text = schematic_text(in.cell);
-    CHECK(text.find(".subckt INV_X1 A Y VDD VSS") != std::string::npos);
+    CHECK(text.find(".subckt INV_X1 A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n") != std::string::npos);
     CHECK(text.find("XMN Y A VSS VSS sg13_lv_nmos w=0.740u l=0.130u") != std::string::npos);
     CHECK(text.find("XMP Y A VDD VDD sg13_lv_pmos w=1.295u l=0.130u") != std::string::npos);
 }

@@ -132,6 +132,29 @@ TEST_CASE("INV_X1 is four sites wide with every step on the SAT core") {
     CHECK(summary["optimise"]["objectives"][2]["least"] == true);
 }
 
+TEST_CASE("a port on a pass device's diffusion only is written INPUT where *.PININFO says so, flat and in stages, and OUTPUT without it") {
+    auto pin_d = [](const nlohmann::json& out, const std::string& direction) {
+        return out["lef"].get<std::string>().find("  PIN D\n    DIRECTION " + direction + " ;\n") != std::string::npos;
+    };
+    Request r = cell_request("PASS_GATE", "tests/cases/engine/pass_gate.spice");
+    r.optimise_rlimit = 1000000;
+    nlohmann::json flat = solve(r);
+    CHECK(pin_d(flat, "INPUT"));
+    CHECK(flat["schematic"].get<std::string>().find("\n*.PININFO D:I EN:I A:I Y:O VDD:B VSS:B\n") != std::string::npos);
+
+    r.stages = {{"MN2", "MP1"}, {"MN1"}};
+    r.stage_rlimit = 200000000;
+    r.top_rlimit = 50000000;
+    r.stage_checks = 400;
+    nlohmann::json staged = solve(r);
+    CHECK(staged["summary"]["space"] == "staged");
+    CHECK(pin_d(staged, "INPUT"));
+
+    Request inferred = cell_request("PASS_GATE", "tests/cases/engine/pass_gate_inferred.spice");
+    inferred.optimise_rlimit = 1000000;
+    CHECK(pin_d(solve(inferred), "OUTPUT"));
+}
+
 TEST_CASE("a netlist whose subckt is another cell is refused") {
     Request r = inverter_request();
     r.cell = "NAND2_X1";

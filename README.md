@@ -23,7 +23,7 @@ Other targets: `make schematics` writes the LVS references, `make test-kit` sign
 
 ## Drawing a cell from your own netlist
 
-`AgmatCell` draws any topology in one call, with nothing added to `cells/sizing.toml`. The netlist holds one `.subckt`, in base units as in `cells/` or in the PDK's own format (CDL or an xschem export, with `sg13_lv_nmos` and `sg13_lv_pmos` and w, l, m and ng in SI units). doc/spec.rst, section Topologies, gives both formats. In KLayout with the sg13g2 technology, after `make`:
+`AgmatCell` draws any topology in one call, with nothing added to `cells/sizing.toml`. The netlist holds one `.subckt`, in base units as in `cells/` or in the PDK's own format (CDL or an xschem export, with `sg13_lv_nmos` and `sg13_lv_pmos` and w, l, m and ng in SI units). doc/spec.rst, section Topologies, gives both formats. The LEF takes each port's direction from `*.PININFO` lines inside the `.subckt`, as a CDL gives them (`*.PININFO A:I B:I Y:O VDD:B VSS:B`), and without them calls a port on a drain or source an output. In KLayout with the sg13g2 technology, after `make`:
 
 ```python
 import sys
