@@ -30,6 +30,7 @@ class AgmatCell(pya.PCellDeclarationHelper):
         self.param("space", self.TypeString, "Placement space", default="free", choices=[["free", "free"], ["aligned", "aligned"]])
         self.param("groups", self.TypeList, "Guide groups (device names, one group each)", default=[])
         self.param("stages", self.TypeList, "Stages, left to right (device names, one stage each)", default=[])
+        self.param("metal2_across", self.TypeList, "Metal1 tracks on which Metal2 may also run across", default=[])
 
     def display_text_impl(self):
         name = self.cell_name or Path(self.netlist).stem
@@ -37,7 +38,7 @@ class AgmatCell(pya.PCellDeclarationHelper):
 
     def produce_impl(self):
         # An engine error reaches KLayout, which prints it and leaves the variant empty.
-        parameters = {name: getattr(self, name) for name in ("netlist", "cell_name", "drive", "ratio", "stack", "space", "groups", "stages")}
+        parameters = {name: getattr(self, name) for name in ("netlist", "cell_name", "drive", "ratio", "stack", "space", "groups", "stages", "metal2_across")}
         draw_result(engine.solve(engine.parameter_request(parameters)), self.cell, self.layout)
 
 

@@ -49,6 +49,14 @@ def device_lists_of(cell, sizing, key):
     return value
 
 
+def metal2_across_of(cell, sizing):
+    """A cell's `metal2_across` in cells/sizing.toml: Metal1 track numbers, none by default."""
+    value = sizing_of(cell, sizing).get("metal2_across", [])
+    if not isinstance(value, list) or not all(isinstance(k, int) and not isinstance(k, bool) for k in value):
+        raise EngineError(f"cells/sizing.toml: [cell.{cell}] metal2_across must be a list of track numbers")
+    return value
+
+
 def solvers(engine):
     """The z3 core of each step, from `solver` in engine/engine.toml; smt where none is given."""
     given = engine.get("solver", {})
@@ -60,10 +68,11 @@ def solvers(engine):
     return {step: given.get(step, "smt") for step in STEPS}
 
 
-def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", groups=(), root=ROOT, stages=()):
+def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", groups=(), root=ROOT, stages=(), metal2_across=()):
     """The request for one netlist, sized as given. An empty cell name takes the netlist's .subckt.
     A relative netlist path is taken from the current folder. Stages, where given, are lists of
-    device names, solved side by side in their order."""
+    device names, solved side by side in their order. metal2_across lists the Metal1 tracks on which
+    the cell's Metal2 may also run across the columns."""
     engine, sizing = settings(root)
     path = Path(netlist)
     if not path.is_absolute():
@@ -78,6 +87,9 @@ def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", gr
     stages = [list(g) for g in stages]
     if not all(g and all(isinstance(d, str) and d for d in g) for g in stages):
         raise EngineError(f"{netlist}: stages must be lists of device names")
+    metal2_across = list(metal2_across)
+    if not all(isinstance(k, int) and not isinstance(k, bool) for k in metal2_across):
+        raise EngineError(f"{netlist}: metal2_across must be a list of track numbers")
     return {
         "cell": cell,
         "netlist": str(path),
@@ -97,6 +109,7 @@ def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", gr
         "stage_rlimit": int(engine["stage_rlimit"]),
         "top_rlimit": int(engine["top_rlimit"]),
         "stage_checks": int(engine["stage_checks"]),
+        "metal2_across": metal2_across,
         "solver": solvers(engine),
     }
 
@@ -108,14 +121,20 @@ def library_parameters(cell, root=ROOT):
     return {"netlist": str(root / "cells" / f"{cell}.spice"), "cell_name": cell, "drive": float(given["drive"]),
             "ratio": float(given["ratio"]), "stack": float(given["stack"]), "space": space_of(cell, sizing),
             "groups": [" ".join(g) for g in device_lists_of(cell, sizing, "groups")],
-            "stages": [" ".join(g) for g in device_lists_of(cell, sizing, "stages")]}
+            "stages": [" ".join(g) for g in device_lists_of(cell, sizing, "stages")],
+            "metal2_across": metal2_across_of(cell, sizing)}
 
 
 def parameter_request(parameters, root=ROOT):
     """The request for a set of PCell parameters; a group or a stage is a string of device names."""
-    values = {"cell_name": "", "drive": 1.0, "ratio": 1.75, "stack": 1.0, "space": "free", "groups": [], "stages": [], **parameters}
+    values = {"cell_name": "", "drive": 1.0, "ratio": 1.75, "stack": 1.0, "space": "free", "groups": [], "stages": [], "metal2_across": [],
+              **parameters}
+    try:
+        tracks = [int(k) for k in values["metal2_across"]]
+    except (TypeError, ValueError):
+        raise EngineError(f"{values['netlist']}: metal2_across must be track numbers, not {values['metal2_across']!r}") from None
     return request(values["netlist"], values["cell_name"], values["drive"], values["ratio"], values["stack"], values["space"],
-                   [str(g).split() for g in values["groups"]], root, [str(g).split() for g in values["stages"]])
+                   [str(g).split() for g in values["groups"]], root, [str(g).split() for g in values["stages"]], tracks)
 
 
 def library_request(cell, root=ROOT, **changes):
@@ -157,7 +176,7 @@ def cache_key(req, root=ROOT):
     digest = hashlib.sha256()
     digest.update(run("schematic", req, root).encode())
     keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups", "stages", "stage_rlimit",
-            "top_rlimit", "stage_checks", "solver")
+            "top_rlimit", "stage_checks", "metal2_across", "solver")
     digest.update(json.dumps({key: req[key] for key in keys}, sort_keys=True).encode())
     for part in (binary(root), root / req["rules"], root / req["template"]):
         digest.update(Path(part).read_bytes())

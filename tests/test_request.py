@@ -182,3 +182,28 @@ def test_stages_that_are_no_lists_of_device_names_are_refused(project):
         engine.library_request("NAND2_X1", root=project)
     with pytest.raises(engine.EngineError, match="stages must be lists of device names"):
         engine.request(ROOT / "cells/INV_X1.spice", stages=[["MN"], []])
+
+
+def test_metal2_across_comes_from_sizing_toml_and_changes_the_cache_key(project):
+    sizing = project / "cells/sizing.toml"
+    sizing.write_text(sizing.read_text().replace('[cell.NAND2_X1]\n', '[cell.NAND2_X1]\nmetal2_across = [2, 9]\n', 1))
+    req = engine.library_request("NAND2_X1", root=project)
+    assert req["metal2_across"] == [2, 9]
+    assert engine.library_request("INV_X1", root=project)["metal2_across"] == []
+    key = engine.cache_key(req, project)
+    assert engine.cache_key({**req, "metal2_across": [2]}, project) != key
+
+
+@pytest.mark.parametrize("value", ['"2 9"', '[2.5]', '[true]'])
+def test_metal2_across_that_is_no_list_of_track_numbers_is_refused(project, value):
+    sizing = project / "cells/sizing.toml"
+    sizing.write_text(sizing.read_text().replace('[cell.NAND2_X1]\n', f'[cell.NAND2_X1]\nmetal2_across = {value}\n', 1))
+    with pytest.raises(engine.EngineError, match=r"\[cell.NAND2_X1\] metal2_across must be a list of track numbers"):
+        engine.library_request("NAND2_X1", root=project)
+
+
+@pytest.mark.parametrize("track", [0, 4, 5, 6, 12])
+def test_the_engine_refuses_metal2_across_off_the_diffusion_bands(project, track):
+    req = engine.request(ROOT / "cells/INV_X1.spice", "INV_X1", root=project, metal2_across=[track])
+    with pytest.raises(engine.EngineError, match=f"INV_X1: request: metal2_across names track {track}: Metal2 runs across only on a track inside a diffusion band"):
+        engine.run("schematic", req, project)

@@ -43,6 +43,9 @@ Placement::Placement(z3::context& ctx, Families& families, const SizedCell& cell
                 tracks.push_back(l);
             }
             require("seam", at_most_one(ctx_, tracks));
+            auto any = any_track_.find(side);
+            if (any == any_track_.end()) any = any_track_.emplace(side, ctx_.bool_const(("any track " + at).c_str())).first;
+            require("seam", z3::implies(any->second, any_of(ctx_, tracks)));
         }
         ring_.emplace(side, ctx_.bool_const(("ring contact " + at).c_str()));
     }
@@ -69,7 +72,15 @@ std::optional<z3::expr> Placement::pin_here(const std::string& port) const {
 
 std::vector<z3::expr> Placement::assume(const StageChoice& choice) const {
     std::vector<z3::expr> out;
+    for (int side = 0; side < 2; ++side) {
+        if (!choice.open[side]) continue;
+        auto it = any_track_.find(side);
+        if (it != any_track_.end()) out.push_back(it->second);
+    }
+    if (choice.open_rings && (choice.ring[0] || choice.ring[1])) throw std::logic_error("a ring contact named where rings are open");
+    if (choice.open_pins && !choice.pins.empty()) throw std::logic_error("pins named where they are open");
     for (const auto& c : choice.crossings) {
+        if (choice.open[c.side]) throw std::logic_error("a crossing named at an open side");
         auto l = crossing(c.side, c.track, c.net);
         if (!l) throw std::logic_error("a seam assignment names a crossing that the stage's frame lacks");
         out.push_back(*l);
@@ -81,6 +92,7 @@ std::vector<z3::expr> Placement::assume(const StageChoice& choice) const {
             if (choice.ring[side]) throw std::logic_error("a ring contact at a side with no seam");
             continue;
         }
+        if (choice.open_rings) continue;
         out.push_back(choice.ring[side] ? *l : !*l);
     }
     for (const auto& p : choice.pins) {

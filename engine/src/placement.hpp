@@ -43,6 +43,13 @@ struct StageChoice {
     std::vector<SeamCrossing> crossings;
     bool ring[2] = {false, false};
     std::vector<std::string> pins;
+    // Parts left open for the stage to choose, so the choice names none of them: at an open side,
+    // the track of each net that crosses there; open rings, the ring contact at each seam; open pins,
+    // whether each shared pin lands here. An open part admits each of its values, so a refutation
+    // holds for all of them.
+    bool open[2] = {false, false};
+    bool open_rings = false;
+    bool open_pins = false;
 };
 
 // What the router holds of a master answer: the gate slot and the flip of every device, and for a
@@ -109,6 +116,7 @@ private:
     StageFrame frame_;
     std::map<SeamCrossing, z3::expr> crossing_;
     std::map<int, z3::expr> ring_;
+    std::map<int, z3::expr> any_track_;  // per side: every net that crosses there takes some track
     std::map<std::string, z3::expr> pin_here_;
     std::vector<std::string> nets_;
     std::map<std::string, int> net_index_;

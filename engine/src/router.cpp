@@ -472,17 +472,33 @@ void Router::add_paths(const Held& held) {
         if (it == seam_.end()) throw std::logic_error("a crossing on a track with no seam element");
         terminals[placement_.net(c.net)].push_back(it->second);
     }
+    // At an open side, each crossing net with a terminal here, on the placement or at the other
+    // seam, reaches whichever track it takes. A net with none, which passes between two open sides,
+    // is left free: that admits every assignment, so it serves a refutation, never a layout.
+    std::map<int, std::vector<int>> any_seam;
+    for (int side = 0; side < 2; ++side)
+        if (held.choice.open[side])
+            for (const auto& net : placement_.frame().crossing[side]) {
+                int n = placement_.net(net);
+                if (!terminals.count(n)) continue;
+                for (int track : placement_.frame().tracks) {
+                    auto it = seam_.find({side, track});
+                    if (it != seam_.end()) any_seam[n].push_back(it->second);
+                }
+            }
     for (auto& [n, list] : terminals) {
         std::vector<int> unique;
         for (int t : list)
             if (std::find(unique.begin(), unique.end(), t) == unique.end()) unique.push_back(t);
         int anchor = unique.front();
         for (size_t i = 1; i < unique.size(); ++i) add_path(n, anchor, unique[i]);
+        for (int seam : any_seam[n]) add_path(n, anchor, seam);
         const std::string& name = placement_.nets()[n];
         if (!cell_.is_port(name) || name == "VDD" || name == "VSS") continue;
         auto here = placement_.pin_here(name);
         if (!here) add_path(n, anchor, -1);
-        else if (std::find(held.choice.pins.begin(), held.choice.pins.end(), name) != held.choice.pins.end()) add_path(n, anchor, -1, *here);
+        else if (held.choice.open_pins || std::find(held.choice.pins.begin(), held.choice.pins.end(), name) != held.choice.pins.end())
+            add_path(n, anchor, -1, *here);
     }
 }
 
@@ -756,7 +772,7 @@ Optimised Router::optimise(const Held& held, Budget& budget) {
     for (size_t e = 0; e < el.size(); ++e) {
         Kind k = el[e].kind;
         if (k == Kind::Rail || k == Kind::GateStub || k == Kind::DiffContact) continue;
-        if (k == Kind::M2Node || k == Kind::M2Along || k == Kind::Via) {
+        if (k == Kind::M2Node || k == Kind::M2Along || k == Kind::M2Across || k == Kind::Via) {
             metal2.used.push_back(used_[e]);
             metal2.weights.push_back(1);
         }
@@ -818,6 +834,11 @@ Optimised Router::optimise(const Held& held, Budget& budget) {
     }
     std::sort(out.core.begin(), out.core.end());
     return out;
+}
+
+bool Router::holds(const z3::expr& e) const {
+    if (!model_) throw std::logic_error("no routed answer to read");
+    return model_->eval(e, true).is_true();
 }
 
 Layout Router::layout() const {

@@ -52,6 +52,8 @@ public:
     // Metal2, then vias, then wire length, each made least in turn with the placement held.
     Optimised optimise(const Held& held, Budget& budget);
     Layout layout() const;
+    // Whether an expression holds in the last routed answer
+    bool holds(const z3::expr& e) const;
     const RouteStats& stats() const { return stats_; }
     const RoutingGraph& graph() const { return graph_; }
 

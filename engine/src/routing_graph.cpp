@@ -12,6 +12,7 @@ bool is_vertex(Kind kind) {
     case Kind::M1Across:
     case Kind::M1Along:
     case Kind::M2Along:
+    case Kind::M2Across:
     case Kind::PolyBridge:
     case Kind::GateContact:
     case Kind::RingContact: return false;
@@ -94,7 +95,7 @@ std::vector<TrackCrossing> line_crossings(const RoutingGraph& graph, const Templ
     const auto& el = graph.elements;
     Coord line = (tmpl.slot_x(graph.origin + s) + tmpl.slot_x(graph.origin + s + 1)) / 2;
     auto left = [&](int v) { return centre_x(el[v]) < line; };
-    std::map<std::pair<int, bool>, TrackCrossing> tracks;  // (track, poly)
+    std::map<std::tuple<int, bool, bool>, TrackCrossing> tracks;  // (track, poly, metal2)
     std::vector<TrackCrossing> out;
     for (const auto& link : graph.links) {
         if (el[link.a].kind == Kind::Rail || el[link.b].kind == Kind::Rail || left(link.a) == left(link.b)) continue;
@@ -102,14 +103,16 @@ std::vector<TrackCrossing> line_crossings(const RoutingGraph& graph, const Templ
         if (link.element >= 0) elements.push_back(link.element);
         int track = el[link.a].track;
         bool poly = link.element >= 0 && el[link.element].kind == Kind::PolyBridge;
+        bool metal2 = link.element >= 0 && el[link.element].kind == Kind::M2Across;
         if (track < 0 || track != el[link.b].track) {
             out.push_back({s, -1, poly, {elements}, true});  // a link's own elements carry one net
             continue;
         }
-        TrackCrossing& t = tracks[{track, poly}];
+        TrackCrossing& t = tracks[{track, poly, metal2}];
         t.line = s;
         t.track = track;
         t.poly = poly;
+        t.metal2 = metal2;
         t.links.push_back(elements);
     }
     for (auto& [key, t] : tracks) {
@@ -307,6 +310,14 @@ struct Builder {
                     add({Kind::M2Along, Row::N, -1, -1, k, k + 1, j, 0,
                          {{Layer::Metal2, {x - t.m2_half, y - t.m2_half, x + t.m2_half, t.track_y(k + 1) + t.m2_half}, true}},
                          "", static_cast<int>(t.track_pitch / 5)});
+                bool across = std::find(t.metal2_across.begin(), t.metal2_across.end(), k) != t.metal2_across.end();
+                if (across && t.metal2_x(j + 1) < grid.right) {
+                    Element wire{Kind::M2Across, Row::N, -1, -1, k, -1, j, 0,
+                                 {{Layer::Metal2, {x - t.m2_half, y - t.m2_half, t.metal2_x(j + 1) + t.m2_half, y + t.m2_half}, true}},
+                                 "", static_cast<int>(t.site_width / 5)};
+                    wire.column2 = j + 1;
+                    add(wire);
+                }
             }
         }
 
@@ -356,6 +367,7 @@ struct Builder {
             case Kind::M1Across: ok = link(node1(x.slot, x.track), node1(x.slot2, x.track), e); break;
             case Kind::M1Along: ok = link(node1(x.slot, x.track), node1(x.slot, x.track2), e); break;
             case Kind::M2Along: ok = link(find(m2, x.column, x.track), find(m2, x.column, x.track2), e); break;
+            case Kind::M2Across: ok = link(find(m2, x.column, x.track), find(m2, x.column2, x.track), e); break;
             case Kind::PolyBridge: ok = link(find(stub, row, x.slot), find(stub, row, x.slot2), e); break;
             case Kind::GateContact: ok = link(find(stub, row, x.slot), node1(x.slot, x.track), e); break;
             case Kind::Via: ok = link(e, find(m2, x.column, x.track), -1); [[fallthrough]];

@@ -31,6 +31,7 @@ enum class Kind {
     Via,          // Via1 with its Metal1 and Metal2 pads
     M2Node,
     M2Along,
+    M2Across,     // Metal2 between two columns on a track of metal2_across
     Seam,         // a stage's Metal1 track at a seam slot: the terminal of the net that crosses there
     RingContact,  // a contact on the ring's top strip at a seam slot, with its Metal1, tied to VSS
 };
@@ -43,6 +44,7 @@ struct Element {
     std::vector<Shape> shapes;
     std::string fixed_net;  // rails only
     int cost = 0;           // wire length in units of 10 nm
+    int column2 = -1;       // the second column of a Metal2 wire across columns
 };
 
 // Two elements that may not both be drawn as they would be.
@@ -126,6 +128,7 @@ struct TrackCrossing {
     bool poly = false;
     std::vector<std::vector<int>> links;
     bool exclusive = false;
+    bool metal2 = false;  // Metal2 across the columns, a track of its own beside the Metal1 on that track
 };
 std::vector<TrackCrossing> line_crossings(const RoutingGraph& graph, const Template& tmpl, int s, const std::vector<std::set<int>>& collide);
 // Every element of `a` against every element of `b`: some pair is one element or collides.

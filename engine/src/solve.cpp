@@ -160,6 +160,39 @@ public:
     }
 
     Router& router() { return *router_; }
+    const Placement& placement() const { return *placement_; }
+
+    // The assignment that the last layout found took at the open parts of `choice`
+    StageChoice taken(const StageChoice& choice) const {
+        StageChoice out = choice;
+        const StageFrame& f = placement_->frame();
+        for (int side = 0; side < 2; ++side) {
+            if (!choice.open[side]) continue;
+            out.open[side] = false;
+            out.crossings.erase(std::remove_if(out.crossings.begin(), out.crossings.end(), [&](const SeamCrossing& c) { return c.side == side; }),
+                                out.crossings.end());
+            for (const auto& n : f.crossing[side])
+                for (int track : f.tracks) {
+                    auto l = placement_->crossing(side, track, n);
+                    if (l && router_->holds(*l)) out.crossings.push_back({side, track, n});
+                }
+        }
+        if (choice.open_rings) {
+            out.open_rings = false;
+            for (int side = 0; side < 2; ++side) {
+                auto ring = placement_->ring(side);
+                out.ring[side] = ring && router_->holds(*ring);
+            }
+        }
+        if (choice.open_pins) {
+            out.open_pins = false;
+            for (const auto& p : f.optional_pins) {
+                auto l = placement_->pin_here(p);
+                if (l && router_->holds(*l)) out.pins.push_back(p);
+            }
+        }
+        return out;
+    }
 
     WidthRecord record;
     Held held;
@@ -308,6 +341,20 @@ public:
             v.outcome = StageVerdict::Found;
             found_.erase({key, choice_key(choice)});
             found_.emplace(std::make_pair(key, choice_key(choice)), search.held);
+            if (choice.open[0] || choice.open[1] || choice.open_rings || choice.open_pins) {
+                StageChoice taken = search.taken(choice);
+                // Between two open sides a net that only passes through is left unrouted, so where the
+                // stage has such a net that is no layout under what it took.
+                v.layout = !(choice.open[0] && choice.open[1]) || !passes_through(key.stage);
+                if (v.layout) {
+                    Held held = search.held;
+                    held.choice = taken;
+                    held.choices = search.placement().assume(taken);
+                    found_.erase({key, choice_key(taken)});
+                    found_.emplace(std::make_pair(key, choice_key(taken)), held);
+                }
+                v.taken = taken;
+            }
         } else if (r.outcome == "refuted") {
             v.outcome = StageVerdict::Refuted;
             v.core = search.atoms;
@@ -316,6 +363,34 @@ public:
             v.outcome = StageVerdict::Exhausted;
         }
         return v;
+    }
+
+    std::optional<StageVerdict> under_any(const StageKey& key) override {
+        StageChoice any;
+        any.open[0] = any.open[1] = any.open_rings = any.open_pins = true;
+        StageVerdict v = check(key, any);
+        if (v.outcome == StageVerdict::Refuted) v.core.clear();
+        v.taken.reset();
+        v.layout = false;
+        return v;
+    }
+
+    std::optional<StageVerdict> open_right(const StageKey& key, const StageChoice& choice) override {
+        StageChoice left;
+        for (const auto& c : choice.crossings)
+            if (c.side == 0) left.crossings.push_back(c);
+        left.ring[0] = choice.ring[0];
+        left.ring[1] = choice.ring[1];
+        left.open[1] = left.open_pins = true;
+        return check(key, left);
+    }
+
+    std::optional<StageVerdict> open_both(const StageKey& key, const StageChoice& choice) override {
+        StageChoice rings;
+        rings.ring[0] = choice.ring[0];
+        rings.ring[1] = choice.ring[1];
+        rings.open[0] = rings.open[1] = rings.open_pins = true;
+        return check(key, rings);
     }
 
     // The stage's layout under its choice, routed again with its placement held and optimised, its
@@ -349,6 +424,16 @@ public:
             for (auto& c : local.rows[row])
                 if (c.transistor >= 0) c.transistor = staged_.members[key.stage][c.transistor];
         return local;
+    }
+
+    // Whether a net crosses both seams of a stage with no terminal on its devices
+    bool passes_through(int stage) const {
+        const StageFrame& f = staged_.frames[stage];
+        std::set<std::string> on;
+        for (const auto& t : staged_.cells[stage].transistors) on.insert({t.gate, t.drain, t.source});
+        for (const auto& n : f.crossing[0])
+            if (!on.count(n) && std::find(f.crossing[1].begin(), f.crossing[1].end(), n) != f.crossing[1].end()) return true;
+        return false;
     }
 
     std::uint64_t spent(int stage) const { return spent_[stage]; }
@@ -545,6 +630,7 @@ Request Request::from_json(const nlohmann::json& j, const std::string& origin) {
         r.stage_rlimit = j.value("stage_rlimit", std::uint64_t{0});
         r.top_rlimit = j.value("top_rlimit", std::uint64_t{0});
         r.stage_checks = j.value("stage_checks", 0);
+        r.metal2_across = j.value("metal2_across", std::vector<int>{});
         if (j.contains("solver")) {
             if (!j.at("solver").is_object()) throw std::runtime_error("solver must name a core for each of place, route and optimise");
             std::map<std::string, Backend*> steps = {{"place", &r.place}, {"route", &r.route}, {"optimise", &r.optimise}};
@@ -573,6 +659,11 @@ Inputs prepare(const Request& request) {
         throw StepError(request.cell, "rules", "the request is for kit '" + request.kit + "', and the rule table " + request.rules +
                                                    " is for '" + rules.kit() + "'");
     Template tmpl = Template::load(request.tmpl, rules, request.sizing.length);
+    for (int k : request.metal2_across)
+        if (k <= 0 || k >= tmpl.tracks || k == tmpl.nmos_gate_track || k == tmpl.ring_track || k == tmpl.pmos_gate_track)
+            throw StepError(request.cell, "request", "metal2_across names track " + std::to_string(k) +
+                                                         ": Metal2 runs across only on a track inside a diffusion band");
+    tmpl.metal2_across = request.metal2_across;
     Topology topology = read_topology(request.netlist);
     if (!request.cell.empty() && topology.name != request.cell)
         throw StepError(request.cell, "netlist", request.netlist + " holds .subckt " + topology.name + ", not " + request.cell);

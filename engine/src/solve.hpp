@@ -43,6 +43,8 @@ struct Request {
     std::vector<std::vector<std::string>> stages;
     std::uint64_t stage_rlimit = 0, top_rlimit = 0;
     int stage_checks = 0;
+    // Metal1 tracks on which the cell's Metal2 may also run across the columns, over the diffusions
+    std::vector<int> metal2_across;
 
     // For tests of the bound only: the master without its counting constraints, and a first width
     // below the bound, each of which it must then refute alone.

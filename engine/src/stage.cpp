@@ -119,6 +119,19 @@ std::string choice_text(const StageChoice& c) {
         s << (first ? "" : ", ") << "pin " << p << " here";
         first = false;
     }
+    for (int side = 0; side < 2; ++side)
+        if (c.open[side]) {
+            s << (first ? "" : ", ") << "any track at the " << (side == 0 ? "left" : "right") << " seam";
+            first = false;
+        }
+    if (c.open_rings) {
+        s << (first ? "" : ", ") << "any ring contacts";
+        first = false;
+    }
+    if (c.open_pins) {
+        s << (first ? "" : ", ") << "any pins";
+        first = false;
+    }
     return first ? "no seam" : s.str();
 }
 
@@ -266,6 +279,25 @@ public:
         return a;
     }
 
+    z3::expr crossing(int seam, const std::string& net, int track) const { return cross_.at({seam, net, track}); }
+
+    // Stage k's width, right side and pins as a layout found them, as literals to assume
+    std::vector<z3::expr> hint(int k, const StageKey& key, const StageChoice& c) const {
+        std::vector<z3::expr> out = {width_[k] == key.slots};
+        int count = static_cast<int>(staged_.cells.size());
+        if (k + 1 < count) {
+            for (const auto& x : c.crossings)
+                if (x.side == 1) out.push_back(cross_.at({k, x.net, x.track}));
+        }
+        for (const auto& [p, in] : staged_.pin_stages) {
+            auto it = pin_.find({p, k});
+            if (it == pin_.end()) continue;
+            bool here = std::find(c.pins.begin(), c.pins.end(), p) != c.pins.end();
+            out.push_back(here ? it->second : !it->second);
+        }
+        return out;
+    }
+
     // Assumptions that fix every decision of the top level to this assignment
     z3::expr_vector fixed(const Assignment& a) {
         z3::expr_vector out(ctx_);
@@ -336,9 +368,46 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
         if (m) model.solver().add(!*m);
     }
     Budget budget{limits_.top_rlimit, 0};
+    // Each check counts against the width's limit; false once it is used up.
+    auto ask = [&](auto&& call) -> std::optional<std::optional<StageVerdict>> {
+        if (out.stage_checks >= limits_.stage_checks) return std::nullopt;
+        std::optional<StageVerdict> v = call();
+        if (v) ++out.stage_checks;
+        return v;
+    };
+    auto exclude = [&](const Nogood& g, bool lasting) {
+        auto m = model.matches(g.stage, g.key, g.atoms);
+        if (!m) throw std::logic_error("a stage's window does not match the assignment it came from");
+        model.solver().add(!*m);
+        if (lasting) nogoods_.push_back(g);
+    };
     for (;;) {
-        z3::expr_vector none(model.ctx());
-        z3::check_result r = check(model.solver(), none, budget);
+        // What stages took with their right side open are hints: the master tries them first, and
+        // while they leave it nothing it drops those in its core of the rightmost stage among them.
+        std::vector<std::pair<int, z3::expr>> active;
+        for (const auto& [k, h] : hints_)
+            for (const auto& e : model.hint(k, h.first, h.second)) active.emplace_back(k, e);
+        for (const auto& [seam, crossings] : left_hints_)
+            for (const auto& x : crossings) active.emplace_back(seam + 1, model.crossing(seam, x.net, x.track));
+        z3::check_result r;
+        for (;;) {
+            z3::expr_vector assumed(model.ctx());
+            for (const auto& h : active) assumed.push_back(h.second);
+            r = check(model.solver(), assumed, budget);
+            if (r != z3::unsat || active.empty()) break;
+            z3::expr_vector core = model.solver().unsat_core();
+            auto in_core = [&](const z3::expr& e) {
+                for (unsigned i = 0; i < core.size(); ++i)
+                    if (z3::eq(core[i], e)) return true;
+                return false;
+            };
+            int drop = -1;
+            for (const auto& h : active)
+                if (in_core(h.second)) drop = std::max(drop, h.first);
+            if (drop < 0) break;
+            active.erase(std::remove_if(active.begin(), active.end(), [&](const auto& h) { return h.first == drop && in_core(h.second); }),
+                         active.end());
+        }
         out.rlimit = budget.spent;
         if (r == z3::unknown) {
             out.outcome = "exhausted";
@@ -354,30 +423,116 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
         for (size_t k = 0; k < a.keys.size() && all; ++k) {
             const StageKey& key = a.keys[k];
             const StageChoice& choice = a.choices[k];
+            int stage = static_cast<int>(k);
+            // A window refuted under any assignment is refuted under this one, with no part of it named.
+            if (k > 0) {
+                auto window = windows_.find(key);
+                if (window == windows_.end()) {
+                    auto v = ask([&] { return oracle.under_any(key); });
+                    if (!v) {
+                        out.outcome = "exhausted";
+                        return out;
+                    }
+                    window = windows_.emplace(key, *v).first;
+                }
+                if (window->second && window->second->outcome == StageVerdict::Refuted) {
+                    all = false;
+                    exclude({stage, key, {}}, true);
+                    continue;
+                }
+            }
             auto id = std::make_pair(key, choice_text(choice));
             auto cached = verdicts_.find(id);
+            if (cached != verdicts_.end() && cached->second.outcome == StageVerdict::Found) continue;
+            // The stage under its left side, with its right side and pins open
+            if (cached == verdicts_.end()) {
+                StageChoice left;
+                for (const auto& c : choice.crossings)
+                    if (c.side == 0) left.crossings.push_back(c);
+                left.ring[0] = choice.ring[0];
+                left.ring[1] = choice.ring[1];
+                auto oid = std::make_pair(key, "left: " + choice_text(left));
+                auto opened = opened_.find(oid);
+                bool fresh = opened == opened_.end();
+                if (fresh) {
+                    auto v = ask([&] { return oracle.open_right(key, choice); });
+                    if (!v) {
+                        out.outcome = "exhausted";
+                        return out;
+                    }
+                    opened = opened_.emplace(oid, *v).first;
+                }
+                const std::optional<StageVerdict>& o = opened->second;
+                if (o && o->outcome == StageVerdict::Refuted) {
+                    all = false;
+                    exclude({stage, key, o->core}, true);
+                    // Which tracks at its left would do, under these ring contacts, for the stage on the left
+                    if (fresh && k > 0) {
+                        StageChoice rings;
+                        rings.ring[0] = choice.ring[0];
+                        rings.ring[1] = choice.ring[1];
+                        auto bid = std::make_pair(key, "rings: " + choice_text(rings));
+                        if (!opened_.count(bid)) {
+                            auto v = ask([&] { return oracle.open_both(key, choice); });
+                            if (!v) {
+                                out.outcome = "exhausted";
+                                return out;
+                            }
+                            opened_.emplace(bid, *v);
+                            if (*v && (*v)->outcome == StageVerdict::Refuted) exclude({stage, key, (*v)->core}, true);
+                            if (*v && (*v)->outcome == StageVerdict::Found && (*v)->taken) {
+                                const StageChoice& taken = *(*v)->taken;
+                                std::vector<SeamCrossing> left;
+                                for (const auto& x : taken.crossings)
+                                    if (x.side == 0) left.push_back(x);
+                                // These tracks come after what the stage on the left took, and replace it as its hint.
+                                left_hints_[stage - 1] = left;
+                                auto older = hints_.find(stage - 1);
+                                if (older != hints_.end()) {
+                                    auto& c = older->second.second.crossings;
+                                    c.erase(std::remove_if(c.begin(), c.end(), [](const SeamCrossing& x) { return x.side == 1; }), c.end());
+                                }
+                                if ((*v)->layout) {
+                                    verdicts_[{key, choice_text(taken)}] = **v;
+                                    hints_[stage] = {key, taken};
+                                }
+                            }
+                        }
+                    }
+                    continue;
+                }
+                if (o && o->outcome == StageVerdict::Found && o->taken && o->layout) {
+                    verdicts_[{key, choice_text(*o->taken)}] = *o;
+                    if (fresh) hints_[stage] = {key, *o->taken};
+                    if (choice_text(*o->taken) == choice_text(choice)) continue;
+                    if (fresh) {
+                        // Ask the master again, with this stage's right side as it was found
+                        all = false;
+                        continue;
+                    }
+                }
+            }
             StageVerdict v;
             if (cached != verdicts_.end()) {
                 v = cached->second;
             } else {
-                if (out.stage_checks >= limits_.stage_checks) {
+                auto asked = ask([&] { return std::optional<StageVerdict>(oracle.check(key, choice)); });
+                if (!asked) {
                     out.outcome = "exhausted";
                     return out;
                 }
-                ++out.stage_checks;
-                v = oracle.check(key, choice);
+                v = **asked;
                 verdicts_[id] = v;
             }
-            if (v.outcome == StageVerdict::Found) continue;
+            if (v.outcome == StageVerdict::Found) {
+                hints_[stage] = {key, choice};
+                continue;
+            }
             all = false;
-            Nogood g{static_cast<int>(k), key,
-                     v.outcome == StageVerdict::Refuted ? v.core : exact_atoms(choice, staged_.frames[k])};
-            if (v.outcome == StageVerdict::Exhausted) out.open.push_back(describe(static_cast<int>(k), key, choice));
+            Nogood g{stage, key, v.outcome == StageVerdict::Refuted ? v.core : exact_atoms(choice, staged_.frames[k])};
+            if (v.outcome == StageVerdict::Exhausted) out.open.push_back(describe(stage, key, choice));
             // An open assignment is blocked for this search only; a refutation holds at every width.
-            auto m = model.matches(g.stage, g.key, g.atoms);
-            if (!m) throw std::logic_error("a stage's window does not match the assignment it came from");
-            model.solver().add(!*m);
-            if (v.outcome == StageVerdict::Refuted) nogoods_.push_back(g);
+            exclude(g, v.outcome == StageVerdict::Refuted);
         }
         if (all) {
             found = a;

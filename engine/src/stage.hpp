@@ -53,6 +53,8 @@ struct StageVerdict {
     std::vector<ChoiceAtom> core;  // a refutation: the assignment's parts it needed
     std::vector<std::string> families;
     std::uint64_t rlimit = 0;
+    std::optional<StageChoice> taken;  // a layout found with open parts: the assignment it took
+    bool layout = false;               // and the stage is found under what it took
 };
 
 // Settles a stage at a window under a seam assignment.
@@ -60,6 +62,19 @@ class StageOracle {
 public:
     virtual ~StageOracle() = default;
     virtual StageVerdict check(const StageKey& key, const StageChoice& choice) = 0;
+    // The stage at a window with both sides and its pins open, asked once per window before its
+    // first assignment: a refutation there refutes the window under every assignment. An oracle
+    // without this check answers nullopt, as for the next.
+    virtual std::optional<StageVerdict> under_any(const StageKey& key) { return std::nullopt; }
+    // The stage under the left side of `choice`, its right side and pins open. A refutation names
+    // only parts of the left side; a layout found gives the assignment it took, under which the stage
+    // is then found.
+    virtual std::optional<StageVerdict> open_right(const StageKey& key, const StageChoice& choice) { return std::nullopt; }
+    // The stage under the ring contacts of `choice`, both sides and its pins open. A refutation names
+    // only ring contacts; a layout found gives the tracks it took at its left side, which the top
+    // level then offers the stage on the left, but is no layout under them, as a net between two open
+    // sides may be left unrouted.
+    virtual std::optional<StageVerdict> open_both(const StageKey& key, const StageChoice& choice) { return std::nullopt; }
 };
 
 // How the top level settled one width.
@@ -111,6 +126,10 @@ private:
     };
     std::vector<Nogood> nogoods_;
     std::map<std::pair<StageKey, std::string>, StageVerdict> verdicts_;
+    std::map<StageKey, std::optional<StageVerdict>> windows_;
+    std::map<std::pair<StageKey, std::string>, std::optional<StageVerdict>> opened_;
+    std::map<int, std::pair<StageKey, StageChoice>> hints_;  // per stage: its width, right side and pins as found
+    std::map<int, std::vector<SeamCrossing>> left_hints_;     // per seam: the tracks the stage right of it took
     std::vector<int> tracks_;
 };
 

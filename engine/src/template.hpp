@@ -18,6 +18,7 @@ struct Template {
     Coord gate_length = 0;
     Coord grid = 0;              // the drawing grid
     Coord ring_contact_pitch = 0;  // the longest run of the ring's top strip between two contact places
+    std::vector<int> metal2_across;  // Metal1 tracks on which Metal2 also runs across the columns, from the request
 
     // derived
     Coord height = 0;

@@ -1,5 +1,9 @@
 #include <doctest/doctest.h>
 
+#include <algorithm>
+#include <map>
+#include <tuple>
+
 #include "support.hpp"
 
 using namespace agmat;
@@ -128,4 +132,46 @@ TEST_CASE("no routing shape comes within half a spacing of a side edge, nor Meta
         }
     }
     CHECK(shapes > 0);
+}
+
+TEST_CASE("Metal2 across columns runs only on the tracks the request names, and its conflicts come from the rule table") {
+    RuleTable rules = RuleTable::load(rules_path);
+    Template t = plain_template(rules);
+    SizedCell cell = prepare(inverter_request()).cell;
+    CHECK(std::none_of(build_routing_graph(cell, t, rules, 6).elements.begin(), build_routing_graph(cell, t, rules, 6).elements.end(),
+                       [](const Element& e) { return e.kind == Kind::M2Across; }));
+    t.metal2_across = {2, 9};
+    RoutingGraph g = build_routing_graph(cell, t, rules, 6);
+    std::map<std::tuple<int, int>, int> node;  // (column, track)
+    int across = -1, count = 0;
+    for (size_t e = 0; e < g.elements.size(); ++e) {
+        const Element& x = g.elements[e];
+        if (x.kind == Kind::M2Node) node[{x.column, x.track}] = static_cast<int>(e);
+        if (x.kind != Kind::M2Across) continue;
+        ++count;
+        CHECK((x.track == 2 || x.track == 9));
+        CHECK(x.column2 == x.column + 1);
+        if (x.column == 1 && x.track == 2) across = static_cast<int>(e);
+    }
+    CHECK(count > 0);
+    REQUIRE(across >= 0);
+    // Its two ends are the Metal2 nodes of its columns on its track.
+    int linked = 0;
+    for (const auto& l : g.links)
+        if (l.element == across) {
+            CHECK(((l.a == node.at({1, 2}) && l.b == node.at({2, 2})) || (l.a == node.at({2, 2}) && l.b == node.at({1, 2}))));
+            ++linked;
+        }
+    CHECK(linked == 1);
+    auto conflict = [&](int a, int b) {
+        for (const auto& c : g.conflicts)
+            if ((c.a == a && c.b == b) || (c.a == b && c.b == a)) return true;
+        return false;
+    };
+    // A node of another net on the next tracks at either end overlaps it or lies under M2.b; one
+    // two columns on keeps 0.28 um.
+    CHECK(conflict(across, node.at({1, 3})));
+    CHECK(conflict(across, node.at({2, 3})));
+    CHECK(conflict(across, node.at({1, 4})));
+    CHECK_FALSE(conflict(across, node.at({3, 3})));
 }

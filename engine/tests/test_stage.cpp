@@ -74,10 +74,10 @@ TEST_CASE("stages that leave a device out, name one twice or name no device of t
 }
 
 TEST_CASE("a stage holds at most 8 fingers after sizing, and a larger cell with no stages is refused") {
-    // DFFR_X1 has 26 devices of one finger each.
+    // DFFR_X1 has 24 devices of one finger each, and the request here lists no stages.
     Request r = cell_request("DFFR_X1");
     Inputs in = prepare(r);
-    REQUIRE(in.cell.transistors.size() == 26);
+    REQUIRE(in.cell.transistors.size() == 24);
     std::vector<std::string> names;
     for (const auto& t : in.cell.transistors) names.push_back(t.device);
     auto split = [&](std::vector<size_t> sizes) {
@@ -89,11 +89,11 @@ TEST_CASE("a stage holds at most 8 fingers after sizing, and a larger cell with 
         }
         return failure([&] { split_stages(in.cell, stages, in.tmpl); });
     };
-    CHECK(split({8, 8, 8, 2}).empty());
-    CHECK(split({9, 8, 8, 1}) == "stage 1 holds 9 fingers after sizing, over the 8 a stage may hold");
-    CHECK(split({2, 8, 7, 9}) == "stage 4 holds 9 fingers after sizing, over the 8 a stage may hold");
+    CHECK(split({8, 8, 8}).empty());
+    CHECK(split({9, 8, 7}) == "stage 1 holds 9 fingers after sizing, over the 8 a stage may hold");
+    CHECK(split({2, 8, 5, 9}) == "stage 4 holds 9 fingers after sizing, over the 8 a stage may hold");
     CHECK(failure([&] { solve(r); }) ==
-          "DFFR_X1: stages: 26 fingers after sizing, over the 8 that one placement may hold: a larger cell declares its stages");
+          "DFFR_X1: stages: 24 fingers after sizing, over the 8 that one placement may hold: a larger cell declares its stages");
 }
 
 TEST_CASE("a request in stages needs the top level's limits") {
