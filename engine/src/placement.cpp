@@ -70,6 +70,19 @@ std::optional<z3::expr> Placement::pin_here(const std::string& port) const {
     return it->second;
 }
 
+std::pair<z3::expr, z3::expr> Placement::forbid(const std::vector<SeamCrossing>& set) {
+    std::vector<z3::expr> all;
+    std::string name = "forbid";
+    for (const auto& c : set) {
+        auto l = crossing(c.side, c.track, c.net);
+        if (!l) throw std::logic_error("a forbidden crossing that the stage's frame lacks");
+        all.push_back(*l);
+        name += " " + std::to_string(c.side) + ":" + std::to_string(c.track) + ":" + c.net;
+    }
+    z3::expr lit = ctx_.bool_const(name.c_str());
+    return {lit, z3::implies(lit, !z3::mk_and(vector_of(ctx_, all)))};
+}
+
 std::vector<z3::expr> Placement::assume(const StageChoice& choice) const {
     std::vector<z3::expr> out;
     for (int side = 0; side < 2; ++side) {

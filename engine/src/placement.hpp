@@ -50,6 +50,9 @@ struct StageChoice {
     bool open[2] = {false, false};
     bool open_rings = false;
     bool open_pins = false;
+    // Combinations of crossings that the stage may not take all of, at an open side: what the
+    // neighbour there was refuted under. A refutation that needs one of them names no assignment.
+    std::vector<std::vector<SeamCrossing>> forbidden;
 };
 
 // What the router holds of a master answer: the gate slot and the flip of every device, and for a
@@ -71,6 +74,9 @@ public:
               const StageFrame* frame = nullptr);
 
     const std::vector<z3::expr>& rules() const { return rules_; }
+    // A literal that forbids taking every crossing of `set` at once, and the rule that says so, which
+    // the caller adds to each solver. One literal for each set.
+    std::pair<z3::expr, z3::expr> forbid(const std::vector<SeamCrossing>& set);
     // Counting constraints from the lower bound: islands, diffusion slots, shared junctions, slot budget.
     std::vector<z3::expr> counting(const Bound& bound);
     // Both rows in one common order of gate nets. Where the rows' gate nets differ in number no order

@@ -221,6 +221,7 @@ void Router::build(Backend backend) {
     paths_.clear();
     prunings_.clear();
     for (const auto& r : placement_.rules()) solver_->add(r);
+    for (const auto& r : extra_) solver_->add(r);
     uses_.assign(count, {});
     used_.clear();
     for (int e = 0; e < count; ++e) {
@@ -390,10 +391,14 @@ std::vector<int> Router::answer_nets(const z3::model& m) const {
 // A path of links that carry net n from one end to the other: each end meets one link of the path
 // and every other vertex none or two. It is asked for only where both ends carry n, so it holds for
 // every placement. A path to any landing (`to` -1) stands for pin access and takes that family.
-void Router::add_path(int n, int from, int to, std::optional<z3::expr> when) {
+void Router::add_path(int n, int from, int to, std::optional<z3::expr> when, const std::vector<int>* ends_at) {
     if (!paths_.insert({n, from, to}).second) return;
     const auto& el = graph_.elements;
-    std::string family = to < 0 ? "pin access" : "connectivity";
+    std::string family = to < 0 && !ends_at ? "pin access" : "connectivity";
+    auto is_end = [&](size_t v) {
+        if (ends_at) return std::find(ends_at->begin(), ends_at->end(), static_cast<int>(v)) != ends_at->end();
+        return el[v].kind == Kind::Access;
+    };
     std::string name = "path " + std::to_string(stats_.paths++) + " ";
     z3::expr guard = uses_[from].at(n);
     if (to >= 0) guard = guard && uses_[to].at(n);
@@ -430,7 +435,7 @@ void Router::add_path(int n, int from, int to, std::optional<z3::expr> when) {
         const auto& f = flows[v];
         if (static_cast<int>(v) == from || static_cast<int>(v) == to) {
             require(family, z3::implies(guard, exactly_one(ctx_, f)));
-        } else if (to < 0 && el[v].kind == Kind::Access && uses_[v].count(n)) {
+        } else if (to < 0 && is_end(v) && uses_[v].count(n)) {
             z3::expr end = ctx_.bool_const((name + "end " + std::to_string(v)).c_str());
             ends.push_back(end);
             require(family, z3::implies(end, guard && uses_[v].at(n) && exactly_one(ctx_, f)));
@@ -473,18 +478,17 @@ void Router::add_paths(const Held& held) {
         terminals[placement_.net(c.net)].push_back(it->second);
     }
     // At an open side, each crossing net with a terminal here, on the placement or at the other
-    // seam, reaches whichever track it takes. A net with none, which passes between two open sides,
-    // is left free: that admits every assignment, so it serves a refutation, never a layout.
-    std::map<int, std::vector<int>> any_seam;
+    // seam, has one path to whichever of the side's tracks it takes. A net with none, which passes
+    // between two open sides, is left free: that admits every assignment, so it serves a refutation,
+    // never a layout.
+    std::vector<int> side_tracks[2];
+    for (const auto& [key, e] : seam_) side_tracks[key.first].push_back(e);
+    std::map<int, std::vector<int>> open_sides;
     for (int side = 0; side < 2; ++side)
         if (held.choice.open[side])
             for (const auto& net : placement_.frame().crossing[side]) {
                 int n = placement_.net(net);
-                if (!terminals.count(n)) continue;
-                for (int track : placement_.frame().tracks) {
-                    auto it = seam_.find({side, track});
-                    if (it != seam_.end()) any_seam[n].push_back(it->second);
-                }
+                if (terminals.count(n)) open_sides[n].push_back(side);
             }
     for (auto& [n, list] : terminals) {
         std::vector<int> unique;
@@ -492,7 +496,7 @@ void Router::add_paths(const Held& held) {
             if (std::find(unique.begin(), unique.end(), t) == unique.end()) unique.push_back(t);
         int anchor = unique.front();
         for (size_t i = 1; i < unique.size(); ++i) add_path(n, anchor, unique[i]);
-        for (int seam : any_seam[n]) add_path(n, anchor, seam);
+        for (int side : open_sides[n]) add_path(n, anchor, -2 - side, std::nullopt, &side_tracks[side]);
         const std::string& name = placement_.nets()[n];
         if (!cell_.is_port(name) || name == "VDD" || name == "VSS") continue;
         auto here = placement_.pin_here(name);

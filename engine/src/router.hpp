@@ -54,6 +54,11 @@ public:
     Layout layout() const;
     // Whether an expression holds in the last routed answer
     bool holds(const z3::expr& e) const;
+    // A rule over the placement's literals, kept in every model the router builds
+    void add_rule(const z3::expr& e) {
+        extra_.push_back(e);
+        if (solver_) solver_->add(e);
+    }
     const RouteStats& stats() const { return stats_; }
     const RoutingGraph& graph() const { return graph_; }
 
@@ -96,6 +101,7 @@ private:
     std::map<Nets, z3::expr> prunings_;
     std::set<std::tuple<int, int, int>> paths_;  // (net, from, to); to is -1 for any landing
     std::unique_ptr<z3::model> model_;
+    std::vector<z3::expr> extra_;
     RouteStats stats_;
 
     void require(const std::string& family, const z3::expr& e) { solver_->add(families_.guard(family, e)); }
@@ -119,7 +125,8 @@ private:
 
     void add_paths(const Held& held);
     // `when` guards the path further: a pin that lands in this stage only under a seam assignment.
-    void add_path(int n, int from, int to, std::optional<z3::expr> when = std::nullopt);
+    // `ends_at`, with `to` below -1, ends the path at any one of those elements instead of a landing.
+    void add_path(int n, int from, int to, std::optional<z3::expr> when = std::nullopt, const std::vector<int>* ends_at = nullptr);
     // Both take the net of every element in an answer.
     bool join_pieces(const std::vector<int>& net);
     std::vector<z3::expr> area_cuts(const std::vector<int>& net);

@@ -91,8 +91,22 @@ public:
         record.outcome.clear();
         record.core.clear();
         atoms.clear();
-        std::vector<z3::expr> chosen;
+        general = true;
+        std::vector<z3::expr> chosen, forbidding;
         if (choice) chosen = placement_->assume(*choice);
+        if (choice)
+            for (const auto& set : choice->forbidden) {
+                std::string key = choice_key(StageChoice{set});
+                auto it = forbids_.find(key);
+                if (it == forbids_.end()) {
+                    auto [lit, rule] = placement_->forbid(set);
+                    master_.add(rule);
+                    if (router_) router_->add_rule(rule);
+                    it = forbids_.emplace(key, lit).first;
+                }
+                chosen.push_back(it->second);
+                forbidding.push_back(it->second);
+            }
         for (;;) {
             std::uint64_t before = budget.spent;
             z3::expr_vector assumptions = families_.all();
@@ -122,6 +136,9 @@ public:
                 z3::expr_vector core = master_.unsat_core();
                 record.core = family_names(core, families_);
                 atoms = atoms_of(core);
+                for (const auto& f : forbidding)
+                    for (unsigned i = 0; i < core.size(); ++i)
+                        if (z3::eq(core[i], f)) general = false;
                 break;
             }
             ++record.placements;
@@ -165,6 +182,7 @@ public:
     // The assignment that the last layout found took at the open parts of `choice`
     StageChoice taken(const StageChoice& choice) const {
         StageChoice out = choice;
+        out.forbidden.clear();
         const StageFrame& f = placement_->frame();
         for (int side = 0; side < 2; ++side) {
             if (!choice.open[side]) continue;
@@ -196,6 +214,7 @@ public:
 
     WidthRecord record;
     Held held;
+    bool general = true;  // a refutation that needed no forbidden combination
     std::vector<ChoiceAtom> atoms;  // a refuted stage: the parts of its seam assignment that the core needed
 
 private:
@@ -231,6 +250,7 @@ private:
     std::unique_ptr<Router> router_;
     std::unique_ptr<z3::expr> guide_;
     std::vector<z3::expr> orders_;
+    std::map<std::string, z3::expr> forbids_;
     size_t next_order_ = 0;
 };
 
@@ -359,6 +379,7 @@ public:
             v.outcome = StageVerdict::Refuted;
             v.core = search.atoms;
             v.families = r.core;
+            v.general = search.general;
         } else {
             v.outcome = StageVerdict::Exhausted;
         }
@@ -382,6 +403,7 @@ public:
         left.ring[0] = choice.ring[0];
         left.ring[1] = choice.ring[1];
         left.open[1] = left.open_pins = true;
+        left.forbidden = choice.forbidden;
         return check(key, left);
     }
 
@@ -390,6 +412,7 @@ public:
         rings.ring[0] = choice.ring[0];
         rings.ring[1] = choice.ring[1];
         rings.open[0] = rings.open[1] = rings.open_pins = true;
+        rings.forbidden = choice.forbidden;
         return check(key, rings);
     }
 

@@ -132,6 +132,15 @@ std::string choice_text(const StageChoice& c) {
         s << (first ? "" : ", ") << "any pins";
         first = false;
     }
+    for (const auto& set : c.forbidden) {
+        std::vector<SeamCrossing> sorted = set;
+        std::sort(sorted.begin(), sorted.end());
+        s << (first ? "" : ", ") << "not all of {";
+        for (size_t i = 0; i < sorted.size(); ++i)
+            s << (i ? ", " : "") << sorted[i].net << " on track " << sorted[i].track << " at the " << (sorted[i].side == 0 ? "left" : "right");
+        s << "}";
+        first = false;
+    }
     return first ? "no seam" : s.str();
 }
 
@@ -375,6 +384,27 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
         if (v) ++out.stage_checks;
         return v;
     };
+    // What the neighbour at a side of stage k was refuted under at its window in `a`, where its core
+    // named only crossings of the seam between them, as crossings at that side of stage k
+    auto forbidden_at = [&](int k, int side, const Assignment& a) {
+        std::vector<std::vector<SeamCrossing>> sets;
+        int count = static_cast<int>(a.keys.size());
+        int other = side == 0 ? k - 1 : k + 1;
+        if (other < 0 || other >= count) return sets;
+        const StageKey& at = a.keys[other];
+        for (const auto& g : nogoods_) {
+            if (g.stage != other || g.atoms.empty()) continue;
+            if (g.key.slots != at.slots || g.key.phase != at.phase || g.key.edge != at.edge) continue;
+            std::vector<SeamCrossing> set;
+            bool seam_only = true;
+            for (const auto& x : g.atoms) {
+                if (x.type != ChoiceAtom::Cross || x.side != 1 - side || !x.value) seam_only = false;
+                set.push_back({side, x.track, x.net});
+            }
+            if (seam_only) sets.push_back(set);
+        }
+        return sets;
+    };
     auto exclude = [&](const Nogood& g, bool lasting) {
         auto m = model.matches(g.stage, g.key, g.atoms);
         if (!m) throw std::logic_error("a stage's window does not match the assignment it came from");
@@ -444,49 +474,56 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
             auto id = std::make_pair(key, choice_text(choice));
             auto cached = verdicts_.find(id);
             if (cached != verdicts_.end() && cached->second.outcome == StageVerdict::Found) continue;
-            // The stage under its left side, with its right side and pins open
+            // The stage under its left side, with its right side and pins open and kept off what the
+            // stage on the right was refuted under
             if (cached == verdicts_.end()) {
+                StageChoice probe = choice;
+                probe.forbidden = forbidden_at(static_cast<int>(k), 1, a);
                 StageChoice left;
                 for (const auto& c : choice.crossings)
                     if (c.side == 0) left.crossings.push_back(c);
                 left.ring[0] = choice.ring[0];
                 left.ring[1] = choice.ring[1];
+                left.forbidden = probe.forbidden;
                 auto oid = std::make_pair(key, "left: " + choice_text(left));
                 auto opened = opened_.find(oid);
                 bool fresh = opened == opened_.end();
                 if (fresh) {
-                    auto v = ask([&] { return oracle.open_right(key, choice); });
+                    auto v = ask([&] { return oracle.open_right(key, probe); });
                     if (!v) {
                         out.outcome = "exhausted";
                         return out;
                     }
                     opened = opened_.emplace(oid, *v).first;
                 }
-                const std::optional<StageVerdict>& o = opened->second;
+                const std::optional<StageVerdict> o = opened->second;
                 if (o && o->outcome == StageVerdict::Refuted) {
-                    all = false;
-                    exclude({stage, key, o->core}, true);
+                    if (o->general) exclude({stage, key, o->core}, true);
+                    bool hinted = false;
                     // Which tracks at its left would do, under these ring contacts, for the stage on the left
                     if (fresh && k > 0) {
+                        StageChoice both = probe;
+                        for (const auto& f : forbidden_at(static_cast<int>(k), 0, a)) both.forbidden.push_back(f);
                         StageChoice rings;
                         rings.ring[0] = choice.ring[0];
                         rings.ring[1] = choice.ring[1];
+                        rings.forbidden = both.forbidden;
                         auto bid = std::make_pair(key, "rings: " + choice_text(rings));
                         if (!opened_.count(bid)) {
-                            auto v = ask([&] { return oracle.open_both(key, choice); });
+                            auto v = ask([&] { return oracle.open_both(key, both); });
                             if (!v) {
                                 out.outcome = "exhausted";
                                 return out;
                             }
                             opened_.emplace(bid, *v);
-                            if (*v && (*v)->outcome == StageVerdict::Refuted) exclude({stage, key, (*v)->core}, true);
+                            if (*v && (*v)->outcome == StageVerdict::Refuted && (*v)->general) exclude({stage, key, (*v)->core}, true);
                             if (*v && (*v)->outcome == StageVerdict::Found && (*v)->taken) {
                                 const StageChoice& taken = *(*v)->taken;
-                                std::vector<SeamCrossing> left;
+                                std::vector<SeamCrossing> left_side;
                                 for (const auto& x : taken.crossings)
-                                    if (x.side == 0) left.push_back(x);
+                                    if (x.side == 0) left_side.push_back(x);
                                 // These tracks come after what the stage on the left took, and replace it as its hint.
-                                left_hints_[stage - 1] = left;
+                                left_hints_[stage - 1] = left_side;
                                 auto older = hints_.find(stage - 1);
                                 if (older != hints_.end()) {
                                     auto& c = older->second.second.crossings;
@@ -496,10 +533,14 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
                                     verdicts_[{key, choice_text(taken)}] = **v;
                                     hints_[stage] = {key, taken};
                                 }
+                                hinted = true;
                             }
                         }
                     }
-                    continue;
+                    if (o->general || hinted) {
+                        all = false;
+                        continue;
+                    }
                 }
                 if (o && o->outcome == StageVerdict::Found && o->taken && o->layout) {
                     verdicts_[{key, choice_text(*o->taken)}] = *o;

@@ -55,6 +55,7 @@ struct StageVerdict {
     std::uint64_t rlimit = 0;
     std::optional<StageChoice> taken;  // a layout found with open parts: the assignment it took
     bool layout = false;               // and the stage is found under what it took
+    bool general = true;               // a refutation that needed none of the choice's forbidden combinations
 };
 
 // Settles a stage at a window under a seam assignment.
