@@ -1,4 +1,6 @@
-CELLS := INV_X1 NAND2_X1 AOI21_X1 FILL DFFR_X1
+CELLS := INV_X1 NAND2_X1 AOI21_X1 FILL
+# Cells with a schematic and bench but no layout yet
+SCHEMATIC_ONLY := DFFR_X1
 PYTHON ?= python3
 VENV := .venv
 VENV_PY := $(VENV)/bin/python
@@ -11,7 +13,7 @@ export KLAYOUT_PATH
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/agmat12t_site.lef
-SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+SCHEMATICS := $(CELLS:%=build/schematic/%.spice) $(SCHEMATIC_ONLY:%=build/schematic/%.spice)
 ENGINE_INPUTS := engine/engine.toml engine/rules/sg13g2.json engine/template/agmat12t.json cells/sizing.toml pcell/request.py
 
 # The PDK's own topologies, drawn at drive 1 and Wp/Wn 1.5 from tests/fixtures

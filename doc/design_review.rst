@@ -737,3 +737,130 @@ building it.
      - The doctest "the cap: a stage of 8 fingers with seam terminals is found, and its rlimit is
        given", a listed miss (doctest's may_fail); pending ``library:engine:stage_cap``.
 
+
+Findings while staging DFFR_X1
+==============================
+
+These came up while solving DFFR_X1 in the stages of ``cells/sizing.toml``, with a copy of the
+engine that prints each stage check, on one core with a stage rlimit of 200 M (doc/spec.rst,
+section DFFR_X1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The master keeper's window at 4 slots was refuted under assignment after assignment (311 exact
+       checks at one window), each core naming the tracks of one assignment, because a refutation
+       that holds for every assignment was only ever asked under one.
+     - high
+     - A check of the window with every part open, once, before its first assignment. Its
+       refutation excludes the window under every assignment.
+     - The doctest "a window that under_any refutes costs one check, and no exact check is asked
+       there"; in the traced run the keeper at 4 and 5 slots took one check at each phase.
+   * - D2
+     - The master, free to choose any track, proposed the next stage's tracks at random, and a stage
+       found under one assignment was asked again under the next.
+     - medium
+     - The stage under its left side with its right side and pins open. What it takes is cached as
+       found and kept as a hint that the master assumes first. After a refutation there, the stage
+       with both sides open offers the tracks it took at its left to the stage on the left.
+     - The doctests "a stage that open_right finds under another right side than the master gave
+       ends the search at what it took, with no exact check" and "with the checks of open parts,
+       every assignment the top level excludes has a stage the script refutes, and the width found is
+       the same".
+   * - D3
+     - A check with an open side built a path from the net to each of its 10 tracks there, 70 path
+       systems for the master keeper. At 5 slots its refutation took 73 to 114 M.
+     - medium
+     - One path to whichever track of the side the net takes. The same refutation took 15 to 25 M.
+     - The doctest "the buffer's first stage with its right side open is found, and found again
+       under the assignment it took"; the traced runs before and after.
+   * - D4
+     - A net crossing a stage from seam to seam passes each diffusion contact on about one Metal1
+       track: the contact's strip covers tracks 1 to 3 or 7 to 11, and gate pads take 4 and 6 at
+       the gate slots. The master keeper, with 3 nets crossing at its left and 4 at its right and
+       every part open, ran out of 200 M at 6 slots (with a path to each track, before D3).
+     - high
+     - ``metal2_across = [2, 9]`` for DFFR_X1: Metal2 also runs across the columns over the
+       diffusions. With it the keeper was found at 6 slots in 12 M with a path to each track, and in
+       4 to 12 M with one path. A fresh review of the change preceded it (rows M1 to M6).
+     - The doctest "Metal2 across columns runs only on the tracks the request names, and its
+       conflicts come from the rule table"; the traced probe of the keeper at 6 slots, with and
+       without.
+   * - D5
+     - The master keeper routes under few seam tracks. With one track for each net on both of its
+       sides, five plans were refuted at 6 and 7 slots. Under the tracks its own layout at 7 slots
+       took, the stage on its left is found only from 8 slots and the master NAND on its right is
+       refuted at 5, 6 and 7.
+     - high
+     - None yet. The top level settles no width in hundreds of stage checks, and an exact proof over
+       every track of every seam is out of reach of the stage rlimit. DFFR_X1 is not drawn.
+     - Pending ``library:cell:DFFR_X1``.
+   * - D6
+     - Narrower keepers would free tracks over their diffusions, but with all ten keeper devices at
+       0.5 base units Q flipped high in windows where it must be low at tt, 125 °C, 1.2 V: the off
+       transmission gates' leakage overcame the keepers.
+     - medium
+     - The keepers stay at full width. At 0.6 units every row was met, but ``hold_low_max`` rose from
+       0.0030 to 0.0226 at that point.
+     - ``signoff sim`` of ``dffr_function`` on the schematic, at both corners and all 20 points, for
+       each keeper width tried.
+
+Metal2 across the columns
+=========================
+
+One fresh reviewer read the requirements and the plan for horizontal Metal2 on tracks 2 and 9, and
+nothing else of the project. These are that review's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The plan's evidence was a count of tracks on a flat placement, not the stage that failed.
+     - high
+     - Measured on the master keeper before anything else: found at 6 slots with it, out of the
+       rlimit without (D4).
+     - The traced probe in D4.
+   * - M2
+     - A wire on track 2 takes Metal2 tracks 1 to 4 at both its columns, since its end nodes are
+       0.72 µm tall, more than the plan said.
+     - high
+     - The conflicts are derived from the shapes and the rule table, as for every element, so the
+       router sees them.
+     - The doctest in D4 checks another net's node on track 3 at both its columns, one two columns
+       on, and one two tracks away.
+   * - M3
+     - The conflicts of the new wire are derived, never drawn and passed through the kit's deck,
+       and a Via1 on a track-2 node lands among other nets' contact strips.
+     - medium
+     - None yet: no drawn cell uses the wire.
+     - Pending ``library:engine:metal2_across``.
+   * - M4
+     - One template for every cell would change every cell's router model and perhaps its layout and
+       proof cost.
+     - high
+     - ``metal2_across`` is a cell's own key in ``cells/sizing.toml``; no drawn cell has it.
+     - Signoff's rebuilt check: the LEFs rebuilt at this commit equal ``views/lef``.
+   * - M5
+     - The crossing rules count the new track at lines where no such wire fits, near a seam, which
+       loses pruning there.
+     - low
+     - None: counting it everywhere is sound, and the pruning lost is measured on no drawn cell.
+     - Not covered.
+   * - M6
+     - A block router meets cell Metal2 across its own vertical Metal2 tracks as an obstruction.
+     - medium
+     - None yet: no drawn cell uses the wire, and no block is routed.
+     - Pending ``library:engine:metal2_across`` and ``agmat:routed``.

@@ -179,7 +179,8 @@ changes only the order of the search.
 Before the router sees a placement, the master applies crossing rules read from
 the routing graph. A net with terminals on both sides of the line between two
 neighbouring slots must cross that line on Metal1 or poly, because Metal2 runs
-only along its columns. Each net takes a track of the line, and two nets
+only along its columns, or on Metal2 where the cell lets it run across them
+(below). Each net takes a track of the line, and two nets
 never take one track, or tracks of neighbouring lines, whose links all collide.
 The poly bridges of the gate-contact rows (tracks 4 and 6) are a track of their
 own beside the Metal1 of those tracks, and a bridge is open to a net only where
@@ -301,6 +302,34 @@ assignment, and keeps a ring contact open to VSS, so it depends on the
 placement alone. A stage that runs out of its rlimit leaves its assignment
 open: that assignment is blocked and the search goes on.
 
+Besides the check under one assignment, the engine checks a stage with parts
+of the assignment left open for the stage to choose: at an open side each
+crossing net takes whichever track it reaches, on one path to that side's
+tracks, and open ring contacts and pins are the stage's to draw or not. An open
+part admits every value of it, so a refutation holds for all of them. A net
+that passes between two open sides is left free, so such a check refutes but
+finds no layout. The top level asks three such checks:
+
+- a window, once, with every part open: a refutation excludes the window under
+  every assignment, with one check where the exact checks would need one per
+  assignment;
+- the stage under the left side and ring contacts of the master's assignment,
+  its right side and pins open: a refutation names only left parts, and a
+  layout found gives the tracks and pins it took, under which the stage is then
+  found;
+- after such a refutation, the stage with both sides open under the same ring
+  contacts: the tracks it took at its left are offered to the stage on the
+  left.
+
+What stages took are hints: the master assumes them first and, while they
+leave it no assignment, drops those of the rightmost stage in its core. An open
+side is also kept off every combination of tracks under which the neighbour
+there was refuted at its window. A refutation that needs such a combination
+names no assignment and excludes nothing. Hints and these combinations order
+the search and never decide a refutation. The doctests of
+``engine/tests/test_stage.cpp`` on these checks compare, with a scripted
+oracle, every assignment the top level excludes against the script.
+
 The top level is a z3 master over the stages' widths, the seam tracks, the
 ring contacts and the pins' stages. At a width in sites, the stages' slots and
 seams fill the cell's slots exactly, and each stage's window and phase follow
@@ -331,6 +360,19 @@ stage of ``tests/cases/staged/CAP8_STAGED.spice``, two NAND2s with two seam
 crossings and four pins, and it is exhausted at its bound of 9 slots within
 the stage rlimit of 200 M. The case stays in as a listed miss.
 
+A cell may let its Metal2 run across the columns as well, on the Metal1 tracks
+that ``metal2_across`` in ``cells/sizing.toml`` names, which must lie inside a
+diffusion band (DFFR_X1 names 2 and 9; a track of the gate contacts, the ring
+or a rail is refused). Such a wire is 0.20 µm of Metal2 from the Metal2 node of
+one column to that of the next on the track. Its conflicts come from the rule
+table as every element's do: it overlaps another net's node on the track
+above or below at either of its columns, while a node two columns on keeps
+0.28 µm, and its end nodes, as every node, keep another net's node two tracks
+away at M2.b. The crossing rules count it as a
+track of its own at each line it crosses, closed by nothing that the placement
+fixes. A cell without ``metal2_across`` has Metal2 on its columns only, as
+before, and no library cell drawn today uses it.
+
 The lower bound of the staged space is the sum of the stages' own lower bounds
 and the seams. The summary gives it beside the cell's own bound, each stage's
 window, phase, assignment, checks and rlimit, the top level's rlimit at each
@@ -353,6 +395,80 @@ stages are never narrower than flat, and each passes the self-check" and from
 passes them through signoff's drc, lvs, lef and abutment checks. Each staged
 width is proved at the staged space's lower bound. The proof covers the staged
 space only: flat, the same cells are narrower.
+
+DFFR_X1
+=======
+
+DFFR_X1 has 24 devices. The clocked devices take CLK itself and cn = !CLK from
+one inverter, where the committed topology had a second clock inverter and 26
+devices. That removes two devices and the inverter that switched on every clock
+edge, and the cell's own lower bound falls from 26 to 23 sites (28 slots; the
+kit's sg13g2_dfrbp_1 is 29 sites at 3.78 µm). Its transmission gates overlap
+for one inverter delay at each edge, as the two-inverter topology's did. The
+other 24-device variant, Q taken from the slave's feedback inverter, was not
+built: it puts the output load on the storage node, and the glitch bench that
+it would need was not written.
+
+``signoff sim`` of ``dffr_function`` on the schematic, with DFFR_X1 listed in a
+copy of ``signoff/agmat.toml``, met all five rows at all 20 points (two
+corners, 1.2 V to 0.45 V, 25 °C and 125 °C). The least margins were
+``hold_high_min`` 0.99864 (slow, 25 °C, 0.6 V) and ``hold_low_max`` 0.0030
+(slow, 25 °C, 0.45 V). The same run of the 26-device topology also met all five
+rows.
+
+Keepers narrower than the other devices would leave more tracks free over their
+diffusions. With the ten keeper devices at 0.5 base units, Q was at VDD in
+windows where it must be low at tt, 125 °C, 1.2 V: the off transmission gates'
+leakage overcame both keepers. Either keeper alone at 0.5, or all ten at 0.6,
+met every row, the latter with ``hold_low_max`` 0.0226 at that point against
+0.0030 at full width. The keepers stay at full width.
+
+``cells/sizing.toml`` declares six stages, left to right. The nets that cross
+each seam are:
+
+=====  ==========================================  ==========================
+Seam   Between                                     Crossing nets
+=====  ==========================================  ==========================
+1      clock inverter and master gate | master     CLK, cn, mA
+       keeper
+2      master keeper | master NAND                 CLK, cn, mA, mb
+3      master NAND | slave gate and inverter       CLK, cn, mb, RESET_B
+4      slave gate and inverter | slave keeper      CLK, cn, RESET_B, sA, sb
+5      slave keeper | output inverter              sA
+=====  ==========================================  ==========================
+
+CLK and cn reach both latches, so they cross every seam but the last. Over
+every order of the eight groups (clock inverter, each gate, keeper and NAND,
+the slave inverter and the output) and every way to join neighbours into
+stages of at most 6 devices, no split has fewer than 8 seam terminals on its
+busiest stage. The staged space's lower bound is 30 sites, against the cell's
+own 23.
+
+The stages stay within the cap of 8 fingers while no device folds. At drive 1
+the widest devices are the stacked ones, 0.89 µm NMOS in a band of 0.98 µm and
+1.555 µm PMOS in one of 1.76 µm, so a stack factor above 1.32 folds the stacked
+NMOS, and at stack 1.2 a ratio above 1.98 folds the stacked PMOS. A fold in the
+slave keeper, the only stage of 6 devices, takes it past 8 fingers, and a fold
+elsewhere doubles that device in its stage of 4. Under the Wp/Wn swap every
+NMOS folds, so the swap fault's build names only the cells it tests (design
+review S5).
+
+DFFR_X1 is not drawn yet (pending ``library:cell:DFFR_X1``). Measured with a
+copy of the engine that prints each stage check, one core, stage rlimit
+200 M (design review D1 to D6):
+
+- The master keeper, with every part open, is refuted at 4 and 5 slots (2 to
+  25 M at each phase tried) and found at 6 slots in 4 to 12 M, with Metal2
+  across on tracks 2 and 9. Without it, in a run before an open side had one
+  path, 6 slots ran out of the rlimit.
+- Its seam tracks are few. With one track for each net on both sides, five
+  plans were each refuted at 6 and 7 slots. Under the tracks its layout at 7
+  slots took, the first stage is found at 8 slots and refuted at 7, and the
+  master NAND is refuted at 5, 6 and 7 slots.
+- With every part open, the slave gate and inverter, the slave keeper and the
+  master NAND each ran out of the rlimit at 7, 8 and 6 slots.
+- Three top-level runs, one on this split and two on others, each made
+  hundreds of stage checks without settling a width, and were stopped.
 
 Pins
 ====
@@ -444,8 +560,9 @@ FILL      rails, wells, pSD and ring sides                none                bu
 ========  ==============================================  ==================  =======
 
 DFFR_X1 is a master-slave flip-flop of transmission gates with clocked
-keepers, 26 transistors in all. Two inverters make ``cn = !CLK`` and
-``c = !cn``. The master is open while CLK is low and the slave while CLK is
+keepers, 24 transistors in all. One inverter makes ``cn = !CLK``, and the
+clocked devices take CLK itself beside cn (section DFFR_X1 gives why). The
+master is open while CLK is low and the slave while CLK is
 high, and each storage node is written through its transmission gate while the
 clocked gate that keeps it is off, so no write is ratioed and no keeper is
 overpowered. RESET_B low holds the master's NAND and the slave's clocked NAND
@@ -453,9 +570,9 @@ at 1, so Q is low whatever CLK does. An inverter drives Q from the slave's
 storage node.
 
 =======  ===============================================================
-Stage    Devices
+Part     Devices
 =======  ===============================================================
-clock    MNC1 MPC1 (CLK to cn), MNC2 MPC2 (cn to c)
+clock    MNC1 MPC1 (CLK to cn)
 master   MNM1 MPM1 (D to mA), MNM2 MNM3 MPM2 MPM3 (NAND of mA and
          RESET_B to mb), MNM4 MNM5 MPM4 MPM5 (mb keeps mA while CLK is
          high)
@@ -464,10 +581,10 @@ slave    MNS1 MPS1 (mb to sA), MNS2 MPS2 (sA to sb), MNS3 to MNS5 and
 output   MNO1 MPO1 (sA to Q)
 =======  ===============================================================
 
-D reaches only the master's transmission gate, so its pin is a diffusion.
-Every device is one base unit wide, and the stack factor widens the series
-devices of the NAND and the keepers. The groups in ``cells/sizing.toml`` are
-these four stages. The space is ``aligned``.
+D reaches only the master's transmission gate, so its pin is a diffusion, and
+its direction comes from the ``*.PININFO`` line. Every device is one base unit
+wide, and the stack factor widens the series devices of the NAND and the
+keepers. ``cells/sizing.toml`` declares six stages (section DFFR_X1).
 
 The bench ``benches/dffr_function.sp`` checks the function at both corners at
 1.2, 1.08, 0.9, 0.6 and 0.45 V, each at 25 °C and 125 °C, with 20 ns edges. It

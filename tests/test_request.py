@@ -62,11 +62,10 @@ def test_cache_key_follows_the_placement_space(project):
 
 def test_groups_that_are_no_lists_of_device_names_are_refused(project):
     sizing = project / "cells/sizing.toml"
-    text = sizing.read_text()
-    sizing.write_text(text.replace('["MNO1", "MPO1"]', '"MNO1 MPO1"', 1))
-    with pytest.raises(engine.EngineError, match=r"\[cell.DFFR_X1\] groups must be lists of device names"):
-        engine.library_request("DFFR_X1", root=project)
-    assert engine.library_request("NAND2_X1", root=project)["groups"] == []
+    sizing.write_text(sizing.read_text().replace('[cell.NAND2_X1]\n', '[cell.NAND2_X1]\ngroups = ["MN1 MP1"]\n', 1))
+    with pytest.raises(engine.EngineError, match=r"\[cell.NAND2_X1\] groups must be lists of device names"):
+        engine.library_request("NAND2_X1", root=project)
+    assert engine.library_request("INV_X1", root=project)["groups"] == []
 
 
 def test_a_step_on_an_unknown_solver_is_refused(project):
@@ -87,7 +86,9 @@ def test_cache_key_follows_the_solver(project):
 
 
 def test_cache_key_follows_the_groups(project):
-    req = engine.library_request("DFFR_X1", root=project)
+    sizing = project / "cells/sizing.toml"
+    sizing.write_text(sizing.read_text().replace('[cell.NAND2_X1]\n', '[cell.NAND2_X1]\ngroups = [["MN1", "MP1"], ["MN2", "MP2"]]\n', 1))
+    req = engine.library_request("NAND2_X1", root=project)
     key = engine.cache_key(req, project)
     assert engine.cache_key({**req, "groups": req["groups"][::-1]}, project) != key
 

@@ -9,6 +9,8 @@ using namespace agmat;
 
 namespace {
 
+// The 26-device flip-flop that DFFR_X1 was, with its groups
+const std::string dffr26 = "tests/cases/engine/dffr26.spice";
 const std::vector<std::vector<std::string>> dffr_groups = {
     {"MNC1", "MPC1", "MNC2", "MPC2"},
     {"MNM1", "MPM1", "MNM2", "MNM3", "MPM2", "MPM3", "MNM4", "MNM5", "MPM4", "MPM5"},
@@ -19,8 +21,8 @@ const std::vector<std::vector<std::string>> dffr_groups = {
 std::string left_of(const Transistor& t, bool flipped) { return flipped ? t.drain : t.source; }
 std::string right_of(const Transistor& t, bool flipped) { return flipped ? t.source : t.drain; }
 
-std::string guide_error(const std::string& cell, const std::vector<std::vector<std::string>>& groups) {
-    Inputs in = prepare(cell_request(cell));
+std::string guide_error(const std::string& cell, const std::vector<std::vector<std::string>>& groups, const std::string& netlist = "") {
+    Inputs in = prepare(cell_request(cell, netlist));
     try {
         euler_orders(in.cell, lower_bound(in.cell, in.tmpl), groups, 8);
     } catch (const std::runtime_error& e) {
@@ -31,8 +33,8 @@ std::string guide_error(const std::string& cell, const std::vector<std::vector<s
 
 }  // namespace
 
-TEST_CASE("DFFR_X1's guide orders hold both rows in one gate order, with the groups whole and the breaks counted") {
-    Inputs in = prepare(cell_request("DFFR_X1"));
+TEST_CASE("DFFR26's guide orders hold both rows in one gate order, with the groups whole and the breaks counted") {
+    Inputs in = prepare(cell_request("DFFR26", dffr26));
     Bound bound = lower_bound(in.cell, in.tmpl);
     auto orders = euler_orders(in.cell, bound, dffr_groups, 64);
     REQUIRE(orders.size() == 64);
@@ -90,12 +92,12 @@ TEST_CASE("groups that miss, repeat or misname a device, or that have no common 
 
     std::vector<std::string> all;
     for (const auto& g : dffr_groups) all.insert(all.end(), g.begin(), g.end());
-    CHECK(guide_error("DFFR_X1", {all}).find("group 1 has 13 transistors in one row, and at most 8 are ordered") != std::string::npos);
+    CHECK(guide_error("DFFR26", {all}, dffr26).find("group 1 has 13 transistors in one row, and at most 8 are ordered") != std::string::npos);
 
     CHECK(guide_error("NAND2_X1", {{"MN1", "MN2"}, {"MP1", "MP2"}}).find("group 1 has no common gate order") != std::string::npos);
     std::vector<std::vector<std::string>> single = {dffr_groups[1], dffr_groups[2]};
     for (const char* d : {"MNC1", "MPC1", "MNC2", "MPC2", "MNO1", "MPO1"}) single.push_back({d});
-    CHECK(guide_error("DFFR_X1", single).find("8 groups, and at most 6 are ordered") != std::string::npos);
+    CHECK(guide_error("DFFR26", single, dffr26).find("8 groups, and at most 6 are ordered") != std::string::npos);
 
     auto j = nlohmann::json::parse(read_text("tests/cases/engine/inv.json"));
     j["groups"] = "MN1 MP1";

@@ -138,8 +138,8 @@ TEST_CASE("Metal2 across columns runs only on the tracks the request names, and 
     RuleTable rules = RuleTable::load(rules_path);
     Template t = plain_template(rules);
     SizedCell cell = prepare(inverter_request()).cell;
-    CHECK(std::none_of(build_routing_graph(cell, t, rules, 6).elements.begin(), build_routing_graph(cell, t, rules, 6).elements.end(),
-                       [](const Element& e) { return e.kind == Kind::M2Across; }));
+    RoutingGraph plain = build_routing_graph(cell, t, rules, 6);
+    CHECK(std::none_of(plain.elements.begin(), plain.elements.end(), [](const Element& e) { return e.kind == Kind::M2Across; }));
     t.metal2_across = {2, 9};
     RoutingGraph g = build_routing_graph(cell, t, rules, 6);
     std::map<std::tuple<int, int>, int> node;  // (column, track)
@@ -168,10 +168,12 @@ TEST_CASE("Metal2 across columns runs only on the tracks the request names, and 
             if ((c.a == a && c.b == b) || (c.a == b && c.b == a)) return true;
         return false;
     };
-    // A node of another net on the next tracks at either end overlaps it or lies under M2.b; one
-    // two columns on keeps 0.28 um.
+    // A node of another net on the next track at either of its columns overlaps it; one two
+    // columns on keeps 0.28 um, and one two tracks away 0.38 um. Its end node, as every node, keeps
+    // another net's node two tracks away at M2.b.
     CHECK(conflict(across, node.at({1, 3})));
     CHECK(conflict(across, node.at({2, 3})));
-    CHECK(conflict(across, node.at({1, 4})));
     CHECK_FALSE(conflict(across, node.at({3, 3})));
+    CHECK_FALSE(conflict(across, node.at({1, 4})));
+    CHECK(conflict(node.at({1, 2}), node.at({1, 4})));
 }

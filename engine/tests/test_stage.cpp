@@ -51,14 +51,157 @@ struct Scripted : StageOracle {
     }
 };
 
-StageVerdict found() { return {StageVerdict::Found, {}, {}, 0}; }
-StageVerdict exhausted() { return {StageVerdict::Exhausted, {}, {}, 0}; }
-StageVerdict refuted(std::vector<ChoiceAtom> core = {}) { return {StageVerdict::Refuted, std::move(core), {}, 0}; }
+StageVerdict verdict_of(StageVerdict::Outcome outcome, std::vector<ChoiceAtom> core = {}) {
+    StageVerdict v;
+    v.outcome = outcome;
+    v.core = std::move(core);
+    return v;
+}
+StageVerdict found() { return verdict_of(StageVerdict::Found); }
+StageVerdict exhausted() { return verdict_of(StageVerdict::Exhausted); }
+StageVerdict refuted(std::vector<ChoiceAtom> core = {}) { return verdict_of(StageVerdict::Refuted, std::move(core)); }
 
 const SeamCrossing* crossing_of(const StageChoice& c, const std::string& net) {
     for (const auto& x : c.crossings)
         if (x.net == net) return &x;
     return nullptr;
+}
+
+// Every choice a stage's frame admits, as the top level would give it: a track for each crossing
+// net at each side and no two on one track, a ring contact where its track is free, and any of
+// its shared pins.
+std::vector<StageChoice> choices_of(const StageFrame& f, int ring_track) {
+    std::vector<StageChoice> out(1);
+    for (int side = 0; side < 2; ++side) {
+        if (!f.seam[side]) continue;
+        for (const auto& net : f.crossing[side]) {
+            std::vector<StageChoice> next;
+            for (const auto& c : out)
+                for (int track : f.tracks) {
+                    bool used = false;
+                    for (const auto& x : c.crossings) used |= x.side == side && x.track == track;
+                    if (used) continue;
+                    StageChoice d = c;
+                    d.crossings.push_back({side, track, net});
+                    next.push_back(d);
+                }
+            out = next;
+        }
+        for (size_t i = 0, n = out.size(); i < n; ++i) {
+            bool free = true;
+            for (const auto& x : out[i].crossings) free &= !(x.side == side && x.track == ring_track);
+            if (!free) continue;
+            StageChoice d = out[i];
+            d.ring[side] = true;
+            out.push_back(d);
+        }
+    }
+    for (const auto& p : f.optional_pins)
+        for (size_t i = 0, n = out.size(); i < n; ++i) {
+            StageChoice d = out[i];
+            d.pins.push_back(p);
+            out.push_back(d);
+        }
+    return out;
+}
+
+StageChoice left_of(const StageChoice& c) {
+    StageChoice out;
+    for (const auto& x : c.crossings)
+        if (x.side == 0) out.crossings.push_back(x);
+    out.ring[0] = c.ring[0];
+    out.ring[1] = c.ring[1];
+    return out;
+}
+
+// A scripted oracle that also answers the checks with open parts. Each is worked out from the
+// script over every choice of the window that agrees with what the check fixes, so a refutation
+// there holds for every such choice and a layout found takes a choice the script finds.
+struct Hooked : StageOracle {
+    const StagedCell& staged;
+    int ring_track;
+    std::function<StageVerdict(const StageKey&, const StageChoice&)> verdict;
+    // The choice a layout found takes among those the script finds; the first where unset
+    std::function<StageChoice(const StageKey&, const StageChoice&, const std::vector<StageChoice>&)> pick;
+    bool both = true;  // false leaves open_both to the default
+    std::map<StageKey, int> calls, exact;
+    int both_calls = 0;
+    std::map<StageKey, StageVerdict> windows;
+    std::vector<std::pair<StageChoice, StageChoice>> right_taken;  // what open_right was asked and took
+
+    Hooked(const StagedCell& s, int ring) : staged(s), ring_track(ring) {}
+
+    StageVerdict check(const StageKey& key, const StageChoice& choice) override {
+        ++calls[key];
+        ++exact[key];
+        return verdict(key, choice);
+    }
+
+    std::optional<StageVerdict> under_any(const StageKey& key) override {
+        ++calls[key];
+        StageVerdict v = over(key, StageChoice{}, [](const StageChoice&) { return true; }, {});
+        v.taken.reset();
+        v.layout = false;
+        windows[key] = v;
+        return v;
+    }
+
+    // As the engine's, the rings stay fixed as well, and a refutation names them.
+    std::optional<StageVerdict> open_right(const StageKey& key, const StageChoice& choice) override {
+        ++calls[key];
+        StageChoice left = left_of(choice);
+        std::vector<ChoiceAtom> core = rings(key, choice);
+        for (const auto& x : left.crossings) core.push_back({ChoiceAtom::Cross, 0, x.track, x.net, true});
+        StageVerdict v = over(key, choice, [&](const StageChoice& c) { return choice_key(left_of(c)) == choice_key(left); }, core);
+        if (v.taken) right_taken.push_back({choice, *v.taken});
+        return v;
+    }
+
+    std::optional<StageVerdict> open_both(const StageKey& key, const StageChoice& choice) override {
+        if (!both) return std::nullopt;
+        ++calls[key];
+        ++both_calls;
+        auto same_rings = [&](const StageChoice& c) { return c.ring[0] == choice.ring[0] && c.ring[1] == choice.ring[1]; };
+        return over(key, choice, same_rings, rings(key, choice));
+    }
+
+    std::vector<ChoiceAtom> rings(const StageKey& key, const StageChoice& choice) const {
+        std::vector<ChoiceAtom> out;
+        for (int side = 0; side < 2; ++side)
+            if (staged.frames[key.stage].seam[side]) out.push_back({ChoiceAtom::Ring, side, 0, "", choice.ring[side]});
+        return out;
+    }
+
+    StageVerdict over(const StageKey& key, const StageChoice& asked, const std::function<bool(const StageChoice&)>& keeps,
+                      std::vector<ChoiceAtom> core) {
+        std::vector<StageChoice> found_here;
+        bool all_refuted = true;
+        for (const auto& c : choices_of(staged.frames[key.stage], ring_track)) {
+            if (!keeps(c)) continue;
+            StageVerdict v = verdict(key, c);
+            all_refuted &= v.outcome == StageVerdict::Refuted;
+            if (v.outcome == StageVerdict::Found) found_here.push_back(c);
+        }
+        if (all_refuted) return refuted(std::move(core));
+        if (found_here.empty()) return exhausted();
+        StageVerdict v = found();
+        v.taken = pick ? pick(key, asked, found_here) : found_here.front();
+        v.layout = true;
+        return v;
+    }
+};
+
+// Every assignment the top level excludes at this width has a stage that the script refutes.
+int check_excluded(TopLevel& top, int sites, const std::function<StageVerdict(const StageKey&, const StageChoice&)>& truth) {
+    int excluded = 0;
+    for (const auto& [a, in_space] : top.all_assignments(sites)) {
+        if (in_space) continue;
+        ++excluded;
+        bool some_refuted = false;
+        for (size_t k = 0; k < a.keys.size(); ++k) some_refuted |= truth(a.keys[k], a.choices[k]).outcome == StageVerdict::Refuted;
+        CHECK(some_refuted);
+    }
+    return excluded;
 }
 
 }  // namespace
@@ -353,6 +496,186 @@ TEST_CASE("every assignment the top level excludes at a width has a stage that i
         CHECK(excluded > 0);
         CHECK(admitted > 0);
     }
+}
+
+TEST_CASE("with the checks of open parts, every assignment the top level excludes has a stage the script refutes, and the width found is the same") {
+    // The buffer in two stages. The first stage is refuted at 4 slots and with Y on track 1 (a core
+    // of that crossing), the second at 3 slots and unless Y crosses on track 1 or 5. At 7 sites
+    // (3 + 3 slots) every assignment is refuted, and at 8 sites 3 + 4 slots with Y on track 5 is found.
+    Request r = buffer(true);
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    auto truth = [](const StageKey& k, const StageChoice& c) {
+        const SeamCrossing* y = crossing_of(c, "Y");
+        REQUIRE(y != nullptr);
+        if (k.stage == 0 && k.slots == 4) return refuted();
+        if (k.stage == 0 && y->track == 1) return refuted({{ChoiceAtom::Cross, 1, 1, "Y", true}});
+        if (k.stage == 1 && k.slots == 3) return refuted();
+        if (k.stage == 1 && y->track != 1 && y->track != 5) return refuted({{ChoiceAtom::Cross, 0, y->track, "Y", true}});
+        return found();
+    };
+    Scripted plain;
+    plain.verdict = truth;
+    Hooked hooked(s, in.tmpl.ring_track);
+    hooked.verdict = truth;
+    TopLevel without(s, in.tmpl, {3, 3}, {50000000, 400, 0});
+    TopLevel with(s, in.tmpl, {3, 3}, {50000000, 400, 0});
+    StagedSearch expected = search_widths(without, plain, "BUF_STAGED", 7, 10);
+    StagedSearch search = search_widths(with, hooked, "BUF_STAGED", 7, 10);
+    REQUIRE(search.found.has_value());
+    CHECK(search.widths.back().sites == expected.widths.back().sites);
+    CHECK(search.widths.back().sites == 8);
+    for (size_t k = 0; k < search.found->keys.size(); ++k)
+        CHECK(truth(search.found->keys[k], search.found->choices[k]).outcome == StageVerdict::Found);
+    for (const auto& w : search.widths) {
+        CAPTURE(w.sites);
+        CHECK(check_excluded(with, w.sites, truth) > 0);
+    }
+    CHECK(!hooked.windows.empty());
+    CHECK(!hooked.right_taken.empty());
+    CHECK(hooked.both_calls > 0);
+}
+
+TEST_CASE("a window that under_any refutes costs one check, and no exact check is asked there") {
+    // The buffer's second stage is refuted at 3 slots under every choice, and the rest is found. At 7
+    // sites only 3 + 3 slots fit, and at 8 sites 3 + 4 slots are found.
+    Request r = buffer(true);
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    Hooked hooked(s, in.tmpl.ring_track);
+    hooked.verdict = [](const StageKey& k, const StageChoice&) { return k.stage == 1 && k.slots == 3 ? refuted() : found(); };
+    TopLevel top(s, in.tmpl, {3, 3}, {50000000, 400, 0});
+    StagedSearch search = search_widths(top, hooked, "BUF_STAGED", 7, 9);
+    REQUIRE(search.widths.size() == 2);
+    CHECK(search.widths[0].outcome == "refuted");
+    CHECK(search.widths[1].outcome == "found");
+    REQUIRE(search.found.has_value());
+    CHECK(search.found->keys[1].slots == 4);
+    // At 7 sites: the first stage with its right side open, and the second stage's window
+    CHECK(search.widths[0].stage_checks == 2);
+    int refuted_windows = 0;
+    for (const auto& [key, v] : hooked.windows) {
+        if (v.outcome != StageVerdict::Refuted) continue;
+        ++refuted_windows;
+        CHECK(key.stage == 1);
+        CHECK(key.slots == 3);
+        CHECK(hooked.calls[key] == 1);
+        CHECK(hooked.exact[key] == 0);
+    }
+    CHECK(refuted_windows >= 1);
+}
+
+TEST_CASE("a stage that open_right finds under another right side than the master gave ends the search at what it took, with no exact check") {
+    // Everything is found. With its right side open, the first stage takes Y on another track than
+    // the master's first assignment gave it.
+    Request r = buffer(true);
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    Hooked hooked(s, in.tmpl.ring_track);
+    hooked.verdict = [](const StageKey&, const StageChoice&) { return found(); };
+    hooked.pick = [](const StageKey& key, const StageChoice& asked, const std::vector<StageChoice>& found_here) {
+        if (key.stage == 0)
+            for (const auto& c : found_here)
+                if (crossing_of(c, "Y")->track != crossing_of(asked, "Y")->track) return c;
+        return found_here.front();
+    };
+    TopLevel top(s, in.tmpl, {3, 3}, {50000000, 400, 0});
+    std::optional<Assignment> a;
+    StagedWidth w = top.settle(7, hooked, a);
+    CHECK(w.outcome == "found");
+    REQUIRE(a.has_value());
+    REQUIRE(!hooked.right_taken.empty());
+    const auto& [asked, taken] = hooked.right_taken.front();
+    CHECK(crossing_of(asked, "Y")->track != crossing_of(taken, "Y")->track);
+    CHECK(choice_key(a->choices[0]) == choice_key(taken));
+    CHECK(hooked.exact[a->keys[0]] == 0);
+    CHECK(w.assignments == 2);
+}
+
+TEST_CASE("a hint that a nogood contradicts is dropped, and the search ends with the verdict it has without hints") {
+    // With its right side open the first stage takes Y on track 1, the first track found, where the
+    // second stage is refuted. open_both is left to the default, so no left hint replaces it. Where
+    // the second stage is found with Y on track 5 the buffer is found at 7 sites; where it is
+    // refuted on every track, 7 sites are refuted.
+    Request r = buffer(true);
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
+    for (bool on_five : {true, false}) {
+        CAPTURE(on_five);
+        auto truth = [on_five](const StageKey& k, const StageChoice& c) {
+            const SeamCrossing* y = crossing_of(c, "Y");
+            REQUIRE(y != nullptr);
+            if (k.stage == 1 && (!on_five || y->track != 5)) return refuted({{ChoiceAtom::Cross, 0, y->track, "Y", true}});
+            return found();
+        };
+        Scripted plain;
+        plain.verdict = truth;
+        Hooked hooked(s, in.tmpl.ring_track);
+        hooked.verdict = truth;
+        hooked.both = false;
+        TopLevel without(s, in.tmpl, {3, 3}, {50000000, 400, 0});
+        TopLevel with(s, in.tmpl, {3, 3}, {50000000, 400, 0});
+        std::optional<Assignment> expected, a;
+        StagedWidth plain_width = without.settle(7, plain, expected);
+        StagedWidth w = with.settle(7, hooked, a);
+        CHECK(w.outcome == plain_width.outcome);
+        CHECK(w.outcome == (on_five ? "found" : "refuted"));
+        REQUIRE(!hooked.right_taken.empty());
+        CHECK(crossing_of(hooked.right_taken.front().second, "Y")->track == 1);
+        if (on_five) {
+            REQUIRE(a.has_value());
+            CHECK(crossing_of(a->choices[0], "Y")->track == 5);
+        }
+        check_excluded(with, 7, truth);
+    }
+}
+
+TEST_CASE("the buffer's first stage with its right side open is found, and found again under the assignment it took") {
+    Request r = buffer(true);
+    StageKey key{0, 3, 0, 0};
+    StageChoice open;
+    open.open[1] = open.open_pins = true;
+    StageRun run = run_stage(r, key, {open}, 0);
+    REQUIRE(run.verdicts.size() == 1);
+    const StageVerdict& v = run.verdicts[0];
+    REQUIRE(v.outcome == StageVerdict::Found);
+    REQUIRE(v.taken.has_value());
+    CHECK(v.layout);
+    const StageChoice& taken = *v.taken;
+    CHECK(!taken.open[1]);
+    CHECK(!taken.open_pins);
+    REQUIRE(taken.crossings.size() == 1);
+    CHECK(taken.crossings[0].side == 1);
+    CHECK(taken.crossings[0].net == "Y");
+    StageRun again = run_stage(r, key, {taken}, 0);
+    CHECK(again.verdicts[0].outcome == StageVerdict::Found);
+    CHECK(again.layout.has_value());
+}
+
+TEST_CASE("a stage with both sides open is no layout where a net passes through it, and is one where none does") {
+    // In THROUGH3_STAGED n1 runs from the first stage to the third, past the middle stage's devices,
+    // and that stage is refuted at 3 and 4 slots with n1 left open. In CHAIN6_STAGED the second
+    // stage takes n1 in and gives n2 out.
+    Request through = staged_request("THROUGH3_STAGED", "tests/cases/staged/THROUGH3_STAGED.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}, {"MN3", "MP3"}});
+    Inputs in = prepare(through);
+    StagedCell s = split_stages(in.cell, through.stages, in.tmpl);
+    REQUIRE(s.crossing[0] == std::vector<std::string>{"n1"});
+    REQUIRE(s.crossing[1] == std::vector<std::string>{"n1"});
+    StageChoice open;
+    open.open[0] = open.open[1] = open.open_pins = true;
+    StageRun passing = run_stage(through, {1, 5, 0, 0}, {open}, 4);
+    REQUIRE(passing.verdicts[0].outcome == StageVerdict::Found);
+    CHECK(passing.verdicts[0].taken.has_value());
+    CHECK(passing.verdicts[0].layout == false);
+
+    Request chain = staged_request("CHAIN6_STAGED", "tests/cases/staged/CHAIN6_STAGED.spice", {{"MN1", "MP1"}, {"MN2", "MP2"}, {"MN3", "MP3"}, {"MN4", "MP4"}, {"MN5", "MP5"}, {"MN6", "MP6"}});
+    StageKey key{1, 3, 0, 0};
+    StageRun middle = run_stage(chain, key, {open}, 4);
+    REQUIRE(middle.verdicts[0].outcome == StageVerdict::Found);
+    REQUIRE(middle.verdicts[0].taken.has_value());
+    CHECK(middle.verdicts[0].layout == true);
+    StageRun again = run_stage(chain, key, {*middle.verdicts[0].taken}, 4);
+    CHECK(again.verdicts[0].outcome == StageVerdict::Found);
 }
 
 // A listed miss (signoff/pending, library:engine:stage_cap): at its bound the stage is exhausted.

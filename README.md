@@ -43,6 +43,7 @@ cell = layout.create_cell("AgmatCell", "AGMAT", {"netlist": "my_nand2.spice", "d
 | space | placement space that the width proof covers, `free` or `aligned` | `free` |
 | groups | guide groups, each a string of device names | none |
 | stages | stages, left to right, each a string of device names | none: the cell is solved whole |
+| metal2_across | Metal1 tracks (inside a diffusion band) on which the cell's Metal2 may also run across the columns; `metal2_across` in `cells/sizing.toml` | none: Metal2 on its columns only |
 
 A netlist that can't be drawn (a second `.subckt`, an unknown device, an output with no pull-up, a net with one terminal) ends the call with a message that names the netlist and the line or net at fault, and the cell is left empty. The same call from the command line also writes the LEF and the LVS reference:
 
@@ -68,7 +69,7 @@ A cell of more than 8 transistor fingers after sizing must be given in stages of
 | FILL | rails, wells, pSD and ring sides | drawn; 1 site |
 | NAND2_X1 | Y = !(A & B) | drawn; 6 sites (2.88 x 5.04 um) against 4 sites at 3.78 um high for sg13g2_nand2_1 |
 | AOI21_X1 | Y = !((A1 & A2) \| B1) | drawn; 7 sites (3.36 x 5.04 um) against 5 sites at 3.78 um high for sg13g2_a21oi_1 |
-| DFFR_X1 | Q on CLK rising, cleared while RESET_B is low | schematic and bench; not drawn yet (the router does not settle its widths within the rlimit) |
+| DFFR_X1 | Q on CLK rising, cleared while RESET_B is low | schematic and bench, 24 devices in six declared stages; not drawn yet (the top level settles no width of the staged space within its limits; doc/spec.rst, section DFFR_X1) |
 | INV_X4, BUF_X2, NOR2_X1, OAI21_X1, MUX2_X1, TIE, TAP | | not drawn yet |
 
 The widths above are those that `make bench` prints. doc/spec.rst gives how each width is proved. Liberty, Verilog, the skew benches, the reduced supply and the routed block are not built yet; signoff/pending lists each.
