@@ -815,8 +815,8 @@ section DFFR_X1).
 Metal2 across the columns
 =========================
 
-One fresh reviewer read the requirements and the plan for horizontal Metal2 on tracks 2 and 9, and
-nothing else of the project. These are that review's cases.
+One fresh reviewer read the requirements and the proposed change, horizontal Metal2 on tracks 2
+and 9, and nothing else of the project. These are that review's cases.
 
 .. list-table::
    :header-rows: 1
@@ -828,14 +828,14 @@ nothing else of the project. These are that review's cases.
      - Fix
      - Covered by
    * - M1
-     - The plan's evidence was a count of tracks on a flat placement, not the stage that failed.
+     - The proposal's evidence was a count of tracks on a flat placement, not the stage that failed.
      - high
      - Measured on the master keeper before anything else: found at 6 slots with it, out of the
        rlimit without (D4).
      - The traced probe in D4.
    * - M2
      - A wire on track 2 takes Metal2 tracks 1 to 4 at both its columns, since its end nodes are
-       0.72 µm tall, more than the plan said.
+       0.72 µm tall, more than the proposal said.
      - high
      - The conflicts are derived from the shapes and the rule table, as for every element, so the
        router sees them.
