@@ -400,7 +400,7 @@ DFFR_X1
 =======
 
 DFFR_X1 has 24 devices. The clocked devices take CLK itself and cn = !CLK from
-one inverter, where the committed topology had a second clock inverter and 26
+one inverter, where the first topology had a second clock inverter and 26
 devices. That removes two devices and the inverter that switched on every clock
 edge, and the cell's own lower bound falls from 26 to 23 sites (28 slots; the
 kit's sg13g2_dfrbp_1 is 29 sites at 3.78 µm). Its transmission gates overlap
@@ -438,9 +438,9 @@ Seam   Between                                     Crossing nets
 =====  ==========================================  ==========================
 
 CLK and cn reach both latches, so they cross every seam but the last. Over
-every order of the eight groups (clock inverter, each gate, keeper and NAND,
-the slave inverter and the output) and every way to join neighbours into
-stages of at most 6 devices, no split has fewer than 8 seam terminals on its
+every order of the eight groups (the clock inverter, the two gates, the two
+keepers, the master NAND, the slave inverter and the output) and every way to
+join neighbours into stages of at most 6 devices, no split has fewer than 8 seam terminals on its
 busiest stage. The staged space's lower bound is 30 sites, against the cell's
 own 23.
 
@@ -448,8 +448,8 @@ The stages stay within the cap of 8 fingers while no device folds. At drive 1
 the widest devices are the stacked ones, 0.89 µm NMOS in a band of 0.98 µm and
 1.555 µm PMOS in one of 1.76 µm, so a stack factor above 1.32 folds the stacked
 NMOS, and at stack 1.2 a ratio above 1.98 folds the stacked PMOS. A fold in the
-slave keeper, the only stage of 6 devices, takes it past 8 fingers, and a fold
-elsewhere doubles that device in its stage of 4. Under the Wp/Wn swap every
+slave keeper, the only stage of 6 devices, takes it past 8 fingers, and a stage
+of 4 reaches 8 only when all four of its devices fold. Under the Wp/Wn swap every
 NMOS folds, so the swap fault's build names only the cells it tests (design
 review S5).
 
