@@ -93,10 +93,12 @@ public:
         atoms.clear();
         general = true;
         std::vector<z3::expr> chosen, forbidding;
-        if (choice) chosen = placement_->assume(*choice);
-        if (choice)
+        if (choice) {
+            chosen = placement_->assume(*choice);
             for (const auto& set : choice->forbidden) {
-                std::string key = choice_key(StageChoice{set});
+                StageChoice named;
+                named.crossings = set;
+                std::string key = choice_key(named);
                 auto it = forbids_.find(key);
                 if (it == forbids_.end()) {
                     auto [lit, rule] = placement_->forbid(set);
@@ -107,6 +109,7 @@ public:
                 chosen.push_back(it->second);
                 forbidding.push_back(it->second);
             }
+        }
         for (;;) {
             std::uint64_t before = budget.spent;
             z3::expr_vector assumptions = families_.all();
@@ -396,25 +399,9 @@ public:
         return v;
     }
 
-    std::optional<StageVerdict> open_right(const StageKey& key, const StageChoice& choice) override {
-        StageChoice left;
-        for (const auto& c : choice.crossings)
-            if (c.side == 0) left.crossings.push_back(c);
-        left.ring[0] = choice.ring[0];
-        left.ring[1] = choice.ring[1];
-        left.open[1] = left.open_pins = true;
-        left.forbidden = choice.forbidden;
-        return check(key, left);
-    }
+    std::optional<StageVerdict> open_right(const StageKey& key, const StageChoice& choice) override { return check(key, right_open(choice)); }
 
-    std::optional<StageVerdict> open_both(const StageKey& key, const StageChoice& choice) override {
-        StageChoice rings;
-        rings.ring[0] = choice.ring[0];
-        rings.ring[1] = choice.ring[1];
-        rings.open[0] = rings.open[1] = rings.open_pins = true;
-        rings.forbidden = choice.forbidden;
-        return check(key, rings);
-    }
+    std::optional<StageVerdict> open_both(const StageKey& key, const StageChoice& choice) override { return check(key, sides_open(choice)); }
 
     // The stage's layout under its choice, routed again with its placement held and optimised, its
     // slots and shapes moved to the stage's origin on the cell's grid.

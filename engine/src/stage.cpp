@@ -348,6 +348,23 @@ private:
 
 std::string choice_key(const StageChoice& choice) { return choice_text(choice); }
 
+StageChoice right_open(const StageChoice& choice) {
+    StageChoice out = sides_open(choice);
+    for (const auto& c : choice.crossings)
+        if (c.side == 0) out.crossings.push_back(c);
+    out.open[0] = false;
+    return out;
+}
+
+StageChoice sides_open(const StageChoice& choice) {
+    StageChoice out;
+    out.ring[0] = choice.ring[0];
+    out.ring[1] = choice.ring[1];
+    out.open[0] = out.open[1] = out.open_pins = true;
+    out.forbidden = choice.forbidden;
+    return out;
+}
+
 TopLevel::TopLevel(const StagedCell& staged, const Template& tmpl, const std::vector<int>& least, StagedSearchLimits limits)
     : staged_(staged), tmpl_(tmpl), least_(least), limits_(limits) {
     if (least.size() != staged.cells.size()) throw std::logic_error("a least width for every stage");
@@ -479,13 +496,7 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
             if (cached == verdicts_.end()) {
                 StageChoice probe = choice;
                 probe.forbidden = forbidden_at(static_cast<int>(k), 1, a);
-                StageChoice left;
-                for (const auto& c : choice.crossings)
-                    if (c.side == 0) left.crossings.push_back(c);
-                left.ring[0] = choice.ring[0];
-                left.ring[1] = choice.ring[1];
-                left.forbidden = probe.forbidden;
-                auto oid = std::make_pair(key, "left: " + choice_text(left));
+                auto oid = std::make_pair(key, choice_text(right_open(probe)));
                 auto opened = opened_.find(oid);
                 bool fresh = opened == opened_.end();
                 if (fresh) {
@@ -504,11 +515,7 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
                     if (fresh && k > 0) {
                         StageChoice both = probe;
                         for (const auto& f : forbidden_at(static_cast<int>(k), 0, a)) both.forbidden.push_back(f);
-                        StageChoice rings;
-                        rings.ring[0] = choice.ring[0];
-                        rings.ring[1] = choice.ring[1];
-                        rings.forbidden = both.forbidden;
-                        auto bid = std::make_pair(key, "rings: " + choice_text(rings));
+                        auto bid = std::make_pair(key, choice_text(sides_open(both)));
                         if (!opened_.count(bid)) {
                             auto v = ask([&] { return oracle.open_both(key, both); });
                             if (!v) {

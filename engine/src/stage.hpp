@@ -146,6 +146,12 @@ StagedSearch search_widths(TopLevel& top, StageOracle& oracle, const std::string
 // A choice as text, the same for equal choices: a key, and the words of a message.
 std::string choice_key(const StageChoice& choice);
 
+// What open_right and open_both check: a choice's left side, ring contacts and forbidden
+// combinations with its right side and pins open, and its ring contacts and forbidden combinations
+// with both sides and pins open.
+StageChoice right_open(const StageChoice& choice);
+StageChoice sides_open(const StageChoice& choice);
+
 // The atoms that pin down a stage's choice exactly, for blocking it.
 std::vector<ChoiceAtom> exact_atoms(const StageChoice& choice, const StageFrame& frame);
 
