@@ -394,7 +394,7 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
         if (m) model.solver().add(!*m);
     }
     Budget budget{limits_.top_rlimit, 0};
-    // Each check counts against the width's limit; false once it is used up.
+    // Each check counts against the width's limit; nullopt once it is used up
     auto ask = [&](auto&& call) -> std::optional<std::optional<StageVerdict>> {
         if (out.stage_checks >= limits_.stage_checks) return std::nullopt;
         std::optional<StageVerdict> v = call();
@@ -510,7 +510,7 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
                 const std::optional<StageVerdict> o = opened->second;
                 if (o && o->outcome == StageVerdict::Refuted) {
                     if (o->general) exclude({stage, key, o->core}, true);
-                    bool hinted = false;
+                    bool settled = o->general;  // this assignment is excluded, or hints will steer the next
                     // Which tracks at its left would do, under these ring contacts, for the stage on the left
                     if (fresh && k > 0) {
                         StageChoice both = probe;
@@ -523,7 +523,10 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
                                 return out;
                             }
                             opened_.emplace(bid, *v);
-                            if (*v && (*v)->outcome == StageVerdict::Refuted && (*v)->general) exclude({stage, key, (*v)->core}, true);
+                            if (*v && (*v)->outcome == StageVerdict::Refuted && (*v)->general) {
+                                exclude({stage, key, (*v)->core}, true);
+                                settled = true;
+                            }
                             if (*v && (*v)->outcome == StageVerdict::Found && (*v)->taken) {
                                 const StageChoice& taken = *(*v)->taken;
                                 std::vector<SeamCrossing> left_side;
@@ -540,11 +543,11 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
                                     verdicts_[{key, choice_text(taken)}] = **v;
                                     hints_[stage] = {key, taken};
                                 }
-                                hinted = true;
+                                settled = true;
                             }
                         }
                     }
-                    if (o->general || hinted) {
+                    if (settled) {
                         all = false;
                         continue;
                     }
