@@ -19,11 +19,17 @@ ENGINE_INPUTS := engine/engine.toml engine/rules/sg13g2.json engine/template/agm
 # The PDK's own topologies, drawn at drive 1 and Wp/Wn 1.5 from tests/fixtures
 KIT_TOPOLOGIES := KIT_INV_1 KIT_INV_4 KIT_NAND2_1
 
-# Test cells solved in stages, from tests/cases/staged, each with its stages left to right
-STAGED := BUF_STAGED AND2_STAGED CHAIN6_STAGED
+# Test cells solved in stages, from tests/cases/staged, each with its stages left to right, and where
+# given the tracks on which its Metal2 also runs across the columns and its trunks
+STAGED := BUF_STAGED AND2_STAGED CHAIN6_STAGED CAP8_STAGED TRUNK3_STAGED
 STAGES_BUF_STAGED := MN1 MP1;MN2 MP2
 STAGES_AND2_STAGED := MN1 MN2 MP1 MP2;MN3 MP3
 STAGES_CHAIN6_STAGED := MN1 MP1;MN2 MP2;MN3 MP3;MN4 MP4;MN5 MP5;MN6 MP6
+STAGES_CAP8_STAGED := MN1 MN2 MP1 MP2 MN3 MN4 MP3 MP4;MN5 MN6 MP5 MP6
+STAGES_TRUNK3_STAGED := MN1 MN2 MP1 MP2;MN3 MP3;MN4 MN5 MP4 MP5
+ACROSS_CAP8_STAGED := 1 2 3 7 8 9 10
+ACROSS_TRUNK3_STAGED := 1 2 3 7 8 9 10
+TRUNKS_TRUNK3_STAGED := S 1 9 10
 
 .PHONY: all venv engine cells schematics views test test-engine test-enumerator test-python test-kit test-staged bench signoff clean
 all: engine schematics cells
@@ -82,14 +88,16 @@ signoff: all
 	@start=$$(date +%s); signoff run signoff/agmat.toml && echo "time: signoff $$(( $$(date +%s) - start )) s"
 
 build/staged/%.gds build/staged/%.lef build/staged/%.spice: tests/cases/staged/%.spice pcell/agmat_lib.py pcell/draw.py $(ENGINE_INPUTS) $(AGMAT)
-	$(KLAYOUT) -zz -r pcell/draw.py -rd netlist=$< -rd stack=1.2 -rd "stages=$(STAGES_$*)" -rd out=build/staged/$*.gds -rd lef=build/staged/$*.lef -rd schematic=build/staged/$*.spice
+	$(KLAYOUT) -zz -r pcell/draw.py -rd netlist=$< -rd stack=1.2 -rd "stages=$(STAGES_$*)" -rd "metal2_across=$(ACROSS_$*)" \
+	  -rd "trunks=$(TRUNKS_$*)" -rd out=build/staged/$*.gds -rd lef=build/staged/$*.lef -rd schematic=build/staged/$*.spice
 
 # Drawn in stages and no library cells, so only the drawn checks are run, as on the PDK's topologies.
 test-staged: $(STAGED:%=build/staged/%.gds)
 	@start=$$(date +%s); signoff run signoff/staged_cells.toml --only drc,lvs,lef,abutment && echo "time: staged cells $$(( $$(date +%s) - start )) s"
 
 bench: engine
-	$(PYTHON) engine/bench.py $(CELLS) $(foreach c,$(STAGED),"$(c)=tests/cases/staged/$(c).spice@$(STAGES_$(c))")
+	$(PYTHON) engine/bench.py $(CELLS) $(SCHEMATIC_ONLY) \
+	  $(foreach c,$(STAGED),"$(c)=tests/cases/staged/$(c).spice@$(STAGES_$(c))@$(ACROSS_$(c))@$(TRUNKS_$(c))")
 
 clean:
 	rm -rf build

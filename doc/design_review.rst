@@ -10,7 +10,9 @@ master beside a router, with the measurements that led to it (`Engine redesign r
 cases that came up while building AOI21_X1 and the enumerator follow (`Findings while building
 AOI21_X1`), then those of DFFR_X1 (`Findings while building DFFR_X1`), and then those of
 trying the PCell as a new user would and of a draw of mutants (`Inputs and mutants`). The review of
-staged solving, with the cases found while building it, comes last (`Staged solving`). Each table
+staged solving, with the cases found while building it, comes next (`Staged solving`), then those of
+staging DFFR_X1 and of the review of Metal2 across the columns, and last the review of room to
+route, with the cases found while building the trunks (`Room to route`). Each table
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet names the test that will come with that part, and its
 status says so.
@@ -733,9 +735,10 @@ building it.
      - high
      - None in this step. A stage of 8 fingers with several pins and crossings is beyond the router
        within the stage rlimit, so DFFR_X1's stages must be smaller, as the engine trial's stages of
-       4 devices were, until the cap is met.
-     - The doctest "the cap: a stage of 8 fingers with seam terminals is found, and its rlimit is
-       given", a listed miss (doctest's may_fail); pending ``library:engine:stage_cap``.
+       4 devices were, until the cap is met. Met since with Metal2 across every diffusion track, where
+       the stage takes its own seam tracks (row T4).
+     - The doctests of row T4; under fixed tracks the case is a listed miss, pending
+       ``library:case:cap8_fixed_tracks``.
 
 
 Findings while staging DFFR_X1
@@ -864,3 +867,124 @@ and 9, and nothing else of the project. These are that review's cases.
      - medium
      - None yet: no drawn cell uses the wire, and no block is routed.
      - Pending ``library:engine:metal2_across`` and ``agmat:routed``.
+
+Room to route
+=============
+
+One fresh reviewer read the requirements, the design with its paragraph on room to route (Metal2
+across every track where it fits, trunks, contact strips of chosen extent) and the measurements of
+"Engine formulation trial", section Third trial, and worked cases through them with the template's
+geometry. Rows R1 to R5 are that review's cases, fixed in the design before trunks were built. The
+rows after them came up while building Metal2 across every diffusion track and the trunks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A trunk lies on every column of its span, so it closes its track to every other net's
+       vertical Metal2, and the tracks beside it to every other net's via, whose 0.72 µm node would
+       overlap it. Three trunks (CLK, cn, RESET_B on 2, 7 and 9) would leave other nets no column
+       from the NMOS band to the PMOS band.
+     - high
+     - At most two trunks, two tracks apart, on tracks that leave a Metal2 column from a track of the
+       NMOS band to one of the PMOS band with no trunk on it or beside its ends. A declaration that
+       breaks this is refused, and the top level offers only pairs of tracks that keep it. The
+       trunk's conflicts are derived from its shapes like every element's, and the crossing rules
+       close every link that conflicts with a trunk to the other nets wherever its track is taken.
+     - The doctests "a trunk closes its track to another net's column and the tracks beside it to
+       another net's via (R1)", "trunks leave a column between the bands only two tracks or more
+       apart and off the column's ends" and "the top level offers two trunks only on tracks that
+       leave a column between the bands".
+   * - R2
+     - Trunk tracks fixed once before the stages are solved would decide refutations: a stage
+       refuted under one trunk track may route under another, and the width would still be called
+       proved.
+     - medium
+     - Each trunk's track is a literal of the top level, assumed in every stage check; a refutation
+       names the trunk tracks in its core, and the proof covers every choice of them.
+     - The doctests "a stage refuted under one trunk track is found under another, and its core
+       names the trunk (R2)" (the engine on TRUNK3_STAGED's first stage: refuted under S on track 9
+       in 11.2 M, found under track 1) and "the top level finds a width under the trunk track where
+       every stage is found, and each exclusion has a refuted stage (R2)".
+   * - R3
+     - A whole-cell trunk lays its net over stages where it has no terminal and removes nothing from
+       those seams, while closing tracks there; DFFR_X1's CLK and cn do not cross the last seam, and
+       RESET_B crosses two of five.
+     - medium
+     - A trunk runs from its net's first stage to its last and stops half a spacing inside the
+       window where it ends. A net that crosses fewer than half the seams is refused as a trunk.
+     - The doctest "DFFR_X1's trunks run from their net's first stage to its last, and leave only the
+       local nets at the seams (R3)"; the summary names each trunk's track and stages.
+   * - R4
+     - The LEF writes a trunk, as all of a cell's Metal2, as an obstruction with no net, but the
+       landing checks kept only other nets away: a pin of a trunk net could land beside its own
+       trunk, inside an obstruction for the block router.
+     - high
+     - The router's landings and the check before the LEF treat every Metal2 of the cell as
+       foreign, whatever its net, so such a pin lands two tracks from every trunk.
+     - The doctests "a pin's only landing beside a trunk of its own net is refused, and one two
+       tracks from it kept (R4)" and "a landing beside Metal2 of its own net, as beside its net's
+       trunk, may not be used on that net (R4)"; signoff lef on TRUNK3_STAGED, whose pin S is a
+       trunk net.
+   * - R5
+     - A strip of one contact adds about 13 Ω on each side of a 1.555 µm PMOS finger, which the
+       device model does not see, and signoff extract gives capacitance only, so partial strips on
+       clock arcs would cost delay that no bench measures.
+     - medium
+     - None in this step: contact strips of chosen extent are the design's third step and are not
+       built. Where they come, cells with partial strips are extracted with resistance, devices on
+       skew arcs or driving a pin keep whole strips, and one case is checked by hand.
+     - Not built; comes with the contact strips.
+   * - T1
+     - Metal2 across on track 1 draws nothing: a Metal2 node there would reach 0.06 µm from the
+       cell's bottom edge, inside the half spacing kept from the flipped row, so no node, via or wire
+       across exists on track 1. The third trial's "1, 2, 3, 7, 8, 9, 10" ran with 2, 3 and 7 to 10.
+     - low
+     - Track 1 stays in ``metal2_across`` for a trunk, which needs no node: a trunk on track 1 is
+       reached through the node of a via on track 2, which overlaps it. doc/spec.rst says so.
+     - The doctest of R1 (the trunk on track 1 is linked to nodes on track 2 only); TRUNK3_STAGED,
+       drawn with its trunk on track 1, in ``make test-staged``.
+   * - T2
+     - The column rule of R1 leaves few trunk tracks: a single trunk on 2, 3, 7 or 8 already closes
+       every column, so trunks lie on 1 or on 9 and above, and two trunks on 1 and on 9 or 10.
+     - low
+     - Each declared track is checked alone and refused where it closes every column; DFFR_X1 and
+       TRUNK3_STAGED declare 1, 9 and 10.
+     - The doctest "a trunk off the seams, on a rail, beside another or off metal2_across is refused
+       with the trunk named".
+   * - T3
+     - With R4's landing rule INV_X1, NAND2_X1 and AOI21_X1 route differently at the same widths,
+       and the router doctest on NAND2_X1 lost its witness: among the first eight placements at 6
+       sites no refuted one had gate slots that route with other flips.
+     - low
+     - ``views/lef`` is rebuilt from this commit. The doctest takes the first twelve placements, of
+       which eight are refuted and two route with a refuted one's slots.
+     - Signoff's rebuilt check; the doctest "a nogood from a check pruned for its placement excludes
+       only placements that the unpruned router refutes".
+   * - T4
+     - The third trial's 90.1 M for CAP8_STAGED's stage of 8 fingers was the whole solve, where the
+       stage took tracks of its own. Under the tracks that the cap doctest fixed (Y1 on 5, Y2 on 8)
+       the stage is still exhausted at its bound within 200 M, with Metal2 across every diffusion
+       track.
+     - medium
+     - The cap is measured as the top level asks a stage first, with its right side open: found at
+       its bound in 51.5 M, and again under the tracks it took in 13.3 M. The fixed-track case stays
+       in.
+     - The doctest "the cap: a stage of 8 fingers with its seam terminals open is found at its bound,
+       and found again under what it took"; the doctest "the cap: a stage of 8 fingers under fixed
+       seam tracks is found, and its rlimit is given", a listed miss (pending
+       ``library:case:cap8_fixed_tracks``).
+   * - T5
+     - A staged solve that stopped left no record of the widths it had settled, only the message of
+       the one that stopped it.
+     - low
+     - The engine prints each width's outcome, assignments, stage checks, top rlimit and each
+       stage's checks and rlimit so far on stderr as it settles them, and ``make bench`` prints them
+       for a cell that failed.
+     - ``make bench`` on DFFR_X1.

@@ -354,24 +354,81 @@ measured along the tie Activ to a contact on the strip or through a ring side
 to the tap contacts under VSS, together with its own spacing check and every
 pin's landing.
 
-The cap of 8 fingers is not met yet. The doctest "the cap: a stage of 8
-fingers with seam terminals is found, and its rlimit is given" solves the first
-stage of ``tests/cases/staged/CAP8_STAGED.spice``, two NAND2s with two seam
-crossings and four pins, and it is exhausted at its bound of 9 slots within
-the stage rlimit of 200 M. The case stays in as a listed miss.
-
 A cell may let its Metal2 run across the columns as well, on the Metal1 tracks
 that ``metal2_across`` in ``cells/sizing.toml`` names, which must lie inside a
-diffusion band (DFFR_X1 names 2 and 9; a track of the gate contacts, the ring
-or a rail is refused). Such a wire is 0.20 µm of Metal2 from the Metal2 node of
-one column to that of the next on the track. Its conflicts come from the rule
-table as every element's do: it overlaps another net's node on the track
-above or below at either of its columns, while a node two columns on keeps
-0.28 µm, and its end nodes, as every node, keep another net's node two tracks
-away at M2.b. The crossing rules count it as a
-track of its own at each line it crosses, closed by nothing that the placement
-fixes. A cell without ``metal2_across`` has Metal2 on its columns only, as
-before, and no library cell drawn today uses it.
+diffusion band (CAP8_STAGED and DFFR_X1 name every diffusion track, 1 to 3 and
+7 to 10; a track of the gate contacts, the ring or a rail is refused). The PCell
+takes them as ``metal2_across`` and ``pcell/draw.py`` as
+``-rd metal2_across="1 2 3 7 8 9 10"``. Such a wire is 0.20 µm of Metal2 from
+the Metal2 node of one column to that of the next on the track. Its conflicts
+come from the rule table as every element's do: it overlaps another net's node
+on the track above or below at either of its columns, while a node two columns
+on keeps 0.28 µm, and its end nodes, as every node, keep another net's node two
+tracks away at M2.b. The crossing rules count it as a track of its own at each
+line it crosses, closed by nothing that the placement fixes. A node on track 1
+would come within 0.06 µm of the cell's bottom edge, inside the half spacing
+that Metal2 keeps from the flipped row, so the template has no node and no wire
+across on track 1, and that track serves a trunk only (below). A cell without
+``metal2_across`` has Metal2 on its columns only, as before. No library cell is
+drawn with it yet; CAP8_STAGED and TRUNK3_STAGED are, and pass signoff's drc,
+lvs, lef and abutment in ``make test-staged``.
+
+The cap of 8 fingers is met with Metal2 across every diffusion track. The
+first stage of ``tests/cases/staged/CAP8_STAGED.spice``, two NAND2s with two
+seam crossings and four pins, is found at its bound of 9 slots with its right
+side open, as the top level asks it first, in 51.5 M, and again under the
+tracks it took (Y2 on track 1, Y1 on track 3) in 13.3 M (the doctest "the cap:
+a stage of 8 fingers with its seam terminals open is found at its bound, and
+found again under what it took"). The whole cell is found and proved at its
+staged bound of 13 sites. Under Y1 on track 5 and Y2 on track 8, the
+assignment that the first cap doctest fixed, the same stage is still
+exhausted at 9 slots within the stage rlimit of 200 M. That doctest stays in
+as a listed miss (pending ``library:case:cap8_fixed_tracks``).
+
+Trunks
+------
+
+A net that crosses most seams of a cell in stages multiplies the seam
+assignments, because it takes a track at each seam. Such a net may run on a
+Metal2 trunk instead, declared in ``cells/sizing.toml`` as ``trunks``, a table
+of nets, each with the Metal1 tracks on which its trunk may lie
+(``trunks = {CLK = [1, 9, 10], cn = [1, 9, 10]}``). The PCell takes them as
+``trunks``, one string each (``"CLK 1 9 10"``), and ``pcell/draw.py`` as
+``-rd trunks="CLK 1 9 10;cn 1 9 10"``.
+
+A trunk is a 0.20 µm Metal2 wire on its track from the net's first stage to its
+last. In each stage of that span it is a fixed wire of the net across the
+stage's window, which reaches the seam line where the trunk goes on and stops
+half a Metal2 spacing inside the window where it ends. The pieces of the stages
+meet at the seam lines. The stage's router reaches the trunk through a Via1 on
+its track, or through the 0.72 µm Metal2 node of a via on the track beside it,
+which overlaps the trunk. So a trunk on track 1 is reached from track 2. Its
+conflicts come from the rule table: the trunk closes its own track to every
+other net's vertical Metal2, and the tracks beside it to every other net's via,
+whose node would overlap it. The crossing rules count the tracks it closes
+wherever its track is taken, and let its net cross every line of the stage on
+it. A trunk net takes no seam track, so the seam assignments carry only the
+local nets.
+
+Each trunk's track is a literal of the top level, assumed in every stage check
+like a seam track. A refutation names the trunk tracks it needed, and the width
+proof covers every choice of them. The check of a window with every part open
+leaves the trunks' tracks open too. Two trunks lie at least two tracks apart,
+and leave a Metal2 column open from a track of the NMOS band (1 to 3) to one of
+the PMOS band (7 to 11): no trunk on the column's tracks or on the track beside
+either end, where it would close the via. With this template a trunk lies on
+track 1 or on track 9 or above, and two trunks take track 1 and track 9 or 10.
+The summary names each trunk's net, track and stages.
+
+The engine refuses a declaration, naming the trunk, where
+
+- its net is VDD or VSS, or a track is 0 or 12 (a trunk on a rail);
+- its net crosses fewer than half the cell's seams (two of five for DFFR_X1's
+  RESET_B), or the cell has no stages;
+- a track is not one of ``metal2_across``, is listed twice, or alone closes
+  every column between the bands (2, 3, 7 and 8);
+- two trunks have no pair of tracks that lie two apart and leave a column, or
+  more than two trunks are declared.
 
 The lower bound of the staged space is the sum of the stages' own lower bounds
 and the seams. The summary gives it beside the cell's own bound, each stage's
@@ -387,14 +444,20 @@ AND2_STAGED    7       9       2          the NAND2 takes 5 slots and the invert
                                           3, with the seam 9, against 7 flat
 CHAIN6_STAGED          19      6          9.12 µm wide, with a ring contact at the
                                           third seam, at 4.46 µm
+CAP8_STAGED            13      2          a stage of 8 fingers at its bound of 9
+                                          slots, Metal2 across every diffusion track
+TRUNK3_STAGED          14      3          S on a trunk on track 1 and n1 on Metal1
+                                          past the inverter; 13 sites refuted
 =============  ======  ======  =========  ==========================================
 
 These widths, in sites, come from the doctest "the buffer and the AND2 in two
 stages are never narrower than flat, and each passes the self-check" and from
-``make test-staged``, which draws the three cells of ``tests/cases/staged`` and
-passes them through signoff's drc, lvs, lef and abutment checks. Each staged
-width is proved at the staged space's lower bound. The proof covers the staged
-space only: flat, the same cells are narrower.
+``make test-staged``, which draws the five cells of ``tests/cases/staged`` and
+passes them through signoff's drc, lvs, lef and abutment checks. The cells of
+more than 8 fingers have no flat width. Each staged width but TRUNK3_STAGED's
+is found at the staged space's lower bound, and that one is proved one site
+above it. The proof covers the staged space only: flat, the smaller cells are
+narrower.
 
 DFFR_X1
 =======
@@ -476,14 +539,16 @@ Pins
 Pins are on Metal1. Every signal pin holds a drawn Via1 landing, which is the
 Metal1 of a Via1_XX (0.29 × 0.21 µm) centred on a Metal2 track and a Metal1
 track. The router's via can then land inside the pin. The engine also keeps
-the cell's own Metal2 clear of the landing's Metal2 pad and of the shortest
-Metal2 that meets M2.d there (0.20 × 0.72 µm), and the solver accepts no
-layout in which a signal pin lacks such a landing. The drawing is checked
-again before the LEF is written: a signal pin needs a point on a Metal2 column
-and a Metal1 track where its Metal1 covers the via's pad along the track
-(0.145 µm each side of the centre) for a wire's width, the pad keeps M1.b from
-every other net's Metal1, and the via's Metal2 keeps M2.b from other nets'
-Metal2 and half of it inside the cell. A Metal1 span of three slots holds such a
+all of the cell's own Metal2 clear of the landing's Metal2 pad and of the
+shortest Metal2 that meets M2.d there (0.20 × 0.72 µm), whatever its net,
+because the LEF writes every Metal2 shape of the cell as an obstruction. The
+solver accepts no layout in which a signal pin lacks such a landing. The
+drawing is checked again before the LEF is written: a signal pin needs a point
+on a Metal2 column and a Metal1 track where its Metal1 covers the via's pad
+along the track (0.145 µm each side of the centre) for a wire's width, the pad
+keeps M1.b from every other net's Metal1, and the via's Metal2 keeps M2.b from
+all of the cell's Metal2 and half of it inside the cell. A pin of a trunk net
+therefore lands two tracks or more from every trunk. A Metal1 span of three slots holds such a
 point at every slot phase against the Metal2 columns, and a span of two at only
 two phases of four. VDD and VSS are the rails.
 

@@ -1,11 +1,13 @@
-"""python3 engine/bench.py [STEP=CORE ...] CELL ... [NAME=NETLIST@STAGES ...]
+"""python3 engine/bench.py [STEP=CORE ...] CELL ... [NAME=NETLIST@STAGES[@ACROSS[@TRUNKS]] ...]
 
 Solves each cell afresh (no cache) on one core and prints its lower bound, its width and how the
 width was proved, the rlimit of each step, the placements tried and refuted, and the time. A
 benchmark to hold the engine to, not a timed test. STEP=CORE runs a step (place, route or optimise)
 on z3's smt or sat core in place of the one in engine/engine.toml. NAME=NETLIST@STAGES solves a
 netlist in stages at the library's base sizing and stack factor 1.2, with stages as
-"MN1 MP1;MN2 MP2", and prints the rlimit of each stage and of the top level.
+"MN1 MP1;MN2 MP2", Metal2 across on the tracks of ACROSS ("2 3 9") and trunks as "S 1 9 10;T 9".
+A cell in stages prints each width's outcome and the rlimit of each stage and of the top level,
+also where the engine stops with no width.
 """
 
 import json
@@ -24,10 +26,11 @@ def request_for(cell):
     if "=" not in cell:
         return engine.library_request(cell)
     name, rest = cell.split("=", 1)
-    netlist, _, stages = rest.partition("@")
+    netlist, stages, across, trunks = (rest.split("@") + ["", "", ""])[:4]
     if not stages:
         raise SystemExit(f"bench: {cell}: no stages after @")
-    return engine.request(engine.ROOT / netlist, name, stack=1.2, stages=[stage.split() for stage in stages.split(";")])
+    return engine.parameter_request({"netlist": str(engine.ROOT / netlist), "cell_name": name, "stack": 1.2, "stages": stages.split(";"),
+                                     "metal2_across": across.split(), "trunks": [t for t in trunks.split(";") if t.strip()]})
 
 
 def solve(cell, solvers):
@@ -70,7 +73,11 @@ def main(args):
         summary, error, seconds = solve(cell, solvers)
         cell = cell.split("=")[0]
         if summary is None:
+            # A cell in stages reports each width it settled before the one that stopped it.
+            *reports, error = error.splitlines() or [""]
             print(f"{cell:10} failed after {seconds:.2f} s: {error}")
+            for line in reports:
+                print(f"{'':10} {line}")
             failed = True
             continue
         if summary["space"] == "staged":
@@ -105,6 +112,8 @@ def print_staged(cell, summary, seconds):
     for k, stage in enumerate(summary["stages"], 1):
         print(f"{'':10} stage {k}: {stage['fingers']} fingers, {stage['slots']} slots at phase {stage['phase']}, "
               f"{stage['checks']} checks, {stage['rlimit']} rlimit ({' '.join(stage['devices'])})")
+    for trunk in summary["trunks"]:
+        print(f"{'':10} trunk {trunk['net']} on track {trunk['track']}, stages {trunk['stages'][0]} to {trunk['stages'][1]}")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,7 @@ class AgmatCell(pya.PCellDeclarationHelper):
         self.param("groups", self.TypeList, "Guide groups (device names, one group each)", default=[])
         self.param("stages", self.TypeList, "Stages, left to right (device names, one stage each)", default=[])
         self.param("metal2_across", self.TypeList, "Metal1 tracks on which Metal2 may also run across", default=[])
+        self.param("trunks", self.TypeList, "Trunks of a cell in stages (a net, then its tracks, one trunk each)", default=[])
 
     def display_text_impl(self):
         name = self.cell_name or Path(self.netlist).stem
@@ -38,7 +39,8 @@ class AgmatCell(pya.PCellDeclarationHelper):
 
     def produce_impl(self):
         # An engine error reaches KLayout, which prints it and leaves the variant empty.
-        parameters = {name: getattr(self, name) for name in ("netlist", "cell_name", "drive", "ratio", "stack", "space", "groups", "stages", "metal2_across")}
+        names = ("netlist", "cell_name", "drive", "ratio", "stack", "space", "groups", "stages", "metal2_across", "trunks")
+        parameters = {name: getattr(self, name) for name in names}
         draw_result(engine.solve(engine.parameter_request(parameters)), self.cell, self.layout)
 
 

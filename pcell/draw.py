@@ -1,10 +1,11 @@
 """klayout -zz -r pcell/draw.py -rd cell=NAME -rd out=FILE.gds [-rd lef=FILE.lef] [-rd schematic=FILE.spice]
 klayout -zz -r pcell/draw.py -rd netlist=FILE [-rd cell=NAME] [-rd drive=D] [-rd ratio=R] [-rd stack=S] [-rd space=free|aligned]
-    [-rd stages="MN1 MP1;MN2 MP2"] -rd out=FILE.gds ...
+    [-rd stages="MN1 MP1;MN2 MP2"] [-rd metal2_across="2 3 9"] [-rd trunks="CLK 1 9 10;cn 1 9 10"] -rd out=FILE.gds ...
 
-Places the AGMAT PCell for one library cell, with its sizing, space, groups and stages from
-cells/sizing.toml, or for any netlist with the sizing given (stages separated by semicolons), converts it to a static cell of the cell's name and writes
-the GDS, and where asked the engine's LEF and the sized schematic (the LVS reference).
+Places the AGMAT PCell for one library cell, with its sizing, space, groups, stages, metal2_across
+and trunks from cells/sizing.toml, or for any netlist with the sizing given (stages and trunks
+separated by semicolons), converts it to a static cell of the cell's name and writes the GDS, and
+where asked the engine's LEF and the sized schematic (the LVS reference).
 """
 
 import sys
@@ -33,6 +34,10 @@ def parameters_given(given):
         parameters["stages"] = [stage.strip() for stage in given["stages"].split(";")]
         if not all(parameters["stages"]):
             raise engine.EngineError(f"{given['netlist']}: an empty stage in '{given['stages']}'")
+    if "metal2_across" in given:
+        parameters["metal2_across"] = given["metal2_across"].split()
+    if given.get("trunks", "").strip():
+        parameters["trunks"] = [trunk.strip() for trunk in given["trunks"].split(";")]
     return parameters
 
 
@@ -74,7 +79,8 @@ def main(given):
 
 
 try:
-    main({key: globals()[key] for key in ("cell", "netlist", "drive", "ratio", "stack", "space", "stages", "out", "lef", "schematic")
+    main({key: globals()[key] for key in ("cell", "netlist", "drive", "ratio", "stack", "space", "stages", "metal2_across", "trunks", "out", "lef",
+                                          "schematic")
           if key in globals()})
 except engine.EngineError as error:
     print(f"draw: {error}", file=sys.stderr)

@@ -57,6 +57,16 @@ def metal2_across_of(cell, sizing):
     return value
 
 
+def trunks_of(cell, sizing):
+    """A cell's `trunks` in cells/sizing.toml: a table of nets, each with the Metal1 tracks its trunk
+    may take; none by default."""
+    value = sizing_of(cell, sizing).get("trunks", {})
+    if not isinstance(value, dict) or not all(
+            isinstance(tracks, list) and all(isinstance(k, int) and not isinstance(k, bool) for k in tracks) for tracks in value.values()):
+        raise EngineError(f"cells/sizing.toml: [cell.{cell}] trunks must be a table of nets, each with a list of track numbers")
+    return value
+
+
 def solvers(engine):
     """The z3 core of each step, from `solver` in engine/engine.toml; smt where none is given."""
     given = engine.get("solver", {})
@@ -68,11 +78,12 @@ def solvers(engine):
     return {step: given.get(step, "smt") for step in STEPS}
 
 
-def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", groups=(), root=ROOT, stages=(), metal2_across=()):
+def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", groups=(), root=ROOT, stages=(), metal2_across=(), trunks=None):
     """The request for one netlist, sized as given. An empty cell name takes the netlist's .subckt.
     A relative netlist path is taken from the current folder. Stages, where given, are lists of
     device names, solved side by side in their order. metal2_across lists the Metal1 tracks on which
-    the cell's Metal2 may also run across the columns."""
+    the cell's Metal2 may also run across the columns. trunks maps each net of a cell in stages that
+    runs on a Metal2 trunk to the tracks the trunk may take."""
     engine, sizing = settings(root)
     path = Path(netlist)
     if not path.is_absolute():
@@ -90,6 +101,13 @@ def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", gr
     metal2_across = list(metal2_across)
     if not all(isinstance(k, int) and not isinstance(k, bool) for k in metal2_across):
         raise EngineError(f"{netlist}: metal2_across must be a list of track numbers")
+    try:
+        trunks = dict(trunks or {})
+    except (TypeError, ValueError):
+        raise EngineError(f"{netlist}: trunks must map nets to lists of track numbers") from None
+    if not all(isinstance(net, str) and net and isinstance(tracks, (list, tuple)) and
+               all(isinstance(k, int) and not isinstance(k, bool) for k in tracks) for net, tracks in trunks.items()):
+        raise EngineError(f"{netlist}: trunks must map nets to lists of track numbers")
     return {
         "cell": cell,
         "netlist": str(path),
@@ -110,6 +128,7 @@ def request(netlist, cell="", drive=1.0, ratio=1.75, stack=1.0, space="free", gr
         "top_rlimit": int(engine["top_rlimit"]),
         "stage_checks": int(engine["stage_checks"]),
         "metal2_across": metal2_across,
+        "trunks": [{"net": net, "tracks": list(tracks)} for net, tracks in trunks.items()],
         "solver": solvers(engine),
     }
 
@@ -122,19 +141,31 @@ def library_parameters(cell, root=ROOT):
             "ratio": float(given["ratio"]), "stack": float(given["stack"]), "space": space_of(cell, sizing),
             "groups": [" ".join(g) for g in device_lists_of(cell, sizing, "groups")],
             "stages": [" ".join(g) for g in device_lists_of(cell, sizing, "stages")],
-            "metal2_across": metal2_across_of(cell, sizing)}
+            "metal2_across": metal2_across_of(cell, sizing),
+            "trunks": [" ".join([net, *map(str, tracks)]) for net, tracks in trunks_of(cell, sizing).items()]}
 
 
 def parameter_request(parameters, root=ROOT):
-    """The request for a set of PCell parameters; a group or a stage is a string of device names."""
+    """The request for a set of PCell parameters; a group or a stage is a string of device names, and
+    a trunk a net followed by its tracks ("CLK 1 9 10")."""
     values = {"cell_name": "", "drive": 1.0, "ratio": 1.75, "stack": 1.0, "space": "free", "groups": [], "stages": [], "metal2_across": [],
-              **parameters}
+              "trunks": [], **parameters}
     try:
         tracks = [int(k) for k in values["metal2_across"]]
     except (TypeError, ValueError):
         raise EngineError(f"{values['netlist']}: metal2_across must be track numbers, not {values['metal2_across']!r}") from None
+    trunks = {}
+    for given in values["trunks"]:
+        words = str(given).split()
+        try:
+            if len(words) < 2 or words[0] in trunks:
+                raise ValueError
+            trunks[words[0]] = [int(k) for k in words[1:]]
+        except ValueError:
+            raise EngineError(f"{values['netlist']}: a trunk is a net that no other trunk names, then its tracks, as 'CLK 1 9 10', "
+                              f"not {given!r}") from None
     return request(values["netlist"], values["cell_name"], values["drive"], values["ratio"], values["stack"], values["space"],
-                   [str(g).split() for g in values["groups"]], root, [str(g).split() for g in values["stages"]], tracks)
+                   [str(g).split() for g in values["groups"]], root, [str(g).split() for g in values["stages"]], tracks, trunks)
 
 
 def library_request(cell, root=ROOT, **changes):
@@ -176,7 +207,7 @@ def cache_key(req, root=ROOT):
     digest = hashlib.sha256()
     digest.update(run("schematic", req, root).encode())
     keys = ("sizing", "space", "rlimit", "shrink_rlimit", "optimise_rlimit", "seed", "kit", "max_sites", "groups", "stages", "stage_rlimit",
-            "top_rlimit", "stage_checks", "metal2_across", "solver")
+            "top_rlimit", "stage_checks", "metal2_across", "trunks", "solver")
     digest.update(json.dumps({key: req[key] for key in keys}, sort_keys=True).encode())
     for part in (binary(root), root / req["rules"], root / req["template"]):
         digest.update(Path(part).read_bytes())

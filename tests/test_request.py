@@ -208,3 +208,41 @@ def test_the_engine_refuses_metal2_across_off_the_diffusion_bands(project, track
     req = engine.request(ROOT / "cells/INV_X1.spice", "INV_X1", root=project, metal2_across=[track])
     with pytest.raises(engine.EngineError, match=f"INV_X1: request: metal2_across names track {track}: Metal2 runs across only on a track inside a diffusion band"):
         engine.run("schematic", req, project)
+
+
+def test_trunks_come_from_sizing_toml_and_change_the_cache_key(project):
+    req = engine.library_request("DFFR_X1", root=project)
+    assert req["trunks"] == [{"net": "CLK", "tracks": [1, 9, 10]}, {"net": "cn", "tracks": [1, 9, 10]}]
+    assert engine.library_request("INV_X1", root=project)["trunks"] == []
+    parameters = engine.library_parameters("DFFR_X1", project)
+    assert parameters["trunks"] == ["CLK 1 9 10", "cn 1 9 10"]
+    assert engine.parameter_request(parameters, project)["trunks"] == req["trunks"]
+    key = engine.cache_key(req, project)
+    assert engine.cache_key({**req, "trunks": [{"net": "CLK", "tracks": [1, 9]}]}, project) != key
+
+
+@pytest.mark.parametrize("value", ['["CLK"]', '{CLK = 1}', '{CLK = [1.5]}', '{CLK = [true]}'])
+def test_trunks_that_are_no_table_of_track_lists_are_refused(project, value):
+    sizing = project / "cells/sizing.toml"
+    sizing.write_text(sizing.read_text().replace('[cell.NAND2_X1]\n', f'[cell.NAND2_X1]\ntrunks = {value}\n', 1))
+    with pytest.raises(engine.EngineError, match=r"\[cell.NAND2_X1\] trunks must be a table of nets, each with a list of track numbers"):
+        engine.library_request("NAND2_X1", root=project)
+
+
+@pytest.mark.parametrize("trunks", [["CLK"], ["CLK one"], ["CLK 1", "CLK 9"], [""]])
+def test_a_trunk_parameter_that_is_no_net_and_tracks_is_refused(project, trunks):
+    with pytest.raises(engine.EngineError, match="a trunk is a net that no other trunk names, then its tracks, as 'CLK 1 9 10'"):
+        engine.parameter_request({"netlist": str(ROOT / "cells/DFFR_X1.spice"), "trunks": trunks}, project)
+
+
+def test_the_engine_refuses_a_trunk_on_a_cell_without_stages(project):
+    req = engine.request(ROOT / "cells/NAND2_X1.spice", "NAND2_X1", root=project, metal2_across=[9], trunks={"A": [9]})
+    with pytest.raises(engine.EngineError, match="NAND2_X1: trunks: a trunk runs from stage to stage, and the request declares no stages"):
+        engine.run("solve", req, project)
+
+
+def test_the_engine_refuses_a_trunk_net_that_crosses_few_seams(project):
+    req = engine.library_request("DFFR_X1", root=project)
+    req["trunks"] = [{"net": "RESET_B", "tracks": [9]}]
+    with pytest.raises(engine.EngineError, match="DFFR_X1: stages: the trunk of RESET_B crosses 2 of the 5 seams, fewer than half"):
+        engine.run("solve", req, project)

@@ -14,7 +14,7 @@ namespace {
 // Something the placement fixes on one net: a diffusion contact, a gate, or the pads of a gate that
 // has no other gate of its net in the row to take its poly, of which it must use one.
 struct Obstacle {
-    enum Type { Contact, Gate, Pad } type;
+    enum Type { Contact, Gate, Pad, Trunk } type;
     int row = 0, slot = 0;
     Coord width = 0;
     std::vector<int> elements;  // a link collides with a pad only where it collides with every offset
@@ -66,6 +66,7 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
         int row = static_cast<int>(x.row);
         if (x.kind == Kind::DiffContact) obstacles.push_back({Obstacle::Contact, row, x.slot, x.offset, {e}});
         if (x.kind == Kind::GateStub) obstacles.push_back({Obstacle::Gate, row, x.slot, 0, {e}});
+        if (x.kind == Kind::Trunk) obstacles.push_back({Obstacle::Trunk, row, -1, 0, {e}});
         if (x.kind == Kind::GateContact) {
             auto it = pad_of.find({row, x.slot});
             if (it == pad_of.end()) {
@@ -76,8 +77,13 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
             }
         }
     }
-    // The obstacle holds its slot on a net other than n.
+    // The obstacle holds its slot, or a trunk its track, on a net other than n.
     auto elsewhere = [&](const Obstacle& o, int n) {
+        if (o.type == Obstacle::Trunk) {
+            const Element& x = el[o.elements.front()];
+            auto l = placement.trunk(x.fixed_net, x.track);
+            return placement.net(x.fixed_net) == n || !l ? ctx.bool_val(false) : *l;
+        }
         if (o.type == Obstacle::Contact) {
             const auto& on = placement.diffusion_net(o.row, o.slot);
             auto it = on.find(n);
@@ -172,6 +178,10 @@ std::vector<z3::expr> crossing_rules(z3::context& ctx, Families& families, const
                 options.push_back(take);
                 g.takers.emplace_back(n, take);
             }
+            // A trunk crosses every line of the stage on its own track.
+            for (const auto& trunk : placement.frame().trunks)
+                if (placement.net(trunk.net) == n)
+                    for (int track : trunk.tracks) options.push_back(*placement.trunk(trunk.net, track));
             require(z3::implies(any_of(ctx, before) && any_of(ctx, after), any_of(ctx, options)));
         }
     }

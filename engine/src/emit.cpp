@@ -248,9 +248,12 @@ std::vector<std::pair<Coord, Coord>> pin_landings(const Drawing& d, const Templa
         }
         return union_area(parts) == strip.area_nm2();
     };
+    // The LEF writes all of the cell's Metal2 as obstructions, so on Metal2 the pin's own net is foreign too.
     auto clear = [&](const Rect& r, Layer layer, Coord space) {
         for (const auto& s : d.shapes)
-            if (s.layer == layer && s.purpose == "drawing" && s.net != pin.name && (joined(s.rect, r) || too_close(s.rect, r, space))) return false;
+            if (s.layer == layer && s.purpose == "drawing" && (s.net != pin.name || layer == Layer::Metal2) &&
+                (joined(s.rect, r) || too_close(s.rect, r, space)))
+                return false;
         return true;
     };
     std::vector<std::pair<Coord, Coord>> out;

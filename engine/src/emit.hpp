@@ -48,7 +48,8 @@ std::vector<std::string> self_check(const Drawing& d, const RuleTable& rules);
 // Where a router's Via1 may land on a pin: a point on a Metal2 column and a Metal1 track where the
 // pin's Metal1 covers the via's pad along the track (V1.c1 at both ends) for a wire's width, the
 // pad keeps M1.b from every other net's Metal1, and the via's Metal2, with the shortest piece that
-// meets M2.d, keeps M2.b from other nets' Metal2 and half of it inside the cell's edges.
+// meets M2.d, keeps M2.b from all of the cell's Metal2, which the LEF writes as obstructions, and
+// half of it inside the cell's edges.
 std::vector<std::pair<Coord, Coord>> pin_landings(const Drawing& d, const Template& t, const RuleTable& rules, const Pin& pin);
 // A fault for each signal pin without a landing
 std::vector<std::string> pin_faults(const Drawing& d, const Template& t, const RuleTable& rules);

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace agmat {
@@ -12,6 +13,61 @@ Space space_from_name(const std::string& name) {
     if (name == "free") return Space::Free;
     if (name == "aligned") return Space::Aligned;
     throw std::runtime_error("unknown placement space '" + name + "': a cell's space is free or aligned");
+}
+
+std::string choice_key(const StageChoice& c) {
+    std::ostringstream s;
+    std::vector<SeamCrossing> crossings = c.crossings;
+    std::sort(crossings.begin(), crossings.end());
+    bool first = true;
+    for (const auto& x : crossings) {
+        s << (first ? "" : ", ") << x.net << " on track " << x.track << " at the " << (x.side == 0 ? "left" : "right") << " seam";
+        first = false;
+    }
+    for (int side = 0; side < 2; ++side)
+        if (c.ring[side]) {
+            s << (first ? "" : ", ") << "a ring contact at the " << (side == 0 ? "left" : "right") << " seam";
+            first = false;
+        }
+    std::vector<std::string> pins = c.pins;
+    std::sort(pins.begin(), pins.end());
+    for (const auto& p : pins) {
+        s << (first ? "" : ", ") << "pin " << p << " here";
+        first = false;
+    }
+    for (int side = 0; side < 2; ++side)
+        if (c.open[side]) {
+            s << (first ? "" : ", ") << "any track at the " << (side == 0 ? "left" : "right") << " seam";
+            first = false;
+        }
+    if (c.open_rings) {
+        s << (first ? "" : ", ") << "any ring contacts";
+        first = false;
+    }
+    if (c.open_pins) {
+        s << (first ? "" : ", ") << "any pins";
+        first = false;
+    }
+    std::vector<TrunkTrack> trunks = c.trunks;
+    std::sort(trunks.begin(), trunks.end());
+    for (const auto& x : trunks) {
+        s << (first ? "" : ", ") << "the trunk of " << x.net << " on track " << x.track;
+        first = false;
+    }
+    if (c.open_trunks) {
+        s << (first ? "" : ", ") << "any trunk tracks";
+        first = false;
+    }
+    for (const auto& set : c.forbidden) {
+        std::vector<SeamCrossing> sorted = set;
+        std::sort(sorted.begin(), sorted.end());
+        s << (first ? "" : ", ") << "not all of {";
+        for (size_t i = 0; i < sorted.size(); ++i)
+            s << (i ? ", " : "") << sorted[i].net << " on track " << sorted[i].track << " at the " << (sorted[i].side == 0 ? "left" : "right");
+        s << "}";
+        first = false;
+    }
+    return first ? "no seam" : s.str();
 }
 
 Placement::Placement(z3::context& ctx, Families& families, const SizedCell& cell, const Template& tmpl, int slots, int usable,
@@ -50,6 +106,29 @@ Placement::Placement(z3::context& ctx, Families& families, const SizedCell& cell
         ring_.emplace(side, ctx_.bool_const(("ring contact " + at).c_str()));
     }
     for (const auto& p : frame_.optional_pins) pin_here_.emplace(p, ctx_.bool_const(("pin here " + p).c_str()));
+
+    // A trunk takes one of its tracks, the same in every stage, which the top level assumes.
+    std::vector<z3::expr> every;
+    for (const auto& trunk : frame_.trunks) {
+        std::vector<z3::expr> tracks;
+        for (int track : trunk.tracks) {
+            z3::expr l = ctx_.bool_const(("trunk " + trunk.net + " " + std::to_string(track)).c_str());
+            trunk_.emplace(TrunkTrack{trunk.net, track}, l);
+            tracks.push_back(l);
+        }
+        require("seam", at_most_one(ctx_, tracks));
+        every.push_back(any_of(ctx_, tracks));
+    }
+    if (!frame_.trunks.empty()) {
+        any_trunk_ = ctx_.bool_const("any trunk track");
+        require("seam", z3::implies(*any_trunk_, z3::mk_and(vector_of(ctx_, every))));
+    }
+}
+
+std::optional<z3::expr> Placement::trunk(const std::string& net, int track) const {
+    auto it = trunk_.find({net, track});
+    if (it == trunk_.end()) return std::nullopt;
+    return it->second;
 }
 
 std::optional<z3::expr> Placement::crossing(int side, int track, const std::string& net) const {
@@ -112,6 +191,22 @@ std::vector<z3::expr> Placement::assume(const StageChoice& choice) const {
         auto l = pin_here(p);
         if (!l) throw std::logic_error("a pin landing that the stage's frame does not offer");
         out.push_back(*l);
+    }
+    // Every trunk takes a track: either each is named, or all are open.
+    if (choice.open_trunks) {
+        if (!choice.trunks.empty()) throw std::logic_error("a trunk's track named where trunks are open");
+        if (any_trunk_) out.push_back(*any_trunk_);
+    } else {
+        for (const auto& trunk : frame_.trunks) {
+            int named = 0;
+            for (const auto& x : choice.trunks) named += x.net == trunk.net;
+            if (named != 1) throw std::logic_error("a seam assignment that names no track, or two, for the trunk of " + trunk.net);
+        }
+        for (const auto& x : choice.trunks) {
+            auto l = trunk(x.net, x.track);
+            if (!l) throw std::logic_error("a seam assignment names a trunk track that the stage's frame lacks");
+            out.push_back(*l);
+        }
     }
     return out;
 }

@@ -28,13 +28,29 @@ struct SeamCrossing {
     bool operator==(const SeamCrossing& o) const { return side == o.side && track == o.track && net == o.net; }
 };
 
-// What a stage's seams may hold: the nets that cross each seam, the tracks they may take, and the
-// ports whose pin may lie in this stage or in another.
+// A net that a cell in stages carries on a Metal2 trunk from its first stage to its last, and the
+// Metal1 tracks on which the trunk may run.
+struct TrunkNet {
+    std::string net;
+    std::vector<int> tracks;
+};
+
+// The track a trunk takes.
+struct TrunkTrack {
+    std::string net;
+    int track = 0;
+    bool operator<(const TrunkTrack& o) const { return std::tie(net, track) < std::tie(o.net, o.track); }
+    bool operator==(const TrunkTrack& o) const { return net == o.net && track == o.track; }
+};
+
+// What a stage's seams may hold: the nets that cross each seam, the tracks they may take, the
+// ports whose pin may lie in this stage or in another, and the trunks that pass the stage.
 struct StageFrame {
     bool seam[2] = {false, false};
     std::vector<std::string> crossing[2];
     std::vector<int> tracks;
     std::vector<std::string> optional_pins;
+    std::vector<StageTrunk> trunks;
 };
 
 // One seam assignment of a stage, as it is assumed: each crossing net's track, a ring contact at
@@ -50,10 +66,26 @@ struct StageChoice {
     bool open[2] = {false, false};
     bool open_rings = false;
     bool open_pins = false;
+    // Each trunk's track; with open trunks, none is named and each trunk takes any of its tracks.
+    std::vector<TrunkTrack> trunks;
+    bool open_trunks = false;
     // Combinations of crossings that the stage may not take all of, at an open side: what the
     // neighbour there was refuted under. A refutation that needs one of them names no assignment.
     std::vector<std::vector<SeamCrossing>> forbidden;
 };
+
+// One part of a seam assignment, as a stage sees it: a crossing of `net` on `track` at its `side`,
+// a ring contact at a side (present or not), the pin of `net` in this stage, or the trunk of `net`
+// on `track`.
+struct ChoiceAtom {
+    enum Type { Cross, Ring, Pin, Trunk } type = Cross;
+    int side = 0, track = 0;
+    std::string net;
+    bool value = true;
+};
+
+// A choice as text, the same for equal choices: a key, and the words of a message.
+std::string choice_key(const StageChoice& choice);
 
 // What the router holds of a master answer: the gate slot and the flip of every device, and for a
 // stage the seam assignment under which it is routed (`choices`, assumed beside `literals`).
@@ -93,6 +125,7 @@ public:
     std::optional<z3::expr> crossing(int side, int track, const std::string& net) const;
     std::optional<z3::expr> ring(int side) const;
     std::optional<z3::expr> pin_here(const std::string& port) const;
+    std::optional<z3::expr> trunk(const std::string& net, int track) const;
     // The literals that assume this choice; a literal the frame lacks is a logic error.
     std::vector<z3::expr> assume(const StageChoice& choice) const;
 
@@ -124,6 +157,8 @@ private:
     std::map<int, z3::expr> ring_;
     std::map<int, z3::expr> any_track_;  // per side: every net that crosses there takes some track
     std::map<std::string, z3::expr> pin_here_;
+    std::map<TrunkTrack, z3::expr> trunk_;
+    std::optional<z3::expr> any_trunk_;  // every trunk takes one of its tracks
     std::vector<std::string> nets_;
     std::map<std::string, int> net_index_;
     std::vector<z3::expr> rules_;

@@ -17,6 +17,7 @@ Router::Router(z3::context& ctx, Families& families, const SizedCell& cell, cons
         if (el[e].kind == Kind::DiffContact) contact_[{static_cast<int>(el[e].row), el[e].slot, el[e].offset}] = e;
         if (el[e].kind == Kind::Rail) rails_[el[e].fixed_net == "VDD"] = e;
         if (el[e].kind == Kind::Seam) seam_[{el[e].slot == 0 ? 0 : 1, el[e].track}] = e;
+        if (el[e].kind == Kind::Trunk) trunk_[{el[e].fixed_net, el[e].track}] = e;
     }
 }
 
@@ -44,6 +45,7 @@ std::vector<int> allowed_nets(const Element& e, const SizedCell& cell, const Pla
         for (const auto& n : placement.frame().crossing[e.slot == 0 ? 0 : 1]) out.insert(placement.net(n));
         break;
     case Kind::RingContact: out.insert(placement.net("VSS")); break;
+    case Kind::Trunk: out.insert(placement.net(e.fixed_net)); break;
     default:
         for (size_t n = 0; n < placement.nets().size(); ++n) out.insert(static_cast<int>(n));
     }
@@ -270,6 +272,10 @@ void Router::build(Backend backend) {
         } else if (x.kind == Kind::RingContact) {
             auto l = placement_.ring(x.slot == 0 ? 0 : 1);
             require("seam", used_[e] == (l ? *l : ctx_.bool_val(false)));
+        } else if (x.kind == Kind::Trunk) {
+            // A trunk is drawn on its net wherever its track is assumed, and nowhere else.
+            auto l = placement_.trunk(x.fixed_net, x.track);
+            require("seam", used_[e] == (l ? *l : ctx_.bool_val(false)));
         }
     }
 
@@ -477,6 +483,12 @@ void Router::add_paths(const Held& held) {
         if (it == seam_.end()) throw std::logic_error("a crossing on a track with no seam element");
         terminals[placement_.net(c.net)].push_back(it->second);
     }
+    // A trunk on its track is a terminal of its net, after those of the placement.
+    for (const auto& x : held.choice.trunks) {
+        auto it = trunk_.find(x);
+        if (it == trunk_.end()) throw std::logic_error("a trunk on a track with no trunk element");
+        terminals[placement_.net(x.net)].push_back(it->second);
+    }
     // At an open side, each crossing net with a terminal here, on the placement or at the other
     // seam, has one path to whichever of the side's tracks it takes. A net with none, which passes
     // between two open sides, is left free: that admits every assignment, so it serves a refutation,
@@ -490,6 +502,14 @@ void Router::add_paths(const Held& held) {
                 int n = placement_.net(net);
                 if (terminals.count(n)) open_sides[n].push_back(side);
             }
+    // With trunks open, a trunk net with a terminal here has one path to whichever of its trunk's
+    // tracks it takes.
+    std::map<int, std::vector<int>> open_trunks;
+    if (held.choice.open_trunks)
+        for (const auto& [key, e] : trunk_) {
+            int n = placement_.net(key.net);
+            if (terminals.count(n)) open_trunks[n].push_back(e);
+        }
     for (auto& [n, list] : terminals) {
         std::vector<int> unique;
         for (int t : list)
@@ -497,6 +517,7 @@ void Router::add_paths(const Held& held) {
         int anchor = unique.front();
         for (size_t i = 1; i < unique.size(); ++i) add_path(n, anchor, unique[i]);
         for (int side : open_sides[n]) add_path(n, anchor, -2 - side, std::nullopt, &side_tracks[side]);
+        if (open_trunks.count(n)) add_path(n, anchor, -4, std::nullopt, &open_trunks[n]);
         const std::string& name = placement_.nets()[n];
         if (!cell_.is_port(name) || name == "VDD" || name == "VSS") continue;
         auto here = placement_.pin_here(name);

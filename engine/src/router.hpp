@@ -92,6 +92,7 @@ private:
     std::map<std::tuple<int, int, Coord>, int> contact_;   // (row, slot, width class)
     int rails_[2] = {-1, -1};
     std::map<std::pair<int, int>, int> seam_;  // (side, track)
+    std::map<TrunkTrack, int> trunk_;
     Nets allowed_;
 
     std::unique_ptr<z3::solver> solver_;

@@ -21,7 +21,7 @@ bool is_vertex(Kind kind) {
 }
 
 bool is_terminal(Kind kind) {
-    return kind == Kind::Rail || kind == Kind::GateStub || kind == Kind::DiffContact || kind == Kind::Seam;
+    return kind == Kind::Rail || kind == Kind::GateStub || kind == Kind::DiffContact || kind == Kind::Seam || kind == Kind::Trunk;
 }
 
 Coord ring_pad_half(const Template& t, const RuleTable& rules) {
@@ -60,7 +60,10 @@ Clash clash_between(const Element& a, const Element& b, const RuleTable& rules) 
                 c.any = true;
                 if (c.rule.empty()) c.rule = space;
                 c.gaps.push_back({sa.layer, bridge(sa.rect, sb.rect), sa.rect, sb.rect});
+            } else {
+                continue;
             }
+            if (sa.layer == Layer::Metal2) c.metal2 = true;
         }
     if (c.overlap && !c.cut) c.rule = "short";
     return c;
@@ -158,6 +161,7 @@ struct Builder {
     const Template& t;
     const RuleTable& rules;
     RoutingGraph grid;
+    std::vector<StageTrunk> trunks;
 
     Coord x_of(int slot) const { return t.slot_x(grid.origin + slot); }
     bool seam_slot(int slot) const { return (slot == 0 && grid.seam[0]) || (slot == grid.slots - 1 && grid.seam[1]); }
@@ -188,7 +192,7 @@ struct Builder {
     }
 
     void add(Element e) {
-        if (e.kind != Kind::Rail && !inside(e)) return;
+        if (e.kind != Kind::Rail && e.kind != Kind::Trunk && !inside(e)) return;
         grid.elements.push_back(std::move(e));
     }
 
@@ -212,6 +216,10 @@ struct Builder {
         grid.width = grid.right;
         if (!w.seam[1] && grid.right < x_of(w.slots - 1) + t.first_slot) throw std::logic_error("a stage's window ends inside the margin");
         if (!w.seam[0] && w.origin != 0) throw std::logic_error("only the first stage starts at the cell's left side");
+        for (const auto& trunk : w.trunks)
+            for (int side = 0; side < 2; ++side)
+                if (trunk.onward[side] && !w.seam[side]) throw std::logic_error("a trunk runs on past a side with no seam");
+        trunks = w.trunks;
         fill();
     }
 
@@ -321,6 +329,17 @@ struct Builder {
             }
         }
 
+        // A trunk ends half a spacing inside a side where it stops, and runs to the seam line where it
+        // goes on, there to meet the next stage's piece of it.
+        Coord keep2 = keep(Layer::Metal2);
+        for (const auto& trunk : trunks)
+            for (int k : trunk.tracks) {
+                Coord x1 = trunk.onward[0] ? grid.left : grid.left + keep2, x2 = trunk.onward[1] ? grid.right : grid.right - keep2;
+                Coord y = t.track_y(k);
+                Element wire{Kind::Trunk, Row::N, -1, -1, k, -1, -1, 0, {{Layer::Metal2, {x1, y - t.m2_half, x2, y + t.m2_half}, true}}, trunk.net, 0};
+                add(wire);
+            }
+
         // Drop wires with no vertex at an end (cut off by the keep-out), then link what is left.
         if (!derive_links()) {
             grid.links.clear();
@@ -344,6 +363,12 @@ struct Builder {
             if (x.kind == Kind::GateStub) stub[{static_cast<int>(x.row), x.slot}] = e;
             if (x.kind == Kind::Rail) rails[x.fixed_net == "VDD"] = e;
         }
+        auto metal2_meets = [&](const Element& a, const Element& b) {
+            for (const auto& sa : a.shapes)
+                for (const auto& sb : b.shapes)
+                    if (sa.drawn && sb.drawn && sa.layer == Layer::Metal2 && sb.layer == Layer::Metal2 && joined(sa.rect, sb.rect)) return true;
+            return false;
+        };
         auto find = [](const std::map<std::tuple<int, int>, int>& m, int a, int b) {
             auto it = m.find({a, b});
             return it == m.end() ? -1 : it->second;
@@ -370,6 +395,12 @@ struct Builder {
             case Kind::M2Across: ok = link(find(m2, x.column, x.track), find(m2, x.column2, x.track), e); break;
             case Kind::PolyBridge: ok = link(find(stub, row, x.slot), find(stub, row, x.slot2), e); break;
             case Kind::GateContact: ok = link(find(stub, row, x.slot), node1(x.slot, x.track), e); break;
+            case Kind::Trunk:
+                // A node on the trunk's track or on a track beside it overlaps the trunk, and so does a
+                // via's pad on its track: the trunk's net is reached through any of them.
+                for (int other = 0; other < n; ++other)
+                    if ((el[other].kind == Kind::M2Node || el[other].kind == Kind::Via) && metal2_meets(x, el[other])) link(e, other, -1);
+                break;
             case Kind::Via: ok = link(e, find(m2, x.column, x.track), -1); [[fallthrough]];
             case Kind::Access:
             case Kind::DiffContact:
@@ -458,6 +489,9 @@ struct Builder {
                     }
                 }
                 bool same_net_ok = !c.cut && (c.gaps.empty() || !fillers.empty());
+                // The LEF writes every Metal2 of the cell as an obstruction, whatever its net, so a
+                // landing keeps clear of the cell's own Metal2 as of another net's.
+                if (c.metal2 && (el[a].kind == Kind::Access || el[b].kind == Kind::Access)) same_net_ok = false;
                 if (c.any) grid.conflicts.push_back({std::min(a, b), std::max(a, b), c.rule, same_net_ok, fillers});
             }
         }
@@ -467,13 +501,13 @@ struct Builder {
 }  // namespace
 
 RoutingGraph build_routing_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, int sites) {
-    Builder b{cell, tmpl, rules, {}};
+    Builder b{cell, tmpl, rules, {}, {}};
     b.build(sites);
     return std::move(b.grid);
 }
 
 RoutingGraph build_stage_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, const Window& window) {
-    Builder b{cell, tmpl, rules, {}};
+    Builder b{cell, tmpl, rules, {}, {}};
     b.build(window);
     return std::move(b.grid);
 }

@@ -34,6 +34,7 @@ enum class Kind {
     M2Across,     // Metal2 between two columns on a track of metal2_across
     Seam,         // a stage's Metal1 track at a seam slot: the terminal of the net that crosses there
     RingContact,  // a contact on the ring's top strip at a seam slot, with its Metal1, tied to VSS
+    Trunk,        // Metal2 across a stage's window on one track, carrying its net where the trunk takes that track
 };
 
 struct Element {
@@ -42,7 +43,7 @@ struct Element {
     int slot = -1, slot2 = -1, track = -1, track2 = -1, column = -1;
     Coord offset = 0;  // gate contact pad offset, or the diffusion contact's width class
     std::vector<Shape> shapes;
-    std::string fixed_net;  // rails only
+    std::string fixed_net;  // rails and trunks
     int cost = 0;           // wire length in units of 10 nm
     int column2 = -1;       // the second column of a Metal2 wire across columns
 };
@@ -85,12 +86,23 @@ struct RoutingGraph {
 // Every element of a cell `sites` wide, with conflicts and connections derived from the rule table.
 RoutingGraph build_routing_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, int sites);
 
+// A trunk as one stage holds it: its net, the tracks it may take, and the sides at which it runs on
+// into the next stage.
+struct StageTrunk {
+    std::string net;
+    std::vector<int> tracks;
+    bool onward[2] = {false, false};
+};
+
 // The slots of one stage of a larger cell. A side with a seam ends at the middle of its empty seam
-// slot; the cell's left side lies at x = 0 and its right side at `right`.
+// slot; the cell's left side lies at x = 0 and its right side at `right`. Each trunk that passes the
+// stage is a Metal2 wire across the window on each track it may take, which reaches the seam line
+// where the trunk runs on and keeps half a spacing inside the window where it ends.
 struct Window {
     int origin = 0, slots = 0;
     bool seam[2] = {false, false};
     Coord right = 0;  // the cell's right side, where seam[1] is false
+    std::vector<StageTrunk> trunks;
 };
 RoutingGraph build_stage_graph(const SizedCell& cell, const Template& tmpl, const RuleTable& rules, const Window& window);
 
@@ -107,6 +119,7 @@ struct Gap {
 struct Clash {
     bool any = false, overlap = false;
     bool cut = false;  // two Cont or Via1 shapes meet or lie under their spacing, whatever their nets
+    bool metal2 = false;  // among them two Metal2 shapes
     std::string rule;  // "short" where shapes overlap, else the spacing rule
     std::vector<Gap> gaps;
 };

@@ -1,17 +1,77 @@
 #include "stage.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 #include <z3++.h>
 
 #include "families.hpp"
-#include "solve.hpp"
 
 namespace agmat {
 
-StagedCell split_stages(const SizedCell& cell, const std::vector<std::vector<std::string>>& stages, const Template& tmpl) {
+bool trunks_leave_column(const std::vector<int>& tracks, const Template& tmpl) {
+    for (size_t i = 0; i < tracks.size(); ++i)
+        for (size_t j = i + 1; j < tracks.size(); ++j)
+            if (std::abs(tracks[i] - tracks[j]) < 2) return false;
+    for (int a = 1; a < tmpl.nmos_gate_track; ++a)
+        for (int b = tmpl.pmos_gate_track + 1; b < tmpl.tracks; ++b) {
+            bool open = true;
+            for (int k : tracks) open &= k < a - 1 || k > b + 1;
+            if (open) return true;
+        }
+    return false;
+}
+
+namespace {
+
+// The declared trunks checked against the cell, the seams and the template, with each one's span.
+std::vector<StagedTrunk> check_trunks(const SizedCell& cell, const std::vector<TrunkNet>& trunks, const std::vector<std::vector<std::string>>& crossing,
+                                      const std::map<std::string, std::set<int>>& held_in, const Template& tmpl) {
+    if (trunks.size() > 2) throw std::runtime_error(std::to_string(trunks.size()) + " trunks, over the two a cell may have");
+    std::vector<std::string> nets = cell.nets();
+    std::vector<StagedTrunk> out;
+    for (const auto& trunk : trunks) {
+        const std::string& n = trunk.net;
+        std::string which = "the trunk of " + n;
+        for (const auto& other : out)
+            if (other.net == n) throw std::runtime_error(which + " is declared twice");
+        if (n == "VDD" || n == "VSS") throw std::runtime_error("a trunk on a rail: " + n + " is a supply");
+        if (std::find(nets.begin(), nets.end(), n) == nets.end()) throw std::runtime_error(which + ": " + n + " is no net of " + cell.name);
+        if (trunk.tracks.empty()) throw std::runtime_error(which + " lists no track");
+        std::set<int> seen;
+        for (int k : trunk.tracks) {
+            std::string on = which + " on track " + std::to_string(k);
+            if (k <= 0 || k >= tmpl.tracks) throw std::runtime_error("a trunk on a rail: " + on);
+            if (!seen.insert(k).second) throw std::runtime_error(which + " lists track " + std::to_string(k) + " twice");
+            if (std::find(tmpl.metal2_across.begin(), tmpl.metal2_across.end(), k) == tmpl.metal2_across.end())
+                throw std::runtime_error(on + ": the cell's Metal2 does not run across on that track (metal2_across)");
+            if (!trunks_leave_column({k}, tmpl)) throw std::runtime_error(on + " closes every Metal2 column between the diffusion bands");
+        }
+        int crossed = 0, seams = static_cast<int>(crossing.size());
+        for (const auto& at : crossing) crossed += std::count(at.begin(), at.end(), n) > 0;
+        if (crossed == 0 || 2 * crossed < seams)
+            throw std::runtime_error(which + " crosses " + std::to_string(crossed) + " of the " + std::to_string(seams) + " seams, fewer than half");
+        const std::set<int>& in = held_in.at(n);
+        out.push_back({n, trunk.tracks, *in.begin(), *in.rbegin()});
+    }
+    if (out.size() == 2) {
+        bool fits = false;
+        for (int a : out[0].tracks)
+            for (int b : out[1].tracks) fits |= trunks_leave_column({a, b}, tmpl);
+        if (!fits)
+            throw std::runtime_error("the trunks of " + out[0].net + " and " + out[1].net +
+                                     " lie on one track or neighbouring ones, or close every Metal2 column between the diffusion bands, "
+                                     "whichever of their tracks they take");
+    }
+    return out;
+}
+
+}  // namespace
+
+StagedCell split_stages(const SizedCell& cell, const std::vector<std::vector<std::string>>& stages, const Template& tmpl,
+                        const std::vector<TrunkNet>& trunks) {
     StagedCell out;
     std::map<std::string, int> stage_of;
     std::set<std::string> devices;
@@ -57,6 +117,11 @@ StagedCell split_stages(const SizedCell& cell, const std::vector<std::vector<std
         out.pin_stages[p] = std::vector<int>(in.begin(), in.end());
     }
 
+    // A trunk net crosses its seams on its trunk, so no seam assignment names it.
+    out.trunks = check_trunks(cell, trunks, out.crossing, held_in, tmpl);
+    for (const auto& trunk : out.trunks)
+        for (auto& at : out.crossing) at.erase(std::remove(at.begin(), at.end(), trunk.net), at.end());
+
     std::vector<int> tracks;
     for (int k = 1; k < tmpl.tracks; ++k) tracks.push_back(k);
     for (int k = 0; k < count; ++k) {
@@ -77,8 +142,13 @@ StagedCell split_stages(const SizedCell& cell, const std::vector<std::vector<std
             c.ports.push_back(p);
             if (in.size() > 1) f.optional_pins.push_back(p);
         }
+        for (const auto& trunk : out.trunks)
+            if (trunk.first <= k && k <= trunk.last) f.trunks.push_back({trunk.net, trunk.tracks, {k > trunk.first, k < trunk.last}});
+        auto on_trunk = [&](const std::string& n) {
+            return std::any_of(f.trunks.begin(), f.trunks.end(), [&](const StageTrunk& x) { return x.net == n; });
+        };
         for (const auto& n : nets)
-            if (std::count(f.crossing[0].begin(), f.crossing[0].end(), n) || std::count(f.crossing[1].begin(), f.crossing[1].end(), n))
+            if (std::count(f.crossing[0].begin(), f.crossing[0].end(), n) || std::count(f.crossing[1].begin(), f.crossing[1].end(), n) || on_trunk(n))
                 c.seam_nets.push_back(n);
         for (int i : out.members[k]) c.transistors.push_back(cell.transistors[i]);
         out.cells.push_back(std::move(c));
@@ -90,6 +160,7 @@ StagedCell split_stages(const SizedCell& cell, const std::vector<std::vector<std
 std::vector<ChoiceAtom> exact_atoms(const StageChoice& choice, const StageFrame& frame) {
     std::vector<ChoiceAtom> out;
     for (const auto& c : choice.crossings) out.push_back({ChoiceAtom::Cross, c.side, c.track, c.net, true});
+    for (const auto& x : choice.trunks) out.push_back({ChoiceAtom::Trunk, 0, x.track, x.net, true});
     for (int side = 0; side < 2; ++side)
         if (frame.seam[side]) out.push_back({ChoiceAtom::Ring, side, 0, "", choice.ring[side]});
     for (const auto& p : frame.optional_pins)
@@ -98,51 +169,6 @@ std::vector<ChoiceAtom> exact_atoms(const StageChoice& choice, const StageFrame&
 }
 
 namespace {
-
-std::string choice_text(const StageChoice& c) {
-    std::ostringstream s;
-    std::vector<SeamCrossing> crossings = c.crossings;
-    std::sort(crossings.begin(), crossings.end());
-    bool first = true;
-    for (const auto& x : crossings) {
-        s << (first ? "" : ", ") << x.net << " on track " << x.track << " at the " << (x.side == 0 ? "left" : "right") << " seam";
-        first = false;
-    }
-    for (int side = 0; side < 2; ++side)
-        if (c.ring[side]) {
-            s << (first ? "" : ", ") << "a ring contact at the " << (side == 0 ? "left" : "right") << " seam";
-            first = false;
-        }
-    std::vector<std::string> pins = c.pins;
-    std::sort(pins.begin(), pins.end());
-    for (const auto& p : pins) {
-        s << (first ? "" : ", ") << "pin " << p << " here";
-        first = false;
-    }
-    for (int side = 0; side < 2; ++side)
-        if (c.open[side]) {
-            s << (first ? "" : ", ") << "any track at the " << (side == 0 ? "left" : "right") << " seam";
-            first = false;
-        }
-    if (c.open_rings) {
-        s << (first ? "" : ", ") << "any ring contacts";
-        first = false;
-    }
-    if (c.open_pins) {
-        s << (first ? "" : ", ") << "any pins";
-        first = false;
-    }
-    for (const auto& set : c.forbidden) {
-        std::vector<SeamCrossing> sorted = set;
-        std::sort(sorted.begin(), sorted.end());
-        s << (first ? "" : ", ") << "not all of {";
-        for (size_t i = 0; i < sorted.size(); ++i)
-            s << (i ? ", " : "") << sorted[i].net << " on track " << sorted[i].track << " at the " << (sorted[i].side == 0 ? "left" : "right");
-        s << "}";
-        first = false;
-    }
-    return first ? "no seam" : s.str();
-}
 
 // The top level's z3 model at one width.
 class TopModel {
@@ -218,6 +244,21 @@ public:
             }
             solver_.add(exactly_one(ctx_, options));
         }
+
+        // Each trunk on one of its tracks, and two only where they leave a column between the bands
+        for (const auto& trunk : staged.trunks) {
+            std::vector<z3::expr> options;
+            for (int k : trunk.tracks) {
+                z3::expr l = ctx_.bool_const(("trunk " + trunk.net + " " + std::to_string(k)).c_str());
+                trunk_.emplace(TrunkTrack{trunk.net, k}, l);
+                options.push_back(l);
+            }
+            solver_.add(exactly_one(ctx_, options));
+        }
+        if (staged.trunks.size() == 2)
+            for (int a : staged.trunks[0].tracks)
+                for (int b : staged.trunks[1].tracks)
+                    if (!trunks_leave_column({a, b}, t)) solver_.add(!(trunk_.at({staged.trunks[0].net, a}) && trunk_.at({staged.trunks[1].net, b})));
     }
 
     int slots() const { return slots_; }
@@ -252,6 +293,12 @@ public:
                 parts.push_back(a.value ? it->second : !it->second);
                 break;
             }
+            case ChoiceAtom::Trunk: {
+                auto it = trunk_.find({a.net, a.track});
+                if (it == trunk_.end()) throw std::logic_error("a stage's core names a trunk track the top level lacks");
+                parts.push_back(a.value ? it->second : !it->second);
+                break;
+            }
             }
         }
         return z3::mk_and(vector_of(ctx_, parts));
@@ -263,6 +310,8 @@ public:
         auto value = [&](const z3::expr& e) { return m.eval(e, true).get_numeral_int(); };
         auto truth = [&](const z3::expr& e) { return m.eval(e, true).is_true(); };
         for (size_t s = 0; s < ring_.size(); ++s) a.ring.push_back(truth(ring_[s]));
+        for (const auto& [x, e] : trunk_)
+            if (truth(e)) a.trunks.push_back(x);
         for (int k = 0; k < count; ++k) {
             StageKey key;
             key.stage = k;
@@ -281,6 +330,9 @@ public:
             }
             for (const auto& [p, in] : staged_.pin_stages)
                 if (in.size() > 1 && pin_.count({p, k}) && truth(pin_.at({p, k}))) c.pins.push_back(p);
+            for (const auto& x : a.trunks)
+                for (const auto& trunk : staged_.frames[k].trunks)
+                    if (trunk.net == x.net) c.trunks.push_back(x);
             a.keys.push_back(key);
             a.choices.push_back(c);
             a.origin.push_back(origin);
@@ -304,6 +356,7 @@ public:
             bool here = std::find(c.pins.begin(), c.pins.end(), p) != c.pins.end();
             out.push_back(here ? it->second : !it->second);
         }
+        for (const auto& x : c.trunks) out.push_back(trunk_.at(x));
         return out;
     }
 
@@ -322,6 +375,10 @@ public:
         for (auto& [key, e] : pin_) {
             const auto& pins = a.choices[key.second].pins;
             out.push_back(std::count(pins.begin(), pins.end(), key.first) ? e : !e);
+        }
+        for (auto& [x, e] : trunk_) {
+            bool on = std::any_of(a.trunks.begin(), a.trunks.end(), [&](const TrunkTrack& y) { return y.net == x.net && y.track == x.track; });
+            out.push_back(on ? e : !e);
         }
         return out;
     }
@@ -342,11 +399,10 @@ private:
     std::vector<z3::expr> width_, seam_slot_, origin_, ring_;
     std::map<std::tuple<int, std::string, int>, z3::expr> cross_;
     std::map<std::pair<std::string, int>, z3::expr> pin_;
+    std::map<TrunkTrack, z3::expr> trunk_;
 };
 
 }  // namespace
-
-std::string choice_key(const StageChoice& choice) { return choice_text(choice); }
 
 StageChoice right_open(const StageChoice& choice) {
     StageChoice out = sides_open(choice);
@@ -360,6 +416,8 @@ StageChoice sides_open(const StageChoice& choice) {
     StageChoice out;
     out.ring[0] = choice.ring[0];
     out.ring[1] = choice.ring[1];
+    out.trunks = choice.trunks;
+    out.open_trunks = choice.open_trunks;
     out.open[0] = out.open[1] = out.open_pins = true;
     out.forbidden = choice.forbidden;
     return out;
@@ -379,7 +437,7 @@ int TopLevel::least_slots() const {
 
 std::string TopLevel::describe(int stage, const StageKey& key, const StageChoice& choice) const {
     std::ostringstream s;
-    s << "stage " << stage + 1 << " at " << key.slots << " slots, phase " << key.phase << ", under " << choice_text(choice);
+    s << "stage " << stage + 1 << " at " << key.slots << " slots, phase " << key.phase << ", under " << choice_key(choice);
     return s.str();
 }
 
@@ -488,7 +546,7 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
                     continue;
                 }
             }
-            auto id = std::make_pair(key, choice_text(choice));
+            auto id = std::make_pair(key, choice_key(choice));
             auto cached = verdicts_.find(id);
             if (cached != verdicts_.end() && cached->second.outcome == StageVerdict::Found) continue;
             // The stage under its left side, with its right side and pins open and kept off what the
@@ -496,7 +554,7 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
             if (cached == verdicts_.end()) {
                 StageChoice probe = choice;
                 probe.forbidden = forbidden_at(static_cast<int>(k), 1, a);
-                auto oid = std::make_pair(key, choice_text(right_open(probe)));
+                auto oid = std::make_pair(key, choice_key(right_open(probe)));
                 auto opened = opened_.find(oid);
                 bool fresh = opened == opened_.end();
                 if (fresh) {
@@ -515,7 +573,7 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
                     if (fresh && k > 0) {
                         StageChoice both = probe;
                         for (const auto& f : forbidden_at(static_cast<int>(k), 0, a)) both.forbidden.push_back(f);
-                        auto bid = std::make_pair(key, choice_text(sides_open(both)));
+                        auto bid = std::make_pair(key, choice_key(sides_open(both)));
                         if (!opened_.count(bid)) {
                             auto v = ask([&] { return oracle.open_both(key, both); });
                             if (!v) {
@@ -540,7 +598,7 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
                                     c.erase(std::remove_if(c.begin(), c.end(), [](const SeamCrossing& x) { return x.side == 1; }), c.end());
                                 }
                                 if ((*v)->layout) {
-                                    verdicts_[{key, choice_text(taken)}] = **v;
+                                    verdicts_[{key, choice_key(taken)}] = **v;
                                     hints_[stage] = {key, taken};
                                 }
                                 settled = true;
@@ -553,9 +611,9 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
                     }
                 }
                 if (o && o->outcome == StageVerdict::Found && o->taken && o->layout) {
-                    verdicts_[{key, choice_text(*o->taken)}] = *o;
+                    verdicts_[{key, choice_key(*o->taken)}] = *o;
                     if (fresh) hints_[stage] = {key, *o->taken};
-                    if (choice_text(*o->taken) == choice_text(choice)) continue;
+                    if (choice_key(*o->taken) == choice_key(choice)) continue;
                     if (fresh) {
                         // Ask the master again, with this stage's right side as it was found
                         all = false;
@@ -593,11 +651,13 @@ StagedWidth TopLevel::settle(int sites, StageOracle& oracle, std::optional<Assig
     }
 }
 
-StagedSearch search_widths(TopLevel& top, StageOracle& oracle, const std::string& cell, int first, int widest) {
+StagedSearch search_widths(TopLevel& top, StageOracle& oracle, const std::string& cell, int first, int widest,
+                           const std::function<void(const StagedWidth&)>& report) {
     StagedSearch out;
     for (int sites = first; sites <= widest && !out.found; ++sites) {
         out.widths.push_back(top.settle(sites, oracle, out.found));
         const StagedWidth& r = out.widths.back();
+        if (report) report(r);
         if (r.outcome == "exhausted")
             throw StepError(cell, "width " + std::to_string(sites) + " sites",
                             "the top level exhausted its limits after " + std::to_string(r.assignments) + " assignments and " +
@@ -634,6 +694,141 @@ std::vector<std::pair<Assignment, bool>> TopLevel::all_assignments(int sites) {
         bool admitted = judged.solver().check(judged.fixed(a)) == z3::sat;
         out.push_back({a, admitted});
         plain.solver().add(plain.differs(a));
+    }
+    return out;
+}
+
+EngineOracle::EngineOracle(const Inputs& in, const StagedCell& staged, const Request& request)
+    : in_(in), staged_(staged), request_(request) {
+    for (const auto& c : staged.cells) bounds_.push_back(lower_bound(c, in.tmpl));
+    spent_.assign(staged.cells.size(), 0);
+    checks_.assign(staged.cells.size(), 0);
+}
+
+Window EngineOracle::window(const StageKey& key) const {
+    int count = static_cast<int>(staged_.cells.size());
+    Window w;
+    w.seam[0] = key.stage > 0;
+    w.seam[1] = key.stage + 1 < count;
+    w.origin = key.stage == 0 ? 0 : key.phase;
+    w.slots = key.slots + (w.seam[0] ? 1 : 0) + (w.seam[1] ? 1 : 0);
+    if (!w.seam[1]) w.right = in_.tmpl.slot_x(w.origin + w.slots - 1) + key.edge;
+    w.trunks = staged_.frames[key.stage].trunks;
+    return w;
+}
+
+StageVerdict EngineOracle::check(const StageKey& key, const StageChoice& choice) {
+    WidthSearch& search = search_for(key);
+    search.run(request_.stage_rlimit, &choice);
+    const WidthRecord& r = search.record;
+    StageVerdict v;
+    v.rlimit = r.place_rlimit + r.route_rlimit - spent_before_;
+    spent_[key.stage] += v.rlimit;
+    ++checks_[key.stage];
+    if (r.outcome == "found") {
+        v.outcome = StageVerdict::Found;
+        found_.erase({key, choice_key(choice)});
+        found_.emplace(std::make_pair(key, choice_key(choice)), search.held);
+        if (choice.open[0] || choice.open[1] || choice.open_rings || choice.open_pins || choice.open_trunks) {
+            StageChoice taken = search.taken(choice);
+            // Between two open sides a net that only passes through is left unrouted, so where the
+            // stage has such a net that is no layout under what it took.
+            v.layout = !(choice.open[0] && choice.open[1]) || !passes_through(key.stage);
+            if (v.layout) {
+                Held held = search.held;
+                held.choice = taken;
+                held.choices = search.placement().assume(taken);
+                found_.erase({key, choice_key(taken)});
+                found_.emplace(std::make_pair(key, choice_key(taken)), held);
+            }
+            v.taken = taken;
+        }
+    } else if (r.outcome == "refuted") {
+        v.outcome = StageVerdict::Refuted;
+        v.core = search.atoms;
+        v.families = r.core;
+        v.general = search.general;
+    } else {
+        v.outcome = StageVerdict::Exhausted;
+    }
+    return v;
+}
+
+std::optional<StageVerdict> EngineOracle::under_any(const StageKey& key) {
+    StageChoice any;
+    any.open[0] = any.open[1] = any.open_rings = any.open_pins = any.open_trunks = true;
+    StageVerdict v = check(key, any);
+    if (v.outcome == StageVerdict::Refuted) v.core.clear();
+    v.taken.reset();
+    v.layout = false;
+    return v;
+}
+
+Layout EngineOracle::place(const StageKey& key, const StageChoice& choice, int origin, Budget& budget, Optimised& optimised) {
+    auto it = found_.find({key, choice_key(choice)});
+    if (it == found_.end()) throw std::logic_error("a stage placed under a choice it was not found under");
+    WidthSearch& search = search_for(key);
+    std::optional<z3::expr> nogood;
+    Budget again{request_.stage_rlimit, 0};
+    if (search.router().route(it->second, again, nogood) != Router::Outcome::Routed)
+        throw StepError(in_.cell.name, "stage " + std::to_string(key.stage + 1), "a found placement did not route again under its assignment");
+    optimised = search.router().optimise(it->second, budget);
+    Layout local = search.router().layout();
+
+    const Template& t = in_.tmpl;
+    int shift = origin - window(key).origin;
+    Coord dx = shift * t.slot_pitch;
+    if (shift < 0 || dx % t.site_width != 0) throw std::logic_error("a stage moved off its phase");
+    int columns = static_cast<int>(dx / t.site_width);
+    for (auto& e : local.graph.elements) {
+        for (auto& s : e.shapes) {
+            s.rect.x1 += dx;
+            s.rect.x2 += dx;
+        }
+        if (e.slot >= 0) e.slot += origin;
+        if (e.slot2 >= 0) e.slot2 += origin;
+        if (e.column >= 0) e.column += columns;
+    }
+    for (int row = 0; row < 2; ++row)
+        for (auto& c : local.rows[row])
+            if (c.transistor >= 0) c.transistor = staged_.members[key.stage][c.transistor];
+    return local;
+}
+
+bool EngineOracle::passes_through(int stage) const {
+    const StageFrame& f = staged_.frames[stage];
+    std::set<std::string> on;
+    for (const auto& t : staged_.cells[stage].transistors) on.insert({t.gate, t.drain, t.source});
+    for (const auto& n : f.crossing[0])
+        if (!on.count(n) && std::find(f.crossing[1].begin(), f.crossing[1].end(), n) != f.crossing[1].end()) return true;
+    return false;
+}
+
+WidthSearch& EngineOracle::search_for(const StageKey& key) {
+    auto it = searches_.find(key);
+    if (it == searches_.end()) {
+        Window w = window(key);
+        Request plain = request_;
+        plain.space = Space::Free;
+        Frame frame{0, w.slots, w.slots, &staged_.frames[key.stage], &w};
+        it = searches_.emplace(key, std::make_unique<WidthSearch>(staged_.cells[key.stage], in_.rules, in_.tmpl, plain, bounds_[key.stage],
+                                                                 std::vector<GuideOrder>{}, frame, true)).first;
+    }
+    const WidthRecord& r = it->second->record;
+    spent_before_ = r.place_rlimit + r.route_rlimit;
+    return *it->second;
+}
+
+StageRun run_stage(const Request& request, const StageKey& key, const std::vector<StageChoice>& choices, int origin) {
+    Inputs in = prepare(request);
+    StagedCell staged = split_stages(in.cell, request.stages, in.tmpl, request.trunks);
+    EngineOracle oracle(in, staged, request);
+    StageRun out;
+    for (const auto& c : choices) out.verdicts.push_back(oracle.check(key, c));
+    if (!out.verdicts.empty() && out.verdicts.back().outcome == StageVerdict::Found) {
+        Budget budget{request.optimise_rlimit, 0};
+        Optimised optimised;
+        out.layout = oracle.place(key, choices.back(), origin, budget, optimised);
     }
     return out;
 }

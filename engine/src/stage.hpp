@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstdint>
+#include <functional>
 #include <map>
 #include <memory>
 #include <optional>
@@ -10,25 +11,43 @@
 #include "bound.hpp"
 #include "layout.hpp"
 #include "placement.hpp"
+#include "search.hpp"
 
 namespace agmat {
 
 // A cell of more than this many placed fingers is solved in stages, and no stage holds more.
 const int stage_cap = 8;
 
+// A trunk of a cell in stages: its net, the tracks it may take, and its first and last stage.
+struct StagedTrunk {
+    std::string net;
+    std::vector<int> tracks;
+    int first = 0, last = 0;
+};
+
 // A cell split into the stages it declares, side by side in their order. Seam k lies between stage
 // k and stage k + 1.
 struct StagedCell {
     std::vector<std::vector<int>> members;            // the cell's transistors in each stage
-    std::vector<std::vector<std::string>> crossing;  // per seam, the nets with terminals on both sides
+    std::vector<std::vector<std::string>> crossing;  // per seam, the nets with terminals on both sides, trunks aside
     std::map<std::string, std::vector<int>> pin_stages;  // each signal port: the stages that hold a terminal of it
     std::vector<SizedCell> cells;                     // each stage as a cell of its own
     std::vector<StageFrame> frames;
+    std::vector<StagedTrunk> trunks;
 };
 
 // Stages name the topology's devices; every device lies in one stage, and no stage holds more than
 // stage_cap fingers after sizing. A fault in the list is refused with the stage and device named.
-StagedCell split_stages(const SizedCell& cell, const std::vector<std::vector<std::string>>& stages, const Template& tmpl);
+// A trunk's net must cross at least half the seams, on tracks of the template's metal2_across where
+// a Metal2 column stays open between the diffusion bands (trunks_leave_column); at most two trunks,
+// whose tracks must admit such a pair. A fault there is refused with the trunk named.
+StagedCell split_stages(const SizedCell& cell, const std::vector<std::vector<std::string>>& stages, const Template& tmpl,
+                        const std::vector<TrunkNet>& trunks = {});
+
+// Whether trunks on these tracks lie at least two tracks apart and leave a Metal2 column from a
+// track of the NMOS band to one of the PMOS band, each with a via that no trunk closes: no trunk on
+// the column's tracks or on the track beside either end.
+bool trunks_leave_column(const std::vector<int>& tracks, const Template& tmpl);
 
 // A stage's window as the top level sees it: its own slots, the phase of its first slot against
 // the Metal2 columns (its origin modulo 4), and for the last stage the room from its last slot to the
@@ -37,15 +56,6 @@ struct StageKey {
     int stage = 0, slots = 0, phase = 0;
     Coord edge = 0;
     bool operator<(const StageKey& o) const { return std::tie(stage, slots, phase, edge) < std::tie(o.stage, o.slots, o.phase, o.edge); }
-};
-
-// One part of a seam assignment, as a stage sees it: a crossing of `net` on `track` at its `side`,
-// a ring contact at a side (present or not), or the pin of `net` in this stage.
-struct ChoiceAtom {
-    enum Type { Cross, Ring, Pin } type = Cross;
-    int side = 0, track = 0;
-    std::string net;
-    bool value = true;
 };
 
 struct StageVerdict {
@@ -92,6 +102,7 @@ struct Assignment {
     std::vector<StageChoice> choices;
     std::vector<int> origin;   // each stage's first slot of its window, on the cell's grid
     std::vector<bool> ring;    // per seam
+    std::vector<TrunkTrack> trunks;
 };
 
 struct StagedSearchLimits {
@@ -141,10 +152,9 @@ struct StagedSearch {
     std::vector<StagedWidth> widths;
     std::optional<Assignment> found;
 };
-StagedSearch search_widths(TopLevel& top, StageOracle& oracle, const std::string& cell, int first, int widest);
-
-// A choice as text, the same for equal choices: a key, and the words of a message.
-std::string choice_key(const StageChoice& choice);
+// `report`, where given, hears of each width as it is settled.
+StagedSearch search_widths(TopLevel& top, StageOracle& oracle, const std::string& cell, int first, int widest,
+                           const std::function<void(const StagedWidth&)>& report = nullptr);
 
 // What open_right and open_both check: a choice's left side, ring contacts and forbidden
 // combinations with its right side and pins open, and its ring contacts and forbidden combinations
@@ -154,5 +164,54 @@ StageChoice sides_open(const StageChoice& choice);
 
 // The atoms that pin down a stage's choice exactly, for blocking it.
 std::vector<ChoiceAtom> exact_atoms(const StageChoice& choice, const StageFrame& frame);
+
+// The engine's stage checks: one search per stage window, kept across seam assignments, each
+// assignment assumed in turn.
+class EngineOracle : public StageOracle {
+public:
+    EngineOracle(const Inputs& in, const StagedCell& staged, const Request& request);
+
+    // The window of a key at its canonical origin: the first stage at slot 0, any other at its phase.
+    Window window(const StageKey& key) const;
+
+    StageVerdict check(const StageKey& key, const StageChoice& choice) override;
+    std::optional<StageVerdict> under_any(const StageKey& key) override;
+    std::optional<StageVerdict> open_right(const StageKey& key, const StageChoice& choice) override { return check(key, right_open(choice)); }
+    std::optional<StageVerdict> open_both(const StageKey& key, const StageChoice& choice) override { return check(key, sides_open(choice)); }
+
+    // The stage's layout under its choice, routed again with its placement held and optimised, its
+    // slots and shapes moved to the stage's origin on the cell's grid.
+    Layout place(const StageKey& key, const StageChoice& choice, int origin, Budget& budget, Optimised& optimised);
+
+    // Whether a net crosses both seams of a stage with no terminal on its devices
+    bool passes_through(int stage) const;
+
+    std::uint64_t spent(int stage) const { return spent_[stage]; }
+    int checks(int stage) const { return checks_[stage]; }
+    const Bound& bound(int stage) const { return bounds_[stage]; }
+
+private:
+    const Inputs& in_;
+    const StagedCell& staged_;
+    const Request& request_;
+    std::vector<Bound> bounds_;
+    std::map<StageKey, std::unique_ptr<WidthSearch>> searches_;
+    std::map<std::pair<StageKey, std::string>, Held> found_;
+    std::vector<std::uint64_t> spent_;
+    std::vector<int> checks_;
+    std::uint64_t spent_before_ = 0;
+
+    // A stage's search is built once per key and kept, with all it has learned, for every assignment.
+    WidthSearch& search_for(const StageKey& key);
+};
+
+// One stage of a request in stages, settled alone at a window under each seam assignment in turn in
+// one search, and where the last is found, its layout moved to `origin` on the cell's grid (origin
+// modulo 4 is the key's phase). For tests of the seams.
+struct StageRun {
+    std::vector<StageVerdict> verdicts;
+    std::optional<Layout> layout;
+};
+StageRun run_stage(const Request& request, const StageKey& key, const std::vector<StageChoice>& choices, int origin);
 
 }  // namespace agmat

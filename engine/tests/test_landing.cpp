@@ -85,3 +85,21 @@ TEST_CASE("a landing with another net's Metal2 at M2.b from its Metal2 is kept, 
         CHECK(pin_landings(d, t, rules, d.pins[0]).empty() == (nearer > 0));
     }
 }
+
+// The LEF writes every Metal2 of the cell as an obstruction, a trunk among them, so a landing keeps
+// clear of its own net's Metal2 as of another's: its via's node is 0.72 um tall.
+TEST_CASE("a pin's only landing beside a trunk of its own net is refused, and one two tracks from it kept (R4)") {
+    RuleTable rules = RuleTable::load(rules_path);
+    Template t = plain_template(rules);
+    Coord x = t.metal2_x(3), y = t.track_y(8);
+    for (int below : {1, 2}) {
+        for (const std::string net : {"A", "B"}) {
+            Drawing d = with_pin(t, {centred(x, y, t.via_m1_long, t.via_m1_short)});
+            Coord trunk = t.track_y(8 - below);
+            d.shapes.push_back({Layer::Metal2, {t.m2_half, trunk - t.m2_half, d.width - t.m2_half, trunk + t.m2_half}, net});
+            CAPTURE(below);
+            CAPTURE(net);
+            CHECK(pin_landings(d, t, rules, d.pins[0]).empty() == (below == 1));
+        }
+    }
+}

@@ -678,16 +678,117 @@ TEST_CASE("a stage with both sides open is no layout where a net passes through 
     CHECK(again.verdicts[0].outcome == StageVerdict::Found);
 }
 
-// A listed miss (signoff/pending, library:engine:stage_cap): at its bound the stage is exhausted.
-TEST_CASE("the cap: a stage of 8 fingers with seam terminals is found, and its rlimit is given" * doctest::may_fail()) {
-    // The two input NAND2s of CAP8_STAGED, 8 fingers, with Y1 and Y2 leaving at the right seam on
-    // tracks 5 and 8 and four pins of their own, from the staged lower bound up.
+TEST_CASE("the top level finds a width under the trunk track where every stage is found, and each exclusion has a refuted stage (R2)") {
+    // TRUNK3_STAGED with S and n1 on trunks, so that no net crosses a seam on Metal1: the first
+    // stage is refuted at 4 slots, and under S's trunk on track 1 or 9 with a core of that trunk
+    // alone; the rest is found.
+    Request r = staged_request("TRUNK3_STAGED", "tests/cases/staged/TRUNK3_STAGED.spice", {{"MN1", "MN2", "MP1", "MP2"}, {"MN3", "MP3"}, {"MN4", "MN5", "MP4", "MP5"}});
+    r.metal2_across = {1, 2, 3, 7, 8, 9, 10};
+    r.trunks = {{"S", {1, 9, 10}}, {"n1", {1, 9, 10}}};
+    Inputs in = prepare(r);
+    auto truth = [](const StageKey& k, const StageChoice& c) {
+        const TrunkTrack* s = nullptr;
+        for (const auto& x : c.trunks)
+            if (x.net == "S") s = &x;
+        REQUIRE(s != nullptr);
+        if (k.stage == 0 && k.slots == 4) return refuted();
+        if (k.stage == 0 && s->track != 10) return refuted({{ChoiceAtom::Trunk, 0, s->track, "S", true}});
+        return found();
+    };
+    Scripted oracle;
+    oracle.verdict = truth;
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl, r.trunks);
+    TopLevel top(s, in.tmpl, {4, 3, 4}, {50000000, 400, 0});
+    int first = in.tmpl.sites_for(top.least_slots());
+    StagedSearch search = search_widths(top, oracle, "TRUNK3_STAGED", first, first + 2);
+    REQUIRE(search.found.has_value());
+    CHECK(search.widths.back().sites == first);
+    CHECK(search.found->trunks == std::vector<TrunkTrack>{{"S", 10}, {"n1", 1}});
+    for (size_t k = 0; k < search.found->keys.size(); ++k) {
+        CHECK(truth(search.found->keys[k], search.found->choices[k]).outcome == StageVerdict::Found);
+        // Every stage holds each trunk on the one track the top level chose.
+        CHECK(search.found->choices[k].trunks == search.found->trunks);
+    }
+    check_excluded(top, first, truth);
+    // With S's trunk on track 1 or 9 only, the same width is refuted, each of its assignments by a
+    // refuted stage.
+    r.trunks = {{"S", {1, 9}}, {"n1", {1, 9, 10}}};
+    StagedCell low = split_stages(in.cell, r.stages, in.tmpl, r.trunks);
+    TopLevel without(low, in.tmpl, {4, 3, 4}, {50000000, 400, 0});
+    std::optional<Assignment> none;
+    CHECK(without.settle(first, oracle, none).outcome == "refuted");
+    CHECK(check_excluded(without, first, truth) > 0);
+}
+
+TEST_CASE("the top level offers two trunks only on tracks that leave a column between the bands") {
+    Request r = staged_request("TRUNK3_STAGED", "tests/cases/staged/TRUNK3_STAGED.spice", {{"MN1", "MN2", "MP1", "MP2"}, {"MN3", "MP3"}, {"MN4", "MN5", "MP4", "MP5"}});
+    r.metal2_across = {1, 2, 3, 7, 8, 9, 10};
+    r.trunks = {{"S", {1, 9, 10}}, {"n1", {1, 9, 10}}};
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl, r.trunks);
+    CHECK(s.crossing[0].empty());
+    CHECK(s.crossing[1].empty());
+    TopLevel top(s, in.tmpl, {4, 3, 4}, {50000000, 400, 0});
+    std::set<std::pair<int, int>> pairs;
+    for (const auto& [a, admitted] : top.all_assignments(in.tmpl.sites_for(top.least_slots()))) {
+        REQUIRE(a.trunks.size() == 2);
+        CHECK(trunks_leave_column({a.trunks[0].track, a.trunks[1].track}, in.tmpl));
+        pairs.insert({a.trunks[0].track, a.trunks[1].track});
+    }
+    CHECK(pairs == std::set<std::pair<int, int>>{{1, 9}, {1, 10}, {9, 1}, {10, 1}});
+}
+
+namespace {
+
+// CAP8_STAGED in its two stages, with Metal2 across every diffusion track as it is drawn
+Request cap8() {
     Request r = staged_request("CAP8_STAGED", "tests/cases/staged/CAP8_STAGED.spice",
                                {{"MN1", "MN2", "MP1", "MP2", "MN3", "MN4", "MP3", "MP4"}, {"MN5", "MN6", "MP5", "MP6"}});
+    r.metal2_across = {1, 2, 3, 7, 8, 9, 10};
+    return r;
+}
+
+std::string outcome_name(const StageVerdict& v) {
+    return v.outcome == StageVerdict::Found ? "found" : v.outcome == StageVerdict::Refuted ? "refuted" : "exhausted";
+}
+
+}  // namespace
+
+TEST_CASE("the cap: a stage of 8 fingers with its seam terminals open is found at its bound, and found again under what it took") {
+    // The two input NAND2s of CAP8_STAGED, 8 fingers, with Y1 and Y2 leaving at the right seam and
+    // four pins of their own, asked as the top level asks a stage first: its right side open.
+    Request r = cap8();
     Inputs in = prepare(r);
     StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
     REQUIRE(s.members[0].size() == 8);
     REQUIRE(s.crossing[0] == std::vector<std::string>{"Y1", "Y2"});
+    int least = lower_bound(s.cells[0], in.tmpl).slots;
+    StageChoice open;
+    open.open[1] = open.open_pins = true;
+    EngineOracle oracle(in, s, r);
+    StageKey key{0, least, 0, 0};
+    StageVerdict v = oracle.check(key, open);
+    MESSAGE("the first stage of CAP8_STAGED at its bound of " << least << " slots, its right side open: " << outcome_name(v) << " in " << v.rlimit
+                                                                << " of rlimit");
+    REQUIRE(v.outcome == StageVerdict::Found);
+    REQUIRE(v.taken.has_value());
+    CHECK(v.layout);
+    StageVerdict again = oracle.check(key, *v.taken);
+    MESSAGE("under what it took, " << choice_key(*v.taken) << ": " << outcome_name(again) << " in " << again.rlimit << " of rlimit");
+    CHECK(again.outcome == StageVerdict::Found);
+    Budget budget{r.optimise_rlimit, 0};
+    Optimised optimised;
+    Layout layout = oracle.place(key, *v.taken, 0, budget, optimised);
+    CHECK(layout.slots == least + 1);
+}
+
+// A listed miss (signoff/pending, library:case:cap8_fixed_tracks): under these two tracks the stage
+// is exhausted at its bound.
+TEST_CASE("the cap: a stage of 8 fingers under fixed seam tracks is found, and its rlimit is given" * doctest::may_fail()) {
+    // The same stage with Y1 and Y2 on tracks 5 and 8, from the staged lower bound up.
+    Request r = cap8();
+    Inputs in = prepare(r);
+    StagedCell s = split_stages(in.cell, r.stages, in.tmpl);
     int least = lower_bound(s.cells[0], in.tmpl).slots;
     StageChoice choice;
     choice.crossings = {{1, 5, "Y1"}, {1, 8, "Y2"}};
@@ -695,8 +796,8 @@ TEST_CASE("the cap: a stage of 8 fingers with seam terminals is found, and its r
     for (int slots = least; slots <= least + 2 && !found_at; ++slots) {
         StageRun run = run_stage(r, {0, slots, 0, 0}, {choice}, 0);
         const StageVerdict& v = run.verdicts.back();
-        std::string outcome = v.outcome == StageVerdict::Found ? "found" : v.outcome == StageVerdict::Refuted ? "refuted" : "exhausted";
-        MESSAGE("the first stage of CAP8_STAGED at " << slots << " slots: " << outcome << " in " << v.rlimit << " of rlimit");
+        MESSAGE("the first stage of CAP8_STAGED at " << slots << " slots under Y1 on 5 and Y2 on 8: " << outcome_name(v) << " in " << v.rlimit
+                                                      << " of rlimit");
         REQUIRE(v.outcome != StageVerdict::Exhausted);
         if (v.outcome == StageVerdict::Found) found_at = slots;
     }

@@ -19,7 +19,7 @@ make test   # runs the engine tests, the enumerator, the Python tests and make t
 
 The sign-off is `signoff`, a command that this project needs on the PATH and does not contain. `make test` ends with `signoff run signoff/agmat.toml` and prints `signoff/pending`, the list of items that are not built or not met yet. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the best verdict is `SIGNOFF OPEN`, and no release is cut.
 
-Other targets: `make schematics` writes the LVS references, `make test-kit` signs off the drawings of the PDK's topologies, `make cells` draws the GDS and LEF, `make views` copies the LEF just built over the committed `views/lef`, `make test-enumerator` runs the brute-force enumerator (`build/engine/agmat-enumerate`, no solver code) up to each small cell's width, and `make bench` prints, for each cell, the lower bound, the width and how it was proved, the rlimit of placement, routing, proof and optimisation, the placements tried and refuted, and the time on one core, in all and for each step.
+Other targets: `make schematics` writes the LVS references, `make test-kit` signs off the drawings of the PDK's topologies, `make cells` draws the GDS and LEF, `make views` copies the LEF just built over the committed `views/lef`, `make test-enumerator` runs the brute-force enumerator (`build/engine/agmat-enumerate`, no solver code) up to each small cell's width, and `make bench` prints, for each cell, the lower bound, the width and how it was proved, the rlimit of placement, routing, proof and optimisation, the placements tried and refuted, and the time on one core, in all and for each step. For DFFR_X1 and the staged test cells it prints each width's outcome with its assignments and stage checks, and the rlimit of each stage and of the top level, also where the engine stops without a width.
 
 ## Drawing a cell from your own netlist
 
@@ -44,6 +44,7 @@ cell = layout.create_cell("AgmatCell", "AGMAT", {"netlist": "my_nand2.spice", "d
 | groups | guide groups, each a string of device names | none |
 | stages | stages, left to right, each a string of device names | none: the cell is solved whole |
 | metal2_across | Metal1 tracks (inside a diffusion band) on which the cell's Metal2 may also run across the columns; `metal2_across` in `cells/sizing.toml` | none: Metal2 on its columns only |
+| trunks | nets of a cell in stages that cross their seams on a Metal2 trunk, each a string of the net and the tracks it may take (`"CLK 1 9 10"`); `trunks` in `cells/sizing.toml`, a table such as `{CLK = [1, 9, 10]}` | none |
 
 A netlist that can't be drawn (a second `.subckt`, an unknown device, an output with no pull-up, a net with one terminal) ends the call with a message that names the netlist and the line or net at fault, and the cell is left empty. The same call from the command line also writes the LEF and the LVS reference:
 
@@ -51,7 +52,7 @@ A netlist that can't be drawn (a second `.subckt`, an unknown device, an output 
 klayout -zz -r pcell/draw.py -rd netlist=my_nand2.spice -rd ratio=1.5 -rd out=my_nand2.gds -rd lef=my_nand2.lef -rd schematic=my_nand2.cdl
 ```
 
-A cell of more than 8 transistor fingers after sizing must be given in stages of at most 8 fingers each, which are placed side by side and joined at seams; on the command line they are `-rd stages="MN1 MP1;MN2 MP2"`, and in `cells/sizing.toml` a list `stages` of device lists. The width is then proved for that staged space only, which doc/spec.rst, section Cells in stages, describes. `make test-staged` draws three test cells of `tests/cases/staged` in stages and runs signoff's drc, lvs, lef and abutment on them.
+A cell of more than 8 transistor fingers after sizing must be given in stages of at most 8 fingers each, which are placed side by side and joined at seams; on the command line they are `-rd stages="MN1 MP1;MN2 MP2"`, and in `cells/sizing.toml` a list `stages` of device lists. The width is then proved for that staged space only, which doc/spec.rst, section Cells in stages, describes. Metal2 across the columns and trunks are `-rd metal2_across="1 2 3 7 8 9 10"` and `-rd trunks="CLK 1 9 10;cn 1 9 10"` on the command line. `make test-staged` draws the five test cells of `tests/cases/staged` in stages, one of them with a stage of 8 fingers and one with a trunk, and runs signoff's drc, lvs, lef and abutment on them.
 
 `make test-kit` draws the PDK's own inv_1, inv_4 and nand2_1 topologies (tests/fixtures) this way at drive 1 and Wp/Wn 1.5 and runs signoff's drc, lvs, lef and abutment on them. The widths below are those that it prints.
 
