@@ -1,6 +1,7 @@
 #pragma once
 
 #include <fstream>
+#include <functional>
 #include <nlohmann/json.hpp>
 #include <sstream>
 #include <string>
@@ -32,6 +33,16 @@ inline agmat::Request cell_request(const std::string& cell, const std::string& n
 }
 
 inline agmat::Template plain_template(const agmat::RuleTable& rules) { return agmat::Template::load(template_path, rules, 130); }
+
+// The message of what `f` throws, or "" where it throws nothing
+inline std::string failure(const std::function<void()>& f) {
+    try {
+        f();
+    } catch (const std::exception& e) {
+        return e.what();
+    }
+    return "";
+}
 
 namespace agmat {
 

@@ -32,15 +32,6 @@ Request buffer(bool staged) {
     return staged_request("BUF_STAGED", "tests/cases/staged/BUF_STAGED.spice", staged ? buffer_stages : std::vector<std::vector<std::string>>{});
 }
 
-std::string failure(const std::function<void()>& f) {
-    try {
-        f();
-    } catch (const std::exception& e) {
-        return e.what();
-    }
-    return "";
-}
-
 // A stage oracle whose verdicts a test writes, counting its calls.
 struct Scripted : StageOracle {
     std::function<StageVerdict(const StageKey&, const StageChoice&)> verdict;

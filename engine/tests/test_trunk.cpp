@@ -25,14 +25,6 @@ Request trunk3(const std::vector<TrunkNet>& trunks) {
     return r;
 }
 
-std::string failure_text(const std::function<void()>& f) {
-    try {
-        f();
-    } catch (const std::exception& e) {
-        return e.what();
-    }
-    return "";
-}
 
 std::string split_fault(const Request& r) {
     Inputs in = prepare(r);
@@ -181,7 +173,7 @@ TEST_CASE("DFFR_X1's trunks run from their net's first stage to its last, and le
 
     // RESET_B crosses two of the five seams.
     r.trunks = {{"RESET_B", {9}}};
-    CHECK(failure_text([&] { split_stages(in.cell, r.stages, in.tmpl, r.trunks); }) == "the trunk of RESET_B crosses 2 of the 5 seams, fewer than half");
+    CHECK(failure([&] { split_stages(in.cell, r.stages, in.tmpl, r.trunks); }) == "the trunk of RESET_B crosses 2 of the 5 seams, fewer than half");
 }
 
 TEST_CASE("a trunk closes its track to another net's column and the tracks beside it to another net's via (R1)") {
