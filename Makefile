@@ -92,8 +92,10 @@ build/staged/%.gds build/staged/%.lef build/staged/%.spice: tests/cases/staged/%
 	  -rd "trunks=$(TRUNKS_$*)" -rd out=build/staged/$*.gds -rd lef=build/staged/$*.lef -rd schematic=build/staged/$*.spice
 
 # Drawn in stages and no library cells, so only the drawn checks are run, as on the PDK's topologies.
-test-staged: $(STAGED:%=build/staged/%.gds)
-	@start=$$(date +%s); signoff run signoff/staged_cells.toml --only drc,lvs,lef,abutment && echo "time: staged cells $$(( $$(date +%s) - start )) s"
+# The cells are drawn two at a time, one engine each, and their time counts with the checks'.
+test-staged: engine
+	@start=$$(date +%s); $(MAKE) -j2 $(STAGED:%=build/staged/%.gds) && signoff run signoff/staged_cells.toml --only drc,lvs,lef,abutment && \
+	  echo "time: staged cells $$(( $$(date +%s) - start )) s"
 
 bench: engine
 	$(PYTHON) engine/bench.py $(CELLS) $(SCHEMATIC_ONLY) \

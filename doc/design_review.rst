@@ -963,8 +963,8 @@ rows after them came up while building Metal2 across every diffusion track and t
        and the router doctest on NAND2_X1 lost its witness: among the first eight placements at 6
        sites no refuted one had gate slots that route with other flips.
      - low
-     - ``views/lef`` is rebuilt from this commit. The doctest takes the first twelve placements, of
-       which eight are refuted and two route with a refuted one's slots.
+     - ``views/lef`` is rebuilt from this commit. The doctest takes the first eleven placements, of
+       which seven are refuted and one routes with a refuted one's slots.
      - Signoff's rebuilt check; the doctest "a nogood from a check pruned for its placement excludes
        only placements that the unpruned router refutes".
    * - T4

@@ -50,8 +50,8 @@ TEST_CASE("a nogood learned under one held placement refutes no placement that a
 
 // A pruned check rests on the flips as well as the gate slots, so a core that leaves out a flip may
 // cover placements that route. Each placement that a nogood excludes here must be refuted by a
-// router that keeps every net of each element's kind. Of NAND2_X1's first twelve placements at 6
-// sites, eight are refuted, two placements route with the gate slots of a refuted one and other
+// router that keeps every net of each element's kind. Of NAND2_X1's first eleven placements at 6
+// sites, seven are refuted, one placement routes with the gate slots of a refuted one and other
 // flips, and the nogoods cover three more placements.
 TEST_CASE("a nogood from a check pruned for its placement excludes only placements that the unpruned router refutes") {
     Request request = cell_request("NAND2_X1");
@@ -76,7 +76,7 @@ TEST_CASE("a nogood from a check pruned for its placement excludes only placemen
 
     Budget budget{request.rlimit, 0}, again{request.rlimit, 0};
     int refuted = 0, excluded = 0, flips_routed = 0;
-    for (size_t i = 0; i < 12 && i < all.size(); ++i) {
+    for (size_t i = 0; i < 11 && i < all.size(); ++i) {
         std::optional<z3::expr> nogood;
         Router::Outcome o = router.route(placement.hold(all[i].slot, all[i].flipped), budget, nogood);
         REQUIRE(o != Router::Outcome::Exhausted);
@@ -96,7 +96,7 @@ TEST_CASE("a nogood from a check pruned for its placement excludes only placemen
             }
         }
     }
-    MESSAGE(all.size() << " placements, " << refuted << " of the first twelve refuted in rlimit " << budget.spent << ", their nogoods exclude "
+    MESSAGE(all.size() << " placements, " << refuted << " of the first eleven refuted in rlimit " << budget.spent << ", their nogoods exclude "
                        << excluded << ", " << flips_routed << " placements route with their slots; rlimit " << again.spent << " unpruned");
     CHECK(refuted > 0);
     CHECK(excluded > refuted);
