@@ -959,13 +959,19 @@ rows after them came up while building Metal2 across every diffusion track and t
      - The doctest "a trunk off the seams, on a rail, beside another or off metal2_across is refused
        with the trunk named".
    * - T3
-     - With R4's landing rule INV_X1, NAND2_X1 and AOI21_X1 route differently at the same widths,
-       and the router doctest on NAND2_X1 lost its witness: among the first eight placements at 6
-       sites no refuted one had gate slots that route with other flips.
-     - low
-     - ``views/lef`` is rebuilt from this commit. The doctest takes the first eleven placements, of
-       which seven are refuted and one routes with a refuted one's slots.
-     - Signoff's rebuilt check; the doctest "a nogood from a check pruned for its placement excludes
+     - With R4's landing rule INV_X1, NAND2_X1 and AOI21_X1 route differently at the same widths.
+       NAND2_X1's first route held 14 units of Metal2, and the optimise step, which lowered Metal2
+       one unit at a time, spent its whole 20 M on the first step, so the cell's LEF gained 14
+       Metal2 obstructions where it had none. The router doctest on NAND2_X1 also lost its witness:
+       among the first eight placements at 6 sites no refuted one had gate slots that route with
+       other flips.
+     - medium
+     - The optimise step asks for no Metal2 and no via first, then steps down one unit at a time;
+       NAND2_X1 reaches none in 0.3 M, and AOI21_X1, which had Metal2 before, has none either.
+       ``views/lef`` is rebuilt from this commit. The router doctest takes the first eleven
+       placements, of which seven are refuted and one routes with a refuted one's slots.
+     - The doctest "NAND2_X1's optimise step reaches a route with no Metal2 and no via within 2 M";
+       signoff's rebuilt check; the doctest "a nogood from a check pruned for its placement excludes
        only placements that the unpruned router refutes".
    * - T4
      - The third trial's 90.1 M for CAP8_STAGED's stage of 8 fingers was the whole solve, where the
@@ -988,3 +994,16 @@ rows after them came up while building Metal2 across every diffusion track and t
        stage's checks and rlimit so far on stderr as it settles them, and ``make bench`` prints them
        for a cell that failed.
      - ``make bench`` on DFFR_X1.
+   * - T6
+     - DFFR_X1 with Metal2 across every diffusion track and CLK and cn on trunks: 30 sites are
+       refuted, and 31 are not settled when the top level has used its 400 stage checks (371
+       assignments). The seams now carry two to three local nets, but at the second seam the master
+       keeper and the master NAND, each at 5 slots, are refuted in turn under one pair of tracks for
+       mA and mb after another, and again under each pair of trunk tracks. The slave gate and
+       inverter at 7 slots ran out of 200 M in its checks with both sides open.
+     - high
+     - None in this step. DFFR_X1 is not drawn. The design's next steps are contact strips of chosen
+       extent (R5) and seams widened into switchboxes, so that neighbouring stages no longer agree
+       on tracks at all.
+     - ``make bench`` on DFFR_X1; doc/spec.rst, section DFFR_X1; pending ``library:cell:DFFR_X1``
+       and ``library:engine:contact_strips``.

@@ -533,6 +533,47 @@ copy of the engine that prints each stage check, one core, stage rlimit
 - Three top-level runs, one on this split and two on others, each made
   hundreds of stage checks without settling a width, and were stopped.
 
+``cells/sizing.toml`` now gives DFFR_X1 Metal2 across every diffusion track
+and CLK and cn on trunks, each on track 1, 9 or 10. Both trunks run from the
+first stage to the fifth, so the seams carry only the local nets: mA at the
+first, mA and mb at the second, mb and RESET_B at the third, RESET_B, sA and sb
+at the fourth and sA at the fifth. The staged lower bound stays 30 sites. The
+engine at this commit, on one core with the limits of ``engine/engine.toml``,
+gave (the same figures with a copy of the engine that printed each stage
+check):
+
+=====  ========================================  ============================
+Sites  Outcome                                   Stage checks (rlimit)
+=====  ========================================  ============================
+30     refuted after 2 assignments: the master   stage 1 at 7 slots found with
+       keeper at 4 slots is refuted under every  its right side open (3.8 M);
+       assignment                                stage 2 at 4 slots (2.9 M)
+31     not settled: the top level used its 400   stage 1: 4 (12.1 M); stage 2,
+       stage checks on 371 assignments (0.76 M   the master keeper at 5 slots:
+       of its own rlimit), and the build stops   167 (515 M); stage 3, the
+                                                 master NAND at 5 slots: 211
+                                                 (267 M); stage 4, the slave
+                                                 gate and inverter at 7 slots:
+                                                 20 (881 M); stages 5 and 6:
+                                                 none
+=====  ========================================  ============================
+
+The run took 679 s. No check under a whole assignment ran out of its rlimit,
+so no assignment was left open. The checks of stage 4 at 7 slots with its
+sides open and ring contacts at both seams ran out of 200 M under CLK on
+track 1 and cn on 10 and under CLK on 10 and cn on 1, and were refuted in
+150 M under CLK on 9 and cn on 1; every exact check of that window was
+refuted. Most checks went to the second seam, where the master keeper and
+the master NAND, each at 5 slots, were refuted in turn under one pair of
+tracks for mA and mb after another, and under each pair of trunk tracks
+again: of the 400 checks, 214 took CLK on 1 and cn on 10, 184 CLK on 10 and cn
+on 1, and 25 CLK on 9 and cn on 1. A scratch copy that also kept an open side
+off the tracks under which its neighbour was refuted together with parts that
+held in the assignment at hand made the same stall at 31 sites (348
+assignments, 400 checks). So the trunks take CLK and cn off the seams, and
+the search now stalls on the two nets between the master's keeper and NAND.
+DFFR_X1 stays undrawn (pending ``library:cell:DFFR_X1``).
+
 Pins
 ====
 

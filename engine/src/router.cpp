@@ -825,10 +825,16 @@ Optimised Router::optimise(const Held& held, Budget& budget) {
     for (const Terms* t : {&metal2, &vias, &wire}) {
         Objective o{t->name, value(*t, *model_), false};
         z3::model kept = *model_;
-        // Descend until a lower value is refuted or the rlimit runs out.
+        // Metal2 and vias are first asked for none at all, then, like wire length, one less at a
+        // time until a lower value is refuted or the rlimit runs out. One step at a time from
+        // NAND2_X1's first route (14 Metal2 units) spent the whole rlimit on the first step, while a
+        // route with none was found in 0.3 M.
+        bool floor = t != &wire;
         while (o.value > 0) {
+            long goal = floor && o.value > 1 ? 0 : o.value - 1;
+            floor = false;
             z3::expr tighter = ctx_.bool_const(("tighter " + std::to_string(step++)).c_str());
-            solver_->add(z3::implies(tighter, at_most(*t, o.value - 1)));
+            solver_->add(z3::implies(tighter, at_most(*t, goal)));
             // No pruning is assumed. It would leave the least values as they are but change the
             // answers, and the M1.b witness of the design review (INV_X1 under a relaxed M1.b)
             // rests on these.
@@ -838,6 +844,7 @@ Optimised Router::optimise(const Held& held, Budget& budget) {
             assume.push_back(tighter);
             z3::check_result r = solve(assume, budget);
             if (r == z3::unknown) break;
+            if (r == z3::unsat && goal < o.value - 1) continue;
             if (r == z3::unsat) {
                 o.least = true;
                 z3::expr_vector core = solver_->unsat_core();

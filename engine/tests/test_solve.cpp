@@ -155,6 +155,21 @@ TEST_CASE("a port on a pass device's diffusion only is written INPUT where *.PIN
     CHECK(pin_d(solve(inferred), "OUTPUT"));
 }
 
+// Stepping down one unit at a time from the first route's 14 Metal2 units spent the whole optimise
+// rlimit on the first step.
+TEST_CASE("NAND2_X1's optimise step reaches a route with no Metal2 and no via within 2 M") {
+    Request r = cell_request("NAND2_X1");
+    r.optimise_rlimit = 2000000;
+    nlohmann::json summary = solve(r)["summary"];
+    const auto& objectives = summary["optimise"]["objectives"];
+    REQUIRE(objectives.size() == 3);
+    CHECK(objectives[0]["name"] == "metal2");
+    CHECK(objectives[0]["value"] == 0);
+    CHECK(objectives[0]["least"] == true);
+    CHECK(objectives[1]["value"] == 0);
+    CHECK(summary["optimise"]["rlimit"].get<std::uint64_t>() <= 2000000);
+}
+
 TEST_CASE("a netlist whose subckt is another cell is refused") {
     Request r = inverter_request();
     r.cell = "NAND2_X1";
