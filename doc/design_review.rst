@@ -1000,7 +1000,10 @@ rows after them came up while building Metal2 across every diffusion track and t
        assignments). The seams now carry two to three local nets, but at the second seam the master
        keeper and the master NAND, each at 5 slots, are refuted in turn under one pair of tracks for
        mA and mb after another, and again under each pair of trunk tracks. The slave gate and
-       inverter at 7 slots ran out of 200 M in its checks with both sides open.
+       inverter at 7 slots ran out of 200 M in its checks with both sides open. With 4,000 stage
+       checks (a scratch request) 31 sites were refuted after 2,103 checks, and at 32 sites the
+       slave gate and inverter at 8 slots was refuted under one set of tracks at its right seam
+       after another, 3 to 119 M each, without settling the width in 189 checks.
      - high
      - None in this step. DFFR_X1 is not drawn. The design's next steps are contact strips of chosen
        extent (R5) and seams widened into switchboxes, so that neighbouring stages no longer agree

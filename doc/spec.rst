@@ -558,7 +558,7 @@ Sites  Outcome                                   Stage checks (rlimit)
                                                  none
 =====  ========================================  ============================
 
-The run took 679 s. No check under a whole assignment ran out of its rlimit,
+``make bench`` took 572 s on one core for it. No check under a whole assignment ran out of its rlimit,
 so no assignment was left open. The checks of stage 4 at 7 slots with its
 sides open and ring contacts at both seams ran out of 200 M under CLK on
 track 1 and cn on 10 and under CLK on 10 and cn on 1, and were refuted in
@@ -570,9 +570,19 @@ again: of the 400 checks, 214 took CLK on 1 and cn on 10, 184 CLK on 10 and cn
 on 1, and 25 CLK on 9 and cn on 1. A scratch copy that also kept an open side
 off the tracks under which its neighbour was refuted together with parts that
 held in the assignment at hand made the same stall at 31 sites (348
-assignments, 400 checks). So the trunks take CLK and cn off the seams, and
-the search now stalls on the two nets between the master's keeper and NAND.
-DFFR_X1 stays undrawn (pending ``library:cell:DFFR_X1``).
+assignments, 400 checks).
+
+With the limits of the third trial, 4,000 stage checks and a top rlimit of
+1 G, in a scratch request, 31 sites were refuted after 2,015 assignments and
+2,103 stage checks (the master keeper 1,266 checks and 2.47 G, the master NAND
+786 and 0.77 G, the slave gate and inverter 30 and 1.08 G). At 32 sites the
+slave gate and inverter, now at 8 slots, was checked under one set of tracks
+for RESET_B, sA and sb at its right seam after another, each refuted in 3 to
+119 M. That run had not settled 32 sites after 189 checks there and 63
+minutes in all on one core. So the trunks take CLK and cn off the seams, and
+the search now stalls on the local nets between neighbouring stages, first at
+the master's keeper and NAND and then at the slave's gate. DFFR_X1 stays
+undrawn (pending ``library:cell:DFFR_X1``).
 
 Pins
 ====
