@@ -977,7 +977,7 @@ rows after them came up while building Metal2 across every diffusion track and t
      - The third trial's 90.1 M for CAP8_STAGED's stage of 8 fingers was the whole solve, where the
        stage took tracks of its own. Under the tracks that the cap doctest fixed (Y1 on 5, Y2 on 8)
        the stage is still exhausted at its bound within 200 M, with Metal2 across every diffusion
-       track.
+       track, and in a scratch check with a stage rlimit of 2 G as well (24 minutes on one core).
      - medium
      - The cap is measured as the top level asks a stage first, with its right side open: found at
        its bound in 51.5 M, and again under the tracks it took in 13.3 M. The fixed-track case stays
