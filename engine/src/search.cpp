@@ -13,10 +13,6 @@ namespace {
 
 Coord to_nm(double um) { return static_cast<Coord>(std::llround(um * 1000)); }
 
-double since(std::chrono::steady_clock::time_point start) {
-    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-}
-
 std::vector<std::string> family_names(const z3::expr_vector& core, const Families& families) {
     std::set<std::string> out;
     for (unsigned i = 0; i < core.size(); ++i) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <chrono>
 #include <cstdint>
 #include <map>
 #include <memory>
@@ -16,6 +17,11 @@
 #include "routing_graph.hpp"
 
 namespace agmat {
+
+// Seconds since `start`, for the records
+inline double since(std::chrono::steady_clock::time_point start) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
 
 // A failure that names the cell and the step, for a non-zero exit.
 class StepError : public std::runtime_error {

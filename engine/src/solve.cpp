@@ -36,10 +36,6 @@ namespace {
 
 const size_t guide_orders = 64;
 
-double since(std::chrono::steady_clock::time_point start) {
-    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-}
-
 nlohmann::json record_json(const WidthRecord& r) {
     nlohmann::json j = {{"sites", r.sites}, {"outcome", r.outcome}};
     if (r.outcome == "under the bound" && r.core.empty()) return j;

@@ -28,6 +28,14 @@ Request staged_request(const std::string& cell, const std::string& netlist, cons
     return Request::from_json(j, cell + ".json");
 }
 
+// TRUNK3_STAGED in its three stages, with Metal2 across every diffusion track and these trunks
+Request trunk3(const std::vector<TrunkNet>& trunks) {
+    Request r = staged_request("TRUNK3_STAGED", "tests/cases/staged/TRUNK3_STAGED.spice", {{"MN1", "MN2", "MP1", "MP2"}, {"MN3", "MP3"}, {"MN4", "MN5", "MP4", "MP5"}});
+    r.metal2_across = {1, 2, 3, 7, 8, 9, 10};
+    r.trunks = trunks;
+    return r;
+}
+
 Request buffer(bool staged) {
     return staged_request("BUF_STAGED", "tests/cases/staged/BUF_STAGED.spice", staged ? buffer_stages : std::vector<std::vector<std::string>>{});
 }
@@ -673,9 +681,7 @@ TEST_CASE("the top level finds a width under the trunk track where every stage i
     // TRUNK3_STAGED with S and n1 on trunks, so that no net crosses a seam on Metal1: the first
     // stage is refuted at 4 slots, and under S's trunk on track 1 or 9 with a core of that trunk
     // alone; the rest is found.
-    Request r = staged_request("TRUNK3_STAGED", "tests/cases/staged/TRUNK3_STAGED.spice", {{"MN1", "MN2", "MP1", "MP2"}, {"MN3", "MP3"}, {"MN4", "MN5", "MP4", "MP5"}});
-    r.metal2_across = {1, 2, 3, 7, 8, 9, 10};
-    r.trunks = {{"S", {1, 9, 10}}, {"n1", {1, 9, 10}}};
+    Request r = trunk3({{"S", {1, 9, 10}}, {"n1", {1, 9, 10}}});
     Inputs in = prepare(r);
     auto truth = [](const StageKey& k, const StageChoice& c) {
         const TrunkTrack* s = nullptr;
@@ -712,9 +718,7 @@ TEST_CASE("the top level finds a width under the trunk track where every stage i
 }
 
 TEST_CASE("the top level offers two trunks only on tracks that leave a column between the bands") {
-    Request r = staged_request("TRUNK3_STAGED", "tests/cases/staged/TRUNK3_STAGED.spice", {{"MN1", "MN2", "MP1", "MP2"}, {"MN3", "MP3"}, {"MN4", "MN5", "MP4", "MP5"}});
-    r.metal2_across = {1, 2, 3, 7, 8, 9, 10};
-    r.trunks = {{"S", {1, 9, 10}}, {"n1", {1, 9, 10}}};
+    Request r = trunk3({{"S", {1, 9, 10}}, {"n1", {1, 9, 10}}});
     Inputs in = prepare(r);
     StagedCell s = split_stages(in.cell, r.stages, in.tmpl, r.trunks);
     CHECK(s.crossing[0].empty());
