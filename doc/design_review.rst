@@ -11,8 +11,9 @@ cases that came up while building AOI21_X1 and the enumerator follow (`Findings 
 AOI21_X1`), then those of DFFR_X1 (`Findings while building DFFR_X1`), and then those of
 trying the PCell as a new user would and of a draw of mutants (`Inputs and mutants`). The review of
 staged solving, with the cases found while building it, comes next (`Staged solving`), then those of
-staging DFFR_X1 and of the review of Metal2 across the columns, and last the review of room to
-route, with the cases found while building the trunks (`Room to route`). Each table
+staging DFFR_X1 and of the review of Metal2 across the columns, then the review of room to route,
+with the cases found while building the trunks (`Room to route`), and last the skew of the drawn
+cells (`Skew of the drawn cells`). Each table
 row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row whose part is not built yet names the test that will come with that part, and its
 status says so.
@@ -1010,3 +1011,25 @@ rows after them came up while building Metal2 across every diffusion track and t
        on tracks at all.
      - ``make bench`` on DFFR_X1; doc/spec.rst, section DFFR_X1; pending ``library:cell:DFFR_X1``
        and ``library:engine:contact_strips``.
+
+Skew of the drawn cells
+=======================
+
+This case came from a fan-out-of-4 bench run on the extracted cells at b178a33. The project holds
+no FO4 bench yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The README called the library sized for matched delay, but the drawn NAND2_X1 and AOI21_X1
+       fail skew_fo4_nominal at both corners.
+     - high
+     - The README, the pending row and the specification now say so.
+     - Pending ``agmat:spec:skew_fo4_nominal``.

@@ -629,8 +629,11 @@ Skew at 1.2 V
 Skew is ``|tpLH - tpHL|`` as a percentage of the mean of tpLH and tpHL,
 measured from 50 % of the input to 50 % of the output. It is checked on every
 arc that has both output edges, with a 10 fF load, a fan-out of 1 and a
-fan-out of 4. The loads are copies of the cell and the input comes through a
-copy of the cell. The corners and rows below are the locked sign-off limits.
+fan-out of 4. The input comes from the source through two copies of the cell,
+so that the cell under test sees the edge of a copy of itself whatever the
+source's edge. The loads are copies of the cell, each taking the output on the
+pin and in the side state of the arc under test. The corners and rows below
+are the locked sign-off limits.
 
 ===============  =======  ======  ===========
 Corner           Process  VDD     Temperature
@@ -647,9 +650,10 @@ skew_fo1_nominal    fan-out of 1   5 %    stretch, printed
 skew_10ff_nominal   10 fF load     5 %    stretch, printed
 ==================  =============  =====  ================
 
-Every row applies at both corners. The reduced supply, its corners and its
-skew rows are chosen later by the minimum-energy sweep and are not in this
-page yet.
+Every row applies at both corners. No drawn cell is sized for these rows yet,
+and NAND2_X1 and AOI21_X1 fail skew_fo4_nominal at both corners. The reduced
+supply, its corners and its skew rows are chosen later by the minimum-energy
+sweep and are not in this page yet.
 
 Cells
 =====

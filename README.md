@@ -1,6 +1,6 @@
 # AGMAT
 
-AGMAT is a library of tapped, guard-ringed standard cells for IHP SG13G2 (the open 130 nm SiGe process), sized for matched rise and fall delay, for clock and timing paths where skew is jitter. Every cell is placed and routed by an exact solver and drawn by a thin KLayout PCell. The solver proves that no narrower cell exists on the row's grid.
+AGMAT is a library of tapped, guard-ringed standard cells for IHP SG13G2 (the open 130 nm SiGe process), to be sized for matched rise and fall delay, for clock and timing paths where skew is jitter. No cell is sized for it yet, and the drawn NAND2_X1 and AOI21_X1 fail the specification's FO4 skew row at both corners. Every cell is placed and routed by an exact solver and drawn by a thin KLayout PCell. The solver proves that no narrower cell exists on the row's grid.
 
 A cell starts as a transistor topology in `cells/CELL.spice`, with widths in units of a base width, and its drive, Wp/Wn ratio, stack factor and placement space in `cells/sizing.toml`. The engine (`engine/`, C++17 with z3 and LEMON) sizes it and bounds its width from the diffusion graphs. At each width from the bound upward, a z3 master proposes placements of both transistor rows and a second z3 solver routes each one. A width is found, refuted or exhausted, and an exhausted width stops the build. The KLayout library `AGMAT` has one PCell, `AgmatCell`, which runs the engine and draws the shapes it returns. The LVS reference (`build/schematic/CELL.spice`) is written from the topology and the sizing, never from the layout.
 
